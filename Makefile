@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high clean
+.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps clean
 
 all: cosim synth
 
@@ -37,6 +37,15 @@ settle-low: all
 
 settle-high: all
 	$(RECORD) tb/runs/settle_high.spice ss_cold doc/runs/settle_high_ss_cold.txt --target $@
+
+# CROSSINGS AND SLOW RAMPS
+# signoff sim on tb/runs/records.toml, whose corners add the crossings of the supply, temperature
+# and process ranges to the sign-off's own
+crossings: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records crossings
+
+slow-ramps: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records slow-ramps
 
 clean:
 	rm -rf build

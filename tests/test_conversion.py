@@ -194,3 +194,15 @@ def test_ripple_shift_needs_ripple_and_two_conversions():
     wave = rippled(charges, 0.0)
     with pytest.raises(MeasureError):
         conversion.ripple_shift(conversion.conversions(wave)[:1], wave)
+
+
+def test_comparator_delay_known_answer_and_sign():
+    plan = conversion.parse_plan("L0,L10")
+    late = [(20, 2.0e-6, 1.8e-6, 8, 0.0), (80, 4.0e-6, 3.9e-6, 16, 0.0)]
+    lines = dict(line.split(" = ") for line in conversion.report(conversion.conversions(synthetic(late)), plan))
+    assert float(lines["comparator_delay_1_ns"]) == pytest.approx(200.0, abs=3)
+    assert float(lines["comparator_delay_2_ns"]) == pytest.approx(100.0, abs=3)
+    # a latch that fires before SENSE crosses reads negative
+    early = [(20, 1.8e-6, 2.0e-6, 7, 0.0), (80, 4.0e-6, 4.0e-6, 16, 0.0)]
+    lines = dict(line.split(" = ") for line in conversion.report(conversion.conversions(synthetic(early)), plan))
+    assert float(lines["comparator_delay_1_ns"]) == pytest.approx(-200.0, abs=3)

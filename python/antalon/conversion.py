@@ -142,7 +142,8 @@ def report(found, plan):
         if one.overflow:
             raise MeasureError(f"conversion {k} ({range_name}, {capacitance:g} pF) overflowed")
         lines += [f"crossing_{k}_us = {one.crossing * 1e6:.5f}", f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}",
-                  f"stored_offset_{k}_mv = {one.offset * 1e3:.4f}"]
+                  f"stored_offset_{k}_mv = {one.offset * 1e3:.4f}",
+                  f"comparator_delay_{k}_ns = {(one.crossing - one.sense_crossing) * 1e9:.1f}"]
     for range_name in "LH":
         picked = [(c, one) for (r, c), one in zip(plan, found) if r == range_name]
         if not picked:
