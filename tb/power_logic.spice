@@ -1,6 +1,5 @@
 * power_logic: the synthesised logic at transistor level, held in one phase of a high-range conversion
 .include $ROOT/build/antalon_logic_cells.spice
-.include logic_states.spice
 
 vvdd vdd 0 {vdd}
 
@@ -40,7 +39,7 @@ covf ovf 0 10f
 .ends logic_copy
 
 * LOGIC IN ONE PHASE
-* logic_states.spice puts every flop in the state of one phase window by .ic
+* power.py puts every flop in the state of one phase window by .ic lines after the title
 vsupply supply 0 {vdd}
 xcopy clk rst_n start range trip supply
 + pre fb fbl chg arm c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 done ovf logic_copy

@@ -154,7 +154,49 @@ def test_command_on_stand_in_decks(tmp_path, monkeypatch, capsys):
     assert found["logic_power_uw"] == pytest.approx(1.8 * 5.0, rel=1e-6)
     assert checked == list(power.PHASES)
     assert all((run / f"power_logic_{phase}.log").is_file() for phase in power.PHASES)
-    assert "* DONE" in (run / "logic_states.spice").read_text()
+    for phase in power.PHASES:
+        assert f"* {phase.upper()}" in (run / f"power_logic_{phase}.spice").read_text()
+
+
+def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
+    stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
+                     good_logic_figures("charge"))
+    events = []
+    real_popen = power.subprocess.Popen
+
+    class Recorded(real_popen):
+        def __init__(self, command, **options):
+            events.append(("start", command[-1]))
+            super().__init__(command, **options)
+
+        def wait(self, timeout=None):
+            events.append(("wait", self.args[-1]))
+            return super().wait(timeout)
+
+    monkeypatch.setattr(power.subprocess, "Popen", Recorded)
+    assert power.main() == 0
+    starts = [name for kind, name in events if kind == "start"]
+    assert len(starts) == 1 + len(power.PHASES)
+    assert events[:len(starts)] == [("start", name) for name in starts]
+
+
+def test_a_failed_window_ends_the_other_runs(tmp_path, monkeypatch):
+    run, _ = stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
+                              good_logic_figures("charge"))
+    (tmp_path / "tb" / "power_logic.spice").write_text(
+        "* stand-in logic deck that fails\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
+    started = []
+    real_popen = power.subprocess.Popen
+
+    class Recorded(real_popen):
+        def __init__(self, command, **options):
+            super().__init__(command, **options)
+            started.append(self)
+
+    monkeypatch.setattr(power.subprocess, "Popen", Recorded)
+    assert power.main() != 0
+    assert len(started) == 1 + len(power.PHASES)
+    assert all(process.poll() is not None for process in started)
 
 
 def test_command_fails_on_a_failed_simulation(tmp_path, monkeypatch):
@@ -190,3 +232,4 @@ def test_deck_inlines_nested_includes_and_drops_netlist_cells(tmp_path):
     assert f"v1 model {tmp_path}/build/m.vvp" in lines
     assert ".subckt top a" in lines
     assert "r1 a b 1k" not in lines and "r9 a b 2k" in lines
+

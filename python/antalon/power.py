@@ -160,27 +160,36 @@ def finish_deck(name, log, process, folder):
 
 
 def run(root, folder, header, netlist, vdd):
-    """The analog deck, and beside it the logic deck once for each phase window."""
+    """The analog deck and the four logic windows, each its own ngspice run, all side by side."""
     cells = root / "build" / "antalon_logic_cells.spice"
     if not cells.is_file():
         raise PowerError(f"no {cells}; build it with make -f mk/logic.mk synth")
     flop_types = flops(cells.read_text())
-    analog_job = start_deck("power_analog", deck(root / "tb" / "power_analog.spice", root, header, netlist), folder)
-    logic = {}
+
+    # One logic copy a run, because ngspice sets up four copies of the kit's cells many times slower
+    # than one. Each window's flop states go into its own deck as .ic lines.
+    decks = {"power_analog": deck(root / "tb" / "power_analog.spice", root, header, netlist)}
+    for phase in PHASES:
+        states = state_lines(flop_types, vdd, phase)
+        decks[f"power_logic_{phase}"] = deck(root / "tb" / "power_logic.spice", root, header + states)
+
+    jobs = []
     try:
-        # One copy a run, because ngspice sets up four copies of the kit's cells many times slower than one
-        logic_deck = deck(root / "tb" / "power_logic.spice", root, header)
-        for phase in PHASES:
-            (folder / "logic_states.spice").write_text(state_lines(flop_types, vdd, phase))
-            text = finish_deck(*start_deck(f"power_logic_{phase}", logic_deck, folder), folder)
-            logic[phase] = figures(text, LOGIC_FIGURES, f"power_logic {phase}")
-            check_state(phase, logic[phase])
-    except BaseException:
-        analog_job[2].kill()
-        analog_job[2].wait()
-        analog_job[1].close()
-        raise
-    analog = figures(finish_deck(*analog_job, folder), ("analog_current_ua", "conversion_us", "count"), "power_analog")
+        for name, text in decks.items():
+            jobs.append(start_deck(name, text, folder))
+        texts = {name: finish_deck(name, log, process, folder) for name, log, process in jobs}
+    finally:
+        for name, log, process in jobs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
+    logic = {}
+    for phase in PHASES:
+        logic[phase] = figures(texts[f"power_logic_{phase}"], LOGIC_FIGURES, f"power_logic {phase}")
+        check_state(phase, logic[phase])
+    analog = figures(texts["power_analog"], ("analog_current_ua", "conversion_us", "count"), "power_analog")
     return analog, {phase: found["logic_current_ua"] for phase, found in logic.items()}
 
 
