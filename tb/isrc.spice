@@ -25,13 +25,15 @@ xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
 
 * HELD CONTROLS
-* switches open, charge on, low range first
+* As in a charge after arming: switches open, reference at VTH, clamp on, latch armed, charge on,
+* low range first. The OTA output then sits at its clamp level until SENSE nears VTH, so the off
+* sw_fb sees the small drain-source voltage that it has in a conversion.
 vpre pre 0 0
 vfb fb 0 0
 vfbl fbl 0 0
-vref ref 0 0
-vcmp cmp 0 0
-varm arm 0 0
+vref ref 0 {vdd}
+vcmp cmp 0 {vdd}
+varm arm 0 {vdd}
 vchg chg 0 {vdd}
 vchgh chgh 0 0
 
@@ -54,10 +56,13 @@ set num_threads=1
 * The default tolerances leave single sweep points out of line by about 1e-5 of the current, and
 * variation_pct takes its extremes from single points.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
-save v(vdd) v(chg) v(chgh) i(vsense) i(vvdd_probe) i(vout_probe) i(vibias_probe)
+save v(vdd) v(chg) v(chgh) v(ref) v(cmp) v(arm) i(vsense) i(vvdd_probe) i(vout_probe) i(vibias_probe)
 
 * LOW RANGE
-dc vsense 0.9 1.25 25m
+* 50 mV steps keep a point on 1.2 V. Against 5 mV steps they move current_ratio by about 1e-6 of
+* its value at tt and ff_hot, far inside the 2% of the row, and each point costs a third of a
+* second under the sign-off's HSPICE-compatible parsing.
+dc vsense 0.9 1.25 50m
 meas dc low_mean avg i(vsense) from=0.9 to=1.2
 meas dc low_wide avg i(vsense) from=0.9 to=1.25
 meas dc low_max max i(vsense) from=0.9 to=1.25
@@ -66,7 +71,7 @@ let supply = v(vdd)[0]
 
 * HIGH RANGE
 alter vchgh dc = $&supply
-dc vsense 0.9 1.25 25m
+dc vsense 0.9 1.25 50m
 meas dc high_mean avg i(vsense) from=0.9 to=1.2
 meas dc high_wide avg i(vsense) from=0.9 to=1.25
 meas dc high_max max i(vsense) from=0.9 to=1.25
@@ -82,6 +87,7 @@ let low_chg = dc1.v(chg)[0]
 let low_chgh = dc1.v(chgh)[0]
 let high_chg = dc2.v(chg)[0]
 let high_chgh = dc2.v(chgh)[0]
+let charge_controls = dc2.v(ref)[0] + dc2.v(cmp)[0] + dc2.v(arm)[0]
 let current_ratio = dc2.high_mean / dc1.low_mean
 let low_current_ua = 1e6 * dc1.low_mean
 let high_current_ua = 1e6 * dc2.high_mean
@@ -94,7 +100,7 @@ end
 let ibias_ua = 1e6 * dc2.probe_ibias
 let bias_supply_ua = -1e6 * (dc2.probe_supply + dc2.probe_out)
 let supply_level = dc1.supply
-if low_chg > 0.9 * supply_level & low_chgh < 0.1 * supply_level & high_chg > 0.9 * supply_level & high_chgh > 0.9 * supply_level
+if low_chg > 0.9 * supply_level & low_chgh < 0.1 * supply_level & high_chg > 0.9 * supply_level & high_chgh > 0.9 * supply_level & charge_controls > 2.7 * supply_level
   print current_ratio
   print low_current_ua
   print high_current_ua
