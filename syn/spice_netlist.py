@@ -17,6 +17,13 @@ CONSTANTS = {"1": "vdd", "0": "vss"}
 WIRE_BASE = 2.0
 WIRE_PER_SINK = 1.0
 
+# The kit's cell netlists carry no junction areas. Every source and drain is given a diffusion
+# 0.29 um long beside its contact across the device's width, as the macro's own devices are.
+# Diffusion shared inside a stack is counted on both devices, so the estimate errs high.
+DIFFUSION = 0.29
+SCALE_SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
 class NetlistError(RuntimeError):
     pass
 
@@ -27,6 +34,45 @@ def cell_pins(library_text):
     for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", library_text, re.MULTILINE | re.IGNORECASE):
         pins[match.group(1)] = [word for word in match.group(2).split() if "=" not in word]
     return pins
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([mun]?)", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE_SUFFIXES[match.group(2)]
+
+
+def with_junctions(line):
+    """A device line of a kit cell with ad, as, pd and ps from its width."""
+    words = line.split()
+    options = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if not words[5].startswith("sky130_fd_pr__") or "w" not in options:
+        raise NetlistError(f"not a device line of the kit: {line.strip()!r}")
+    if any(key in options for key in ("ad", "as", "pd", "ps")):
+        raise NetlistError(f"the kit's cell already gives junction areas: {line.strip()!r}")
+    # The models run at scale 1u, so the kit's w=420000u is 0.42 um and is written back in um
+    width = number(options["w"])
+    area = width * DIFFUSION
+    perimeter = 2 * (width + DIFFUSION)
+    return f"{line.rstrip()} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
+def cell_definitions(library_text, kinds):
+    """The kit's .subckt blocks of the given cells, with junction areas on every device."""
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends[^\n]*$", library_text,
+                             re.MULTILINE | re.IGNORECASE | re.DOTALL):
+        if match.group(1) in kinds:
+            blocks[match.group(1)] = match.group(0)
+    lines = []
+    for kind in sorted(kinds):
+        if kind not in blocks:
+            raise NetlistError(f"cell {kind} has no .subckt block in the library")
+        for line in blocks[kind].splitlines():
+            lines.append(with_junctions(line) if line[:1].lower() == "x" else line)
+        lines.append("")
+    return lines
 
 
 def spice_name(name):
@@ -88,8 +134,13 @@ def convert(design, library_path):
     ports = port_bits(module)
     names = net_names(module, ports)
 
-    lines = [f"* {SUBCKT}: written by syn/spice_netlist.py from the Yosys netlist of {TOP}",
-             f".include {Path(library_path).resolve()}", ""]
+    kinds = {cell["type"] for cell in module["cells"].values()}
+    unknown = sorted(kinds - set(pins))
+    if unknown:
+        raise NetlistError(f"cell {unknown[0]} is not in {library_path}")
+    lines = [f"* {SUBCKT}: written by syn/spice_netlist.py from the Yosys netlist of {TOP} and the kit's",
+             f"* cells in {Path(library_path).resolve()}, with estimated junction areas", ""]
+    lines += cell_definitions(library_text, kinds)
     header = " ".join(name for name, _, _ in ports)
     lines.append(f".subckt {SUBCKT} {header} vdd vss")
     sinks = {}

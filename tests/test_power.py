@@ -233,3 +233,31 @@ def test_deck_inlines_nested_includes_and_drops_netlist_cells(tmp_path):
     assert ".subckt top a" in lines
     assert "r1 a b 1k" not in lines and "r9 a b 2k" in lines
 
+
+# JUNCTION AREAS OF THE LOGIC CELLS
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "syn"))
+import spice_netlist
+
+
+def test_cell_devices_get_the_junctions_of_the_macro_devices():
+    # w=420000u is 0.42 um at the models' scale, and the macro gives a 0.42 um device these areas
+    line = "X3 VGND D a_448_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u"
+    assert spice_netlist.with_junctions(line) == line + " ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    assert spice_netlist.with_junctions("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u").endswith(
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    with pytest.raises(spice_netlist.NetlistError):
+        spice_netlist.with_junctions("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt l=150000u")
+    with pytest.raises(spice_netlist.NetlistError):
+        spice_netlist.with_junctions("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29")
+
+
+def test_only_the_used_cells_are_copied_with_junctions():
+    library = (".subckt cell_a A Y VGND VNB VPB VPWR\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+               ".subckt cell_b A Y VGND VNB VPB VPWR\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n")
+    lines = spice_netlist.cell_definitions(library, {"cell_b"})
+    assert lines[0] == ".subckt cell_b A Y VGND VNB VPB VPWR"
+    assert lines[1].endswith("ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    assert not any("cell_a" in line for line in lines)
+    with pytest.raises(spice_netlist.NetlistError, match="cell_c"):
+        spice_netlist.cell_definitions(library, {"cell_c"})
