@@ -171,7 +171,7 @@ def run(root, folder, header, netlist, vdd):
     decks = {"power_analog": deck(root / "tb" / "power_analog.spice", root, header, netlist)}
     for phase in PHASES:
         states = state_lines(flop_types, vdd, phase)
-        decks[f"power_logic_{phase}"] = deck(root / "tb" / "power_logic.spice", root, header + states)
+        decks[f"power_logic_{phase}"] = deck(root / "tb" / "power_logic.spice", root, header.rstrip() + "\n" + states)
 
     jobs = []
     try:
