@@ -61,7 +61,7 @@ save v(vdd) v(chg) v(chgh) v(ref) v(cmp) v(arm) i(vsense) i(vvdd_probe) i(vout_p
 * LOW RANGE
 * 50 mV steps keep a point on 1.2 V. Against 5 mV steps they move current_ratio by about 1e-6 of
 * its value at tt and ff_hot, far inside the 2% of the row, and each point costs a third of a
-* second under the sign-off's HSPICE-compatible parsing.
+* second in the sign-off's HSPICE mode, which solves every point afresh.
 dc vsense 0.9 1.25 50m
 meas dc low_mean avg i(vsense) from=0.9 to=1.2
 meas dc low_wide avg i(vsense) from=0.9 to=1.25
