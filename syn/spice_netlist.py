@@ -47,7 +47,7 @@ def with_junctions(line):
     """A device line of a kit cell with ad, as, pd and ps from its width."""
     words = line.split()
     options = dict(word.lower().split("=", 1) for word in words if "=" in word)
-    if not words[5].startswith("sky130_fd_pr__") or "w" not in options:
+    if len(words) < 6 or not words[5].startswith("sky130_fd_pr__") or "w" not in options:
         raise NetlistError(f"not a device line of the kit: {line.strip()!r}")
     if any(key in options for key in ("ad", "as", "pd", "ps")):
         raise NetlistError(f"the kit's cell already gives junction areas: {line.strip()!r}")
