@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high clean
+.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high clean gds layout-png
 
 all: cosim synth
 
@@ -40,3 +40,13 @@ settle-high: all
 
 clean:
 	rm -rf build
+
+# DRAWN CORE
+# one GDS a cell under build/gds; the picture is committed with its generator
+PYTHON_EXE ?= python3
+
+gds:
+	$(PYTHON) layout/antalon_core.py build/gds
+
+layout-png: gds
+	$(PYTHON_EXE) layout/picture.py build/gds doc/layout.png

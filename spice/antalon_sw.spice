@@ -35,12 +35,6 @@ xrefc_p otainp ref_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 xreft_n otainp ref_p vth vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreft_p otainp ref_n vth vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE ESTIMATES
-cw_sense sense vss 30f
-cw_otaout otaout vss 10f
-cw_otainp otainp vss 10f
-cw_pre_gates pre_p vss 5f
-cw_fbl_gates fbl_p vss 5f
 .ends antalon_sw
 
 .subckt antalon_sw_inv in out vdd vss
