@@ -136,17 +136,19 @@ def contact_column(cell, x, y0, y1, enclosure):
     return mcons[0]
 
 
-def transistor(name, w, regions, pch, lvt=False):
+def transistor(name, w, regions, pch, lvt=False, link=None):
     """One diffusion strip of width w with its gates, contacts, implant and threshold layer.
 
     regions alternates diffusion and gates: a diffusion is a net name (contacted) or None (a bare
     node between series gates); a gate is (length, net) with its poly bar and contact above, or
-    (length, net, 'below') with its bar below and its contact past the strip's right end.
+    (length, net, 'below') with its bar below and its contact past the strip's right end. The
+    columns of the net link are strapped in met2 across the top of the strip.
     """
     element = Element(name)
     cell = element.cell
     x = 0.0
     gates = []
+    strap = []
     for index, region in enumerate(regions):
         if isinstance(region, tuple):
             length, net = region[0], region[1]
@@ -158,9 +160,17 @@ def transistor(name, w, regions, pch, lvt=False):
             width = SD_END if end else (SD_BARE if region is None else SD_CONTACT)
             if region is not None:
                 cy = contact_column(cell, x + width / 2, 0, w, DIFF_ENC)
-                element.pins.append((region, snap(x + width / 2), cy, 'down'))
+                if region != link or not strap:
+                    element.pins.append((region, snap(x + width / 2), cy, 'down'))
+                if region == link:
+                    strap.append(snap(x + width / 2))
             x += width
     total = x
+    if strap:
+        top = spread(0, w, CONTACT, CONTACT_PITCH)[-1]
+        for sx in strap:
+            via_stack(cell, sx, top, 1, 2)
+        rect(cell, MET2, strap[0] - STUB / 2, top - 0.16, strap[-1] + STUB / 2, top + 0.16)
     rect(cell, DIFF, 0, 0, total, w)
     rect(cell, PSDM if pch else NSDM, -IMPLANT_ENC, -IMPLANT_ENC, total + IMPLANT_ENC,
          w + IMPLANT_ENC)
@@ -207,7 +217,7 @@ def transistor(name, w, regions, pch, lvt=False):
     return element
 
 
-def tap(name, length, pch_well):
+def tap(name, length, pch_well, avoid=()):
     """A contacted tap strip: n+ in the nwell (vdd) or p+ in the substrate (vss)."""
     element = Element(name)
     cell = element.cell
@@ -222,7 +232,8 @@ def tap(name, length, pch_well):
          cuts[-1] + CONTACT / 2 + LI_ENC, RING / 2 + CONTACT / 2)
     rect(cell, MET1, cuts[0] - CONTACT / 2 - 0.06, RING / 2 - 0.16, cuts[-1] + CONTACT / 2 + 0.06,
          RING / 2 + 0.16)
-    element.pins.append(('vdd' if pch_well else 'vss', cuts[0], snap(RING / 2), 'up'))
+    free = max(cuts, key=lambda cx: min([abs(cx - ax) for ax in avoid] + [0.7]))
+    element.pins.append(('vdd' if pch_well else 'vss', free, snap(RING / 2), 'up'))
     if pch_well:
         element.kind = 'p'
         element.well.append((0, 0, length, RING))
@@ -281,7 +292,9 @@ class Block:
             x1 = max(dx + e.bounds()[2] for e, dx in placed)
             y1 = max(e.bounds()[3] for e, _ in placed)
             pch = any(e.kind == 'p' for e, _ in placed)
-            strip = tap(f'tap_row{len(placed_rows)}', x1 - x0 - 0.4, pch)
+            near = placed + (placed_rows[-1] if placed_rows else [])
+            taken = [px + dx - x0 - 0.2 for e, dx in near for _, px, _, _ in e.pins]
+            strip = tap(f'tap_row{len(placed_rows)}', x1 - x0 - 0.4, pch, taken)
             strip.cell = gdstk.Cell(strip.cell.name).add(
                 gdstk.Reference(strip.cell, (0, snap(y1 + 0.5))))
             strip.pins = [(n, px, snap(py + y1 + 0.5), d) for n, px, py, d in strip.pins]
@@ -301,6 +314,12 @@ class Block:
                 for net, px, py, direction in element.pins:
                     channel = index if direction == 'up' else index + 1
                     channel_pins[channel].append((net, snap(px + dx), py, index))
+        count = {}
+        for pins in channel_pins:
+            for net, *_ in pins:
+                count[net] = count.get(net, 0) + 1
+        channel_pins = [[p for p in pins if count[p[0]] > 1 or p[0] in self.ports]
+                        for pins in channel_pins]
         nets = {}
         for channel, pins in enumerate(channel_pins):
             for net, *_ in pins:
@@ -319,6 +338,7 @@ class Block:
                 if net in spine_x:
                     span[net] = (spine_x[net], span[net][1])
             above = {net: set() for net in span}
+            constraint = {}
             for net, px, _, index in pins:
                 for other, ox, _, other_index in pins:
                     if index < channel and other_index == channel and other != net \
@@ -332,8 +352,19 @@ class Block:
                     raise ValueError(f'{self.name}: no track order in channel {channel}: '
                                      f'{sorted(above)}')
                 order.append(free[0])
-                del above[free[0]]
-            tracks.append(({net: t for t, net in enumerate(order)}, span, len(order)))
+                constraint[free[0]] = above.pop(free[0])
+            assignment = {}
+            used = []
+            for net in order:
+                lo, hi = span[net]
+                t = max([assignment[b] + 1 for b in constraint[net]], default=0)
+                while t < len(used) and any(lo < b + 1.0 and a < hi + 1.0 for a, b in used[t]):
+                    t += 1
+                if t == len(used):
+                    used.append([])
+                used[t].append((lo, hi))
+                assignment[net] = t
+            tracks.append((assignment, span, len(used)))
 
         # vertical placement, top row first
         y = 0.0
@@ -377,6 +408,8 @@ class Block:
         for channel, (assignment, span, _) in enumerate(tracks):
             for net, (lo, hi) in span.items():
                 ty = track_y[channel][net]
+                if hi - lo < 0.3:                                       # m3.6 area 0.24
+                    lo, hi = (lo + hi) / 2 - 0.15, (lo + hi) / 2 + 0.15
                 rect(top, MET3, lo - TRUNK / 2, ty - TRUNK / 2, hi + TRUNK / 2, ty + TRUNK / 2)
                 if net in spine_x:
                     via_stack(top, spine_x[net], ty, 2, 3)
@@ -484,7 +517,71 @@ def antalon_sw():
     return block.build()
 
 
-CELLS = {'antalon_sw': antalon_sw}
+def antalon_isrc():
+    block = Block('antalon_isrc', ['iref', 'out', 'chg', 'chgh', 'ibias', 'vdd', 'vss'])
+
+    def core(name, gate, drain):
+        source = f'{name}_source'
+        return transistor(name, 4.0, ['vdd', (20, gate), None, (20, gate), None, (20, gate),
+                                      source, (1, gate), drain, (1, gate), source], True,
+                          link=source)
+
+    def unit(name, select_out, select_dump):
+        common = f'{name}_common'
+        return [core(name, 'iref', common),
+                transistor(f'{name}_out', 1.0, ['out', (0.5, select_out), common], True, True),
+                transistor(f'{name}_dump', 1.0, ['vss', (0.5, select_dump), common], True)]
+
+    def outer(index):
+        return unit(f'outer{index}', 'high_n', 'high_p')
+
+    def gate_pair(name, pch, width, regions):
+        return transistor(f'{name}_{"p" if pch else "n"}', width, regions, pch)
+
+    # the eighth ring position holds a dummy, so the outer units' centroid sits a seventh of a
+    # row pitch from the centre unit
+    array = [[[core('dummy1', 'vdd', 'vdd')], [core('dummy2', 'vdd', 'vdd')],
+              [core('dummy3', 'vdd', 'vdd')]],
+             [outer(1), outer(2), outer(3)],
+             [outer(4), unit('centre', 'chg_n', 'chg_p'), outer(5)],
+             [outer(6), [core('dummy4', 'vdd', 'vdd')], outer(7)],
+             [[core('ref1', 'iref', 'iref')], [core('ref2', 'iref', 'iref')],
+              [core('ref3', 'iref', 'iref')]],
+             [[core('ref4', 'iref', 'iref')], [core('bias1', 'iref', 'ibias')],
+              [core('bias2', 'iref', 'ibias')]]]
+    logic_p = [gate_pair('chg_in', True, 0.84, ['vdd', (0.15, 'chg'), 'chg_n']),
+               gate_pair('chg_out', True, 0.84, ['vdd', (0.15, 'chg_n'), 'chg_p']),
+               gate_pair('chgh_in', True, 0.84, ['vdd', (0.15, 'chgh'), 'chgh_n']),
+               gate_pair('high_nor', True, 0.84, ['vdd', (0.15, 'chg_n'), None,
+                                                  (0.15, 'chgh_n', 'below'), 'high_p']),
+               gate_pair('high_out', True, 0.84, ['vdd', (0.15, 'high_p'), 'high_n'])]
+    logic_n = [gate_pair('chg_in', False, 0.42, ['vss', (0.15, 'chg'), 'chg_n']),
+               gate_pair('chg_out', False, 0.42, ['vss', (0.15, 'chg_n'), 'chg_p']),
+               gate_pair('chgh_in', False, 0.42, ['vss', (0.15, 'chgh'), 'chgh_n']),
+               gate_pair('high_nor', False, 0.42, ['vss', (0.15, 'chg_n'), 'high_p',
+                                                   (0.15, 'chgh_n', 'below'), 'vss']),
+               gate_pair('high_out', False, 0.42, ['vss', (0.15, 'high_p'), 'high_n'])]
+
+    pitch = max(sum(e.bounds()[2] - e.bounds()[0] + ELEMENT_GAP for e in slot)
+                for line in array for slot in line)
+    for line in array:
+        elements, at = [], {}
+        for column, slot in enumerate(line):
+            at[slot[0].cell.name] = column * pitch
+            elements += slot
+        block.row(elements, at=at)
+    last = [core('bias3', 'iref', 'ibias'), core('bias4', 'iref', 'ibias')]
+    at = {last[0].cell.name: 0.0, last[1].cell.name: pitch}
+    x = 2 * pitch
+    for p, n in zip(logic_p, logic_n):
+        at[p.cell.name] = at[n.cell.name] = x
+        x += max(p.bounds()[2] - p.bounds()[0], n.bounds()[2] - n.bounds()[0]) + ELEMENT_GAP
+    block.row(last + logic_p, at=at)
+    block.row(logic_n, at=at)
+    return block.build()
+
+
+CELLS = {'antalon_sw': antalon_sw, 'antalon_isrc': antalon_isrc}
 
 
 def main():

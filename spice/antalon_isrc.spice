@@ -43,13 +43,6 @@ xdummy2 vdd vdd vdd vss antalon_isrc_core
 xdummy3 vdd vdd vdd vss antalon_isrc_core
 xdummy4 vdd vdd vdd vss antalon_isrc_core
 
-* WIRE ESTIMATES
-cw_iref iref vss 50f
-cw_out out vss 30f
-cw_ibias ibias vss 10f
-cw_chg chg_n vss 5f
-cw_high high_n vss 10f
-cw_high_p high_p vss 10f
 .ends antalon_isrc
 
 .subckt antalon_isrc_core vdd gate drain vss
@@ -61,7 +54,6 @@ xmain_c source gate lower vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 p
 * 8/1 in weak inversion, gm/ID about 20 (table, L = 1): its VSG sits 0.29 V to 0.39 V under the main
 * stack's, and that difference is the main stack's VSD
 xcascode drain gate source vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cw_source source vss 5f
 .ends antalon_isrc_core
 
 .subckt antalon_isrc_unit vdd gate out select_out select_dump vss
@@ -72,7 +64,6 @@ xout out select_out common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=
 * ramp. The cascode stays saturated while dumping, and the switch to SENSE moves only a small charge
 * that is the same in every conversion, which the empty-pin subtraction removes.
 xdump vss select_dump common vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_common common vss 3f
 .ends antalon_isrc_unit
 
 .subckt antalon_isrc_inv in out vdd vss
