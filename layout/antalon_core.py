@@ -58,7 +58,7 @@ TRUNK_PITCH = 0.80       # m3.2 0.3
 SPINE_PITCH = 0.60       # m2.2 0.14
 ELEMENT_GAP = 1.0        # lvtn.3b 0.415 between lvt and other gates, implants 0.38
 CHANNEL_MARGIN = 0.6
-CAP_MARGIN = 1.3         # capm.2b_a bottom plate to other met3 1.2
+CAP_MARGIN = 1.6         # capm.2b_a bottom plate to other met3 1.2, Magic capm.11 1.34
 RING = 0.41              # licon.7 tap around a contact 0.12
 
 
@@ -141,7 +141,8 @@ def transistor(name, w, regions, pch, lvt=False, link=None):
 
     regions alternates diffusion and gates: a diffusion is a net name (contacted) or None (a bare
     node between series gates); a gate is (length, net) with its poly bar and contact above, or
-    (length, net, 'below') with its bar below and its contact past the strip's right end. The
+    (length, net, 'below') with its bar below and its contact past the strip's right end. Gates of
+    one net and side share a bar unless a fourth item tags them apart. The
     columns of the net link are strapped in met2 across the top of the strip.
     """
     element = Element(name)
@@ -153,7 +154,8 @@ def transistor(name, w, regions, pch, lvt=False, link=None):
         if isinstance(region, tuple):
             length, net = region[0], region[1]
             side = region[2] if len(region) > 2 else 'above'
-            gates.append((x, length, net, side))
+            tag = region[3] if len(region) > 3 else ''
+            gates.append((x, length, net, side, tag))
             x += length
         else:
             end = index in (0, len(regions) - 1)
@@ -182,9 +184,9 @@ def transistor(name, w, regions, pch, lvt=False, link=None):
 
     # GATES AND BARS
     groups = {}
-    for gx, length, net, side in gates:
-        groups.setdefault((net, side), []).append((gx, length))
-    for (net, side), members in groups.items():
+    for gx, length, net, side, tag in gates:
+        groups.setdefault((net, side, tag), []).append((gx, length))
+    for (net, side, _), members in groups.items():
         for gx, length in members:
             if side == 'above':
                 rect(cell, POLY, gx, -ENDCAP, gx + length, w + BAR_GAP + BAR)
@@ -243,6 +245,7 @@ def tap(name, length, pch_well, avoid=()):
 def mim(name, width, length, top, bottom):
     """sky130_fd_pr__cap_mim_m3_1: capm over a met3 plate, the top plate in met4 through via3."""
     element = Element(name)
+    element.kind = 'cap'
     cell = element.cell
     rect(cell, MET3, -0.14, -0.14, width + 0.14, length + 0.14)          # capm.3
     rect(cell, CAPM, 0, 0, width, length)
@@ -254,11 +257,13 @@ def mim(name, width, length, top, bottom):
     landing = length + 0.14 + CAP_MARGIN + TRUNK / 2
     rect(cell, MET4, width / 2 - 0.3, length - 0.5, width / 2 + 0.3, landing + TRUNK / 2)
     via_stack(cell, width / 2, landing, 2, 4)
+    centred(cell, MET3, width / 2, landing, 0.7, TRUNK)                  # m3.6
     element.pins.append((top, snap(width / 2), snap(landing), 'up'))
-    # bottom plate down through via2
-    via_stack(cell, width / 2, -0.14 + TRUNK / 2 - 0.14, 2, 3)
-    rect(cell, MET2, width / 2 - STUB / 2, -0.9, width / 2 + STUB / 2, 0.3)
-    element.pins.append((bottom, snap(width / 2), -0.6, 'down'))
+    # bottom plate down through a tab, clear of capm (via2 to capm 0.1)
+    rect(cell, MET3, width / 2 - TRUNK / 2, -0.7, width / 2 + TRUNK / 2, 0)
+    via_stack(cell, width / 2, -0.45, 2, 3)
+    rect(cell, MET2, width / 2 - STUB / 2, -0.45 - CAP_MARGIN - 0.3, width / 2 + STUB / 2, -0.3)
+    element.pins.append((bottom, snap(width / 2), snap(-0.45 - CAP_MARGIN), 'down'))
     return element
 
 
@@ -290,7 +295,7 @@ class Block:
             # a tap strip over the row keeps every diffusion within the latch-up distance
             x0 = min(dx + e.bounds()[0] for e, dx in placed)
             x1 = max(dx + e.bounds()[2] for e, dx in placed)
-            y1 = max(e.bounds()[3] for e, _ in placed)
+            y1 = max(e.bounds()[3] for e, _ in placed if e.kind != 'cap')
             pch = any(e.kind == 'p' for e, _ in placed)
             near = placed + (placed_rows[-1] if placed_rows else [])
             taken = [px + dx - x0 - 0.2 for e, dx in near for _, px, _, _ in e.pins]
@@ -581,7 +586,77 @@ def antalon_isrc():
     return block.build()
 
 
-CELLS = {'antalon_sw': antalon_sw, 'antalon_isrc': antalon_isrc}
+def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
+    block = Block('antalon_ota', ['inp', 'inn', 'out', 'ibias', 'cmp', 'vrep', 'vdd', 'vss'])
+
+    def pairs(rail, drains, gates, length, dummy):
+        """Finger pairs on a shared rail, one pair a drain, with a dummy gate at each end."""
+        regions = [rail, (length, dummy, 'above', 'left'), rail]
+        for drain, gate in zip(drains, gates):
+            side = gate[1] if isinstance(gate, tuple) else 'above'
+            net = gate[0] if isinstance(gate, tuple) else gate
+            regions += [(length, net, side), drain, (length, net, side), rail]
+        return regions + [(length, dummy, 'above', 'right'), rail]
+
+    def simple(name, pch, w, l, drain, gate, source, lvt=False, fingers=1):
+        regions = [source]
+        for i in range(fingers):
+            regions += [(l, gate), drain if i % 2 == 0 else source]
+        return transistor(name, w, regions, pch, lvt)
+
+    # INPUT PAIR
+    # four pairs of A B B A, ten-micron fingers, a shorted dummy at both ends
+    pattern = ['p', 'n', 'n', 'p'] * 4
+    pair = transistor('pair', 10.0, pairs('tail', [f'fold_{side}' for side in pattern],
+                                          ['inp' if side == 'p' else ('inn', 'below')
+                                           for side in pattern], 1, 'tail'), False, True,
+                      link='tail')
+
+    # NFET BIAS
+    # tail units split either side of the diode and the two bias sinks, half-width fingers
+    half = ['tail'] * (tail_units // 2)
+    bias = transistor('bias', 0.5, pairs('vss', half + ['pbias', 'ibias', 'pcas'] + half,
+                                         ['ibias'] * (tail_units + 3), 2, 'vss'), False)
+    mirror = transistor('mirror', 0.5, pairs('vss', ['mirror_p', 'mirror_n', 'mirror_n',
+                                                     'mirror_p'], ['mirror'] * 4, 2, 'vss'),
+                        False)
+
+    # FOLDING SOURCES
+    # p and n units in a point-symmetric order around the bias diode and the ncas source
+    left = (['p', 'n', 'n', 'p'] * fold_units)[:fold_units]
+    right = ['n' if side == 'p' else 'p' for side in left][::-1]
+    order = [f'fold_{side}' for side in left] + ['pbias', 'ncas'] + \
+        [f'fold_{side}' for side in right]
+    fold = transistor('fold', 1.0, pairs('vdd', order, ['pbias'] * len(order), 2, 'vdd'), True)
+
+    p_row = [fold,
+             simple('casp_p', True, 4.0, 1, 'mirror', 'pcas', 'fold_p', True, 2),
+             simple('casp_n', True, 4.0, 1, 'out', 'pcas', 'fold_n', True, 2),
+             simple('pcas', True, 0.42, 2, 'pcas', 'pcas', 'vdd', True),
+             simple('lift_source', True, 2.0, 4, 'clamp_lift', 'pbias', 'vdd')]
+    clamp_row = [simple('lift', True, 1.0, 1, 'vss', 'vrep', 'clamp_lift', True),
+                 simple('drop', True, 1.0, 1, 'clamp_ref', 'clamp_ref', 'clamp_lift', True,
+                        drops),
+                 simple('reference', True, 1.0, 0.5, 'clamp_gate', 'clamp_gate', 'clamp_ref',
+                        True, references),
+                 simple('clamp', True, 1.0, 0.5, 'clamp_drain', 'clamp_gate', 'out', True),
+                 simple('cmp_np', True, 0.84, 0.15, 'cmp_n', 'cmp', 'vdd'),
+                 simple('cmp_pp', True, 0.84, 0.15, 'cmp_p', 'cmp_n', 'vdd')]
+    pair_row = [pair, mim('inp_cap', 22, 22, 'inp', 'vss')]
+    n_row = [bias, mirror,
+             simple('casn_p', False, 1.0, 1, 'mirror', 'ncas', 'mirror_p', fingers=2),
+             simple('casn_n', False, 1.0, 1, 'out', 'ncas', 'mirror_n', fingers=2),
+             simple('ncas', False, 0.42, 4, 'ncas', 'ncas', 'vss'),
+             simple('ref_sink', False, 1.0, 16, 'clamp_gate', 'ibias', 'vss'),
+             simple('cmp_n', False, 0.42, 0.15, 'cmp_n', 'cmp', 'vss'),
+             simple('cmp_p', False, 0.42, 0.15, 'cmp_p', 'cmp_n', 'vss'),
+             simple('clamp_enable', False, 0.42, 0.15, 'clamp_drain', 'cmp_p', 'vss')]
+    for row in (clamp_row, p_row, pair_row, n_row):
+        block.row(row)
+    return block.build()
+
+
+CELLS = {'antalon_sw': antalon_sw, 'antalon_isrc': antalon_isrc, 'antalon_ota': antalon_ota}
 
 
 def main():

@@ -111,13 +111,4 @@ xref_sink clamp_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0
 xclamp clamp_drain clamp_gate out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp_enable clamp_drain cmp_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE ESTIMATES
-cw_out out vss 10f
-cw_inn inn vss 10f
-cw_inp inp vss 5f
-cw_tail tail vss 10f
-cw_fold_p fold_p vss 10f
-cw_fold_n fold_n vss 10f
-cw_mirror mirror vss 5f
-cw_clamp_gate clamp_gate vss 3f
 .ends antalon_ota
