@@ -54,8 +54,8 @@ VIA2_ENC = 0.085         # via2.5, m3.4 0.065
 VIA3_SIZE = 0.20         # via3.1
 STUB = 0.28              # m2 around via2, via2.4 0.04
 TRUNK = 0.40             # m3.1 0.3 around via2
-TRUNK_PITCH = 0.80       # m3.2 0.3
-SPINE_PITCH = 0.60       # m2.2 0.14
+TRUNK_PITCH = 1.00       # m3.2 0.3, wider to cut coupling between long trunks
+SPINE_PITCH = 1.20       # m4.2 0.3, wider to cut coupling between long spines
 ELEMENT_GAP = 1.0        # lvtn.3b 0.415 between lvt and other gates, implants 0.38
 CHANNEL_MARGIN = 0.6
 CAP_MARGIN = 1.6         # capm.2b_a bottom plate to other met3 1.2, Magic capm.11 1.34
@@ -242,6 +242,28 @@ def tap(name, length, pch_well, avoid=()):
     return element
 
 
+def merge(name, parts, bridge=None, gap=0.45):
+    """Parts side by side in one element; the columns of net bridge are joined in met1."""
+    element = Element(name)
+    x = 0.0
+    columns = []
+    for part in parts:
+        x0, _, x1, _ = part.bounds()
+        dx = snap(x - x0)
+        element.cell.add(gdstk.Reference(part.cell, (dx, 0)))
+        for net, px, py, direction in part.pins:
+            if net == bridge:
+                columns.append(px + dx)
+            else:
+                element.pins.append((net, snap(px + dx), py, direction))
+        element.well += [(a + dx, b, c + dx, d) for a, b, c, d in part.well]
+        element.kind = element.kind or part.kind
+        x += x1 - x0 + gap
+    if columns:
+        rect(element.cell, MET1, min(columns), 1.8, max(columns), 2.2)
+    return element
+
+
 def mim(name, width, length, top, bottom):
     """sky130_fd_pr__cap_mim_m3_1: capm over a met3 plate, the top plate in met4 through via3."""
     element = Element(name)
@@ -329,8 +351,27 @@ class Block:
         for channel, pins in enumerate(channel_pins):
             for net, *_ in pins:
                 nets.setdefault(net, set()).add(channel)
-        spined = sorted(n for n, c in nets.items() if len(c) > 1 or n in self.ports)
-        spine_x = {net: snap(-2.0 - SPINE_PITCH * i) for i, net in enumerate(spined)}
+        # met4 spines join a net's channels, each near the middle of its pins and clear of
+        # the capacitors
+        keepout = [(dx + e.bounds()[0] - 2.0, dx + e.bounds()[2] + 2.0)
+                   for placed, _, _ in rows for e, dx in placed if e.kind == 'cap']
+        wanted = {}
+        for pins in channel_pins:
+            for net, px, _, _ in pins:
+                wanted.setdefault(net, []).append(px)
+        spine_x = {}
+        last = None
+        for net in sorted((n for n, c in nets.items() if len(c) > 1),
+                          key=lambda n: sorted(wanted[n])[len(wanted[n]) // 2]):
+            x = sorted(wanted[net])[len(wanted[net]) // 2]
+            if last is not None:
+                x = max(x, last + SPINE_PITCH)
+            for lo, hi in keepout:
+                if lo < x < hi:
+                    x = hi
+            spine_x[net] = last = snap(x)
+        ring_x = snap(min(dx + e.bounds()[0] for placed, _, _ in rows for e, dx in placed) - 2.0)
+        ring_channel = max(nets['vss'])
 
         # tracks: a stub coming down must land above any stub coming up at its x
         tracks = []
@@ -341,7 +382,9 @@ class Block:
                 span[net] = (min(lo, px), max(hi, px))
             for net in span:
                 if net in spine_x:
-                    span[net] = (spine_x[net], span[net][1])
+                    span[net] = (min(span[net][0], spine_x[net]), max(span[net][1], spine_x[net]))
+            if channel == ring_channel:
+                span['vss'] = (ring_x, span['vss'][1])
             above = {net: set() for net in span}
             constraint = {}
             for net, px, _, index in pins:
@@ -417,28 +460,29 @@ class Block:
                     lo, hi = (lo + hi) / 2 - 0.15, (lo + hi) / 2 + 0.15
                 rect(top, MET3, lo - TRUNK / 2, ty - TRUNK / 2, hi + TRUNK / 2, ty + TRUNK / 2)
                 if net in spine_x:
-                    via_stack(top, spine_x[net], ty, 2, 3)
+                    via_stack(top, spine_x[net], ty, 3, 4)
 
         for net, sx in spine_x.items():
             ys = [track_y[c][net] for c in nets[net]]
-            rect(top, MET2, sx - STUB / 2, min(ys) - 0.2, sx + STUB / 2, max(ys) + 0.2)
+            rect(top, MET4, sx - TRUNK / 2, min(ys) - 0.2, sx + TRUNK / 2, max(ys) + 0.2)
 
         # ports on their trunks
         for net in self.ports:
             channel = min(nets[net])
             ty = track_y[channel][net]
-            sx = spine_x[net]
+            lo, hi = tracks[channel][1][net]
+            sx = spine_x.get(net, snap((lo + hi) / 2))
             rect(top, PIN[MET3], sx - TRUNK / 2, ty - TRUNK / 2, sx + TRUNK / 2, ty + TRUNK / 2)
             top.add(gdstk.Label(net, (sx, ty), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
 
-        self.guard_ring(top, spine_x, track_y, nets)
+        self.guard_ring(top, ring_x, track_y[ring_channel]['vss'])
         top.flatten()
         return top
 
-    def guard_ring(self, top, spine_x, track_y, nets):
-        """p+ ring in the substrate around the block, tied to the vss spine."""
+    def guard_ring(self, top, ring_x, vss_y):
+        """p+ ring in the substrate around the block, tied to a vss trunk on its left side."""
         (x0, y0), (x1, y1) = top.bounding_box()
-        x0, y0, x1, y1 = x0 - 1.5, y0 - 1.5, x1 + 1.5, y1 + 1.5
+        x0, y0, x1, y1 = ring_x - RING / 2, y0 - 1.5, x1 + 1.5, y1 + 1.5
         for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
                                    (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
             rect(top, TAP, bx0, by0, bx1, by1)
@@ -452,10 +496,7 @@ class Block:
                 cx, cy = (c, (by0 + by1) / 2) if horizontal else ((bx0 + bx1) / 2, c)
                 centred(top, LICON, cx, cy, CONTACT)
                 centred(top, MCON, cx, cy, CONTACT)
-        sx = spine_x['vss']
-        ys = [track_y[c]['vss'] for c in nets['vss']]
-        rect(top, MET2, sx - STUB / 2, y0 + RING / 2 - 0.2, sx + STUB / 2, min(ys))
-        centred(top, VIA1, sx, y0 + RING / 2, VIA1_SIZE)
+        via_stack(top, ring_x, vss_y, 1, 3)
 
 
 def check_stubs(stubs):
@@ -485,8 +526,8 @@ def antalon_sw():
         supply = 'vdd' if pch else 'vss'
         return transistor(name, width, [supply, (0.15, control), output], pch)
 
-    p_row = [             transistor('pre_p', 5.0, fingers(6, 'sense', 'pre_n', 'vcm', 0.35), True, True),
-             transistor('fbl_p', 5.0, fingers(3, 'sense', 'fbl_n', 'otaout', 0.35), True, True),
+    p_row = [transistor('pre_p', 7.5, fingers(4, 'sense', 'pre_n', 'vcm', 0.35), True, True),
+             transistor('fbl_p', 7.5, fingers(2, 'sense', 'fbl_n', 'otaout', 0.35), True, True),
              transistor('fb_p', 1.0, fingers(1, 'sense', 'fb_n', 'otaout', 0.35), True, True),
              transistor('refc_p', 1.0, fingers(1, 'otainp', 'ref_p', 'vcm', 0.35), True, True),
              transistor('reft_p', 1.0, fingers(1, 'otainp', 'ref_n', 'vth', 0.35), True, True),
@@ -498,8 +539,8 @@ def antalon_sw():
              inverter('fb_t_p', True, 0.84, 'fb_n', 'fb_p'),
              inverter('ref_b_p', True, 0.84, 'ref', 'ref_n'),
              inverter('ref_t_p', True, 0.84, 'ref_n', 'ref_p')]
-    n_row = [             transistor('pre_n', 5.0, fingers(6, 'sense', 'pre_p', 'vcm', 0.35), False, True),
-             transistor('fbl_n', 5.0, fingers(3, 'sense', 'fbl_p', 'otaout', 0.35), False, True),
+    n_row = [transistor('pre_n', 7.5, fingers(4, 'sense', 'pre_p', 'vcm', 0.35), False, True),
+             transistor('fbl_n', 7.5, fingers(2, 'sense', 'fbl_p', 'otaout', 0.35), False, True),
              transistor('fb_n', 1.0, fingers(1, 'sense', 'fb_p', 'otaout', 0.35), False, True),
              transistor('refc_n', 1.0, fingers(1, 'otainp', 'ref_n', 'vcm', 0.35), False, True),
              transistor('reft_n', 1.0, fingers(1, 'otainp', 'ref_p', 'vth', 0.35), False, True),
@@ -526,10 +567,10 @@ def antalon_isrc():
     block = Block('antalon_isrc', ['iref', 'out', 'chg', 'chgh', 'ibias', 'vdd', 'vss'])
 
     def core(name, gate, drain):
-        source = f'{name}_source'
-        return transistor(name, 4.0, ['vdd', (20, gate), None, (20, gate), None, (20, gate),
-                                      source, (1, gate), drain, (1, gate), source], True,
-                          link=source)
+        main = transistor(f'{name}_main', 4.0, ['vdd', (20, gate), None, (20, gate), None,
+                                                (20, gate), 'source'], True)
+        cascode = transistor(f'{name}_cascode', 8.0, ['source', (1, gate), drain], True)
+        return merge(name, [main, cascode], bridge='source')
 
     def unit(name, select_out, select_dump):
         common = f'{name}_common'
@@ -612,26 +653,55 @@ def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
                                            for side in pattern], 1, 'tail'), False, True,
                       link='tail')
 
+    def shared(name, pch, w, l, rail, drains, gate, lvt=False, dummy=None):
+        """Unit devices on a shared source rail, two fingers a drain column.
+
+        A drain given as (net,) is a single finger and may stand only at an end of the strip.
+        Rail columns at the ends get a shorted dummy of the rail when one is named.
+        """
+        regions = []
+        for index, net in enumerate(drains):
+            if isinstance(net, tuple):
+                regions += [net[0], (l, gate), rail] if index == 0 else [(l, gate), net[0]]
+                continue
+            if not regions:
+                regions = [rail] + ([(l, dummy, 'above', 'left'), rail] if dummy else [])
+            regions += [(l, gate), net, (l, gate), rail]
+        if dummy and regions[-1] == rail:
+            regions += [(l, dummy, 'above', 'right'), rail]
+        return transistor(name, w, regions, pch, lvt)
+
+    def split(units, net):
+        """Drain columns for a count of units, with a single finger at the start if it is odd."""
+        return ([(net,)] if units % 2 else []) + [net] * (units // 2)
+
     # NFET BIAS
-    # tail units split either side of the diode and the two bias sinks, half-width fingers
-    half = ['tail'] * (tail_units // 2)
-    bias = transistor('bias', 0.5, pairs('vss', half + ['pbias', 'ibias', 'pcas'] + half,
-                                         ['ibias'] * (tail_units + 3), 2, 'vss'), False)
-    mirror = transistor('mirror', 0.5, pairs('vss', ['mirror_p', 'mirror_n', 'mirror_n',
-                                                     'mirror_p'], ['mirror'] * 4, 2, 'vss'),
-                        False)
+    # the tail units in two halves either side of the diode and the bias sinks
+    left_units = (tail_units + 1) // 2
+    tail_left = shared('tail_left', False, 1.0, 2, 'vss', split(left_units, 'tail'), 'ibias',
+                       dummy='vss')
+    tail_right = shared('tail_right', False, 1.0, 2, 'vss',
+                        split(tail_units - left_units, 'tail')[::-1], 'ibias', dummy='vss')
+    diode = transistor('diode', 1.0, ['pbias', (2, 'ibias'), 'vss', (2, 'ibias'), 'ibias'],
+                       False)
+    pcas_sink = simple('pcas_sink', False, 1.0, 2, 'pcas', 'ibias', 'vss')
+    mirror = transistor('mirror', 2.0, ['mirror_p', (2, 'mirror'), 'vss', (2, 'mirror'),
+                                        'mirror_n'], False)
 
     # FOLDING SOURCES
-    # p and n units in a point-symmetric order around the bias diode and the ncas source
-    left = (['p', 'n', 'n', 'p'] * fold_units)[:fold_units]
-    right = ['n' if side == 'p' else 'p' for side in left][::-1]
-    order = [f'fold_{side}' for side in left] + ['pbias', 'ncas'] + \
-        [f'fold_{side}' for side in right]
-    fold = transistor('fold', 1.0, pairs('vdd', order, ['pbias'] * len(order), 2, 'vdd'), True)
+    # point-symmetric p and n columns, single fingers at the ends when the count is odd
+    if fold_units % 2:
+        columns = [('fold_p',)] + ['fold_n', 'fold_p'] * (fold_units // 2) + [('fold_n',)]
+    else:
+        columns = ['fold_p', 'fold_n', 'fold_n', 'fold_p'] * (fold_units // 4) + \
+            ['fold_p', 'fold_n'] * (fold_units % 4 // 2)
+    fold = shared('fold', True, 2.0, 2, 'vdd', columns, 'pbias')
+    fold_diode = transistor('fold_diode', 2.0, ['pbias', (2, 'pbias'), 'vdd', (2, 'pbias'),
+                                                'ncas'], True)
 
-    p_row = [fold,
-             simple('casp_p', True, 4.0, 1, 'mirror', 'pcas', 'fold_p', True, 2),
-             simple('casp_n', True, 4.0, 1, 'out', 'pcas', 'fold_n', True, 2),
+    p_row = [fold, fold_diode,
+             simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
+             simple('casp_n', True, 8.0, 1, 'out', 'pcas', 'fold_n', True),
              simple('pcas', True, 0.42, 2, 'pcas', 'pcas', 'vdd', True),
              simple('lift_source', True, 2.0, 4, 'clamp_lift', 'pbias', 'vdd')]
     clamp_row = [simple('lift', True, 1.0, 1, 'vss', 'vrep', 'clamp_lift', True),
@@ -643,9 +713,9 @@ def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
                  simple('cmp_np', True, 0.84, 0.15, 'cmp_n', 'cmp', 'vdd'),
                  simple('cmp_pp', True, 0.84, 0.15, 'cmp_p', 'cmp_n', 'vdd')]
     pair_row = [pair, mim('inp_cap', 22, 22, 'inp', 'vss')]
-    n_row = [bias, mirror,
-             simple('casn_p', False, 1.0, 1, 'mirror', 'ncas', 'mirror_p', fingers=2),
-             simple('casn_n', False, 1.0, 1, 'out', 'ncas', 'mirror_n', fingers=2),
+    n_row = [tail_left, diode, pcas_sink, tail_right, mirror,
+             simple('casn_p', False, 2.0, 1, 'mirror', 'ncas', 'mirror_p'),
+             simple('casn_n', False, 2.0, 1, 'out', 'ncas', 'mirror_n'),
              simple('ncas', False, 0.42, 4, 'ncas', 'ncas', 'vss'),
              simple('ref_sink', False, 1.0, 16, 'clamp_gate', 'ibias', 'vss'),
              simple('cmp_n', False, 0.42, 0.15, 'cmp_n', 'cmp', 'vss'),
