@@ -1,0 +1,24 @@
+Fingers narrower than the schematic's devices
+=============================================
+
+The first draft of the core layout split devices into narrower fingers to make the matched groups
+interdigitate: the OTA's 2/2 folding sources as two 1/2 fingers, its 1/2 tail and bias units as two
+0.5/2 fingers, its 2/2 mirror as four 0.5/2 fingers and its 2/1 nfet cascodes as two 1/1 fingers,
+the current source's 8/1 cascode as two 4/1 fingers, and sw_pre's 30 um pair as six 5 um fingers.
+LVS matched, because netgen merges parallel fingers.
+
+In the OTA's own bench (`ota_follower` in `signoff/antalon_core.toml`, 30 mismatch samples at each
+corner, extracted layout), the worst phase margin was 52.5 degrees (ss_cold, sample 16) and the DC
+gain spread over 70.1 dB to 72.7 dB. The schematic gave 65.5 degrees and 72.3 dB to 73.3 dB with
+the same seeds. sw_pre read 437 Ohm at ss_cold against 420 Ohm on the schematic.
+
+The kit's models are binned by width, and every finger is simulated with the bin of its own width.
+A 0.5 um or 1 um finger is a different device from the 1 um or 2 um one that the schematic was
+sized with (threshold and narrow-width terms), so the extracted OTA ran with other branch currents
+and less headroom in its mirror.
+
+Every finger is now as wide as its schematic device, or in the same bin (sw_pre and sw_fb's large
+pair as 7.5 um fingers, in the bin from 7 um up with 30 um and 15 um). Groups share a source rail
+with two fingers a drain column, single fingers at the strip ends, and the current source's cascode
+is its own 8 um strip beside the main stack. With that, the worst phase margin was 61.3 degrees
+(ss_cold, sample 11), the DC gain 72.1 dB to 73.3 dB, and sw_pre 423 Ohm at ss_cold.
