@@ -24,8 +24,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET2: (69, 16), MET3: (70, 16)}
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 
 # RULES
 # names of the kit's KLayout deck (sky130A_mr.drc) and Magic's tech file
@@ -121,7 +121,7 @@ def via_stack(cell, x, y, bottom, top):
 
 
 def contact_column(cell, x, y0, y1, enclosure):
-    """Licons, li, mcons and met1 over a diffusion or tap column; returns the met1 span."""
+    """Licons, li, mcons and met1 over a diffusion column; returns the lowest mcon's height."""
     cuts = spread(y0 + enclosure, y1 - enclosure, CONTACT, CONTACT_PITCH)
     for cy in cuts:
         centred(cell, LICON, x, cy, CONTACT)
@@ -142,8 +142,8 @@ def transistor(name, w, regions, pch, lvt=False, link=None):
     regions alternates diffusion and gates: a diffusion is a net name (contacted) or None (a bare
     node between series gates); a gate is (length, net) with its poly bar and contact above, or
     (length, net, 'below') with its bar below and its contact past the strip's right end. Gates of
-    one net and side share a bar unless a fourth item tags them apart. The
-    columns of the net link are strapped in met2 across the top of the strip.
+    one net and side share a bar unless a fourth item tags them apart. The columns of the net link
+    are strapped in met2 across the top of the strip.
     """
     element = Element(name)
     cell = element.cell
@@ -294,9 +294,10 @@ def mim(name, width, length, top, bottom):
 class Block:
     """Rows of elements with a routing channel above every row and below the last."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, even=()):
         self.name = name
         self.ports = ports
+        self.even = even         # channels made as high as the highest of them
         self.rows = []
 
     def row(self, elements, gap=ELEMENT_GAP, at=None):
@@ -325,7 +326,8 @@ class Block:
             strip.cell = gdstk.Cell(strip.cell.name).add(
                 gdstk.Reference(strip.cell, (0, snap(y1 + 0.5))))
             strip.pins = [(n, px, snap(py + y1 + 0.5), d) for n, px, py, d in strip.pins]
-            strip.well = [(a, b + snap(y1 + 0.5), c, d + snap(y1 + 0.5)) for a, b, c, d in strip.well]
+            strip.well = [(a, b + snap(y1 + 0.5), c, d + snap(y1 + 0.5))
+                          for a, b, c, d in strip.well]
             placed.append((strip, snap(x0 + 0.2)))
             placed_rows.append(placed)
 
@@ -418,8 +420,10 @@ class Block:
         y = 0.0
         row_y = []
         track_y = []
+        most = max([tracks[index][2] for index in self.even], default=0)
         for index in range(len(rows) + 1):
             assignment, span, count = tracks[index]
+            count = most if index in self.even else count
             height = CHANNEL_MARGIN * 2 + count * TRUNK_PITCH
             track_y.append({net: snap(y - CHANNEL_MARGIN - TRUNK_PITCH * (count - 1 - t)
                                        - TRUNK_PITCH / 2) for net, t in assignment.items()})
@@ -472,8 +476,8 @@ class Block:
             ty = track_y[channel][net]
             lo, hi = tracks[channel][1][net]
             sx = spine_x.get(net, snap((lo + hi) / 2))
-            rect(top, PIN[MET3], sx - TRUNK / 2, ty - TRUNK / 2, sx + TRUNK / 2, ty + TRUNK / 2)
-            top.add(gdstk.Label(net, (sx, ty), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
+            rect(top, MET3_PIN, sx - TRUNK / 2, ty - TRUNK / 2, sx + TRUNK / 2, ty + TRUNK / 2)
+            top.add(gdstk.Label(net, (sx, ty), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
         self.guard_ring(top, ring_x, track_y[ring_channel]['vss'])
         top.flatten()
@@ -564,7 +568,9 @@ def antalon_sw():
 
 
 def antalon_isrc():
-    block = Block('antalon_isrc', ['iref', 'out', 'chg', 'chgh', 'ibias', 'vdd', 'vss'])
+    # equal channels above and below the centre row keep the ring's pitch even
+    block = Block('antalon_isrc', ['iref', 'out', 'chg', 'chgh', 'ibias', 'vdd', 'vss'],
+                  even=(2, 3))
 
     def core(name, gate, drain):
         main = transistor(f'{name}_main', 4.0, ['vdd', (20, gate), None, (20, gate), None,

@@ -12,13 +12,15 @@ corner, extracted layout), the worst phase margin was 52.5 degrees (ss_cold, sam
 gain spread over 70.1 dB to 72.7 dB. The schematic gave 65.5 degrees and 72.3 dB to 73.3 dB with
 the same seeds. sw_pre read 437 Ohm at ss_cold against 420 Ohm on the schematic.
 
-The kit's models are binned by width, and every finger is simulated with the bin of its own width.
-A 0.5 um or 1 um finger is a different device from the 1 um or 2 um one that the schematic was
-sized with (threshold and narrow-width terms), so the extracted OTA ran with other branch currents
-and less headroom in its mirror.
+The kit's continuous models, which signoff simulates, change the threshold and other terms with
+width, and every extracted finger is a device of its own width. A 0.5 um or 1 um finger is not the
+1 um or 2 um device that the schematic was sized with, so the extracted OTA ran with other branch
+currents and less headroom in its mirror. The failure note on mirror ratios met the same width
+dependence in the circuit.
 
-Every finger is now as wide as its schematic device, or in the same bin (sw_pre and sw_fb's large
-pair as 7.5 um fingers, in the bin from 7 um up with 30 um and 15 um). Groups share a source rail
+Every finger of the OTA and the current source is now as wide as its schematic device. The wide
+switches of antalon_sw use 7.5 um fingers, where the width dependence has mostly flattened (sw_pre
+reads 423 Ohm against 420 Ohm on the schematic). Groups share a source rail
 with two fingers a drain column, single fingers at the strip ends, and the current source's cascode
 is its own 8 um strip beside the main stack. With that, the worst phase margin was 61.3 degrees
 (ss_cold, sample 11), the DC gain 72.1 dB to 73.3 dB, and sw_pre 423 Ohm at ss_cold.
