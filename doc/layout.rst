@@ -70,13 +70,21 @@ Each block has one row of its own, on a bench in ``tb/core`` that holds that blo
 Row                 Limit               tt               ss_cold          ff_hot
 ==================  ==================  ===============  ===============  ===============
 ota_phase_margin    at least 60 deg     65.6 to 76.7     61.3 to 76.5     68.3 to 77.3
-isrc_current_ratio  7.84 to 8.16        7.982 to 8.026   7.980 to 8.029   7.982 to 8.024
+isrc_current_ratio  7.84 to 8.16        7.975 to 8.026   7.972 to 8.028   7.977 to 8.024
 sw_pre_ron          at most 500 Ohm     242              423              193
 ==================  ==================  ===============  ===============  ===============
 
 The first two rows give the least and greatest of 30 mismatch samples at each corner. The OTA's
 bench closes the follower through a 13 um high-resistance poly resistor (about 15 kOhm at tt) in
 place of the small sw_fb, into 5 pF, with 1 uA of bench bias.
+
+The three cells also carry their layout keys in ``signoff/antalon.toml``, so the front-end benches
+there simulate the extracted netlists, with antalon_comp_out still its schematic. On this layout,
+``signoff sim signoff/antalon.toml isrc --corner tt -j 2`` gave a current ratio of 7.998 on average
+over its 30 mismatch samples (7.976 to 8.026, and 7.960 to 8.036 as the row's 3 sigma), and
+``signoff sim signoff/antalon.toml stability --corner tt,ss_cold,ff_hot -j 2`` gave a follower
+phase margin of 67.8 degrees at worst (ss_cold, 5 pF), against 69.5 degrees on the schematic with
+its estimated wire loads.
 
 What is not drawn
 -----------------
