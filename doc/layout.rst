@@ -43,9 +43,8 @@ Matching
 
 Every finger of the OTA and the current source is as wide as its schematic device, because a
 narrower finger is simulated as a different device (see the failure note on finger widths). The
-wide switches of antalon_sw use 7.5 um fingers. The counts of
-tail units, folding units, drop devices and reference devices are arguments of the OTA's cell
-function.
+wide switches of antalon_sw use 7.5 um fingers. The counts of tail units, folding units, drop
+devices and reference devices are arguments of the OTA's cell function.
 
 Sizes and checks
 ----------------
@@ -84,7 +83,13 @@ there simulate the extracted netlists, with antalon_comp_out still its schematic
 over its 30 mismatch samples (7.976 to 8.026, and 7.960 to 8.036 as the row's 3 sigma), and
 ``signoff sim signoff/antalon.toml stability --corner tt,ss_cold,ff_hot -j 2`` gave a follower
 phase margin of 67.8 degrees at worst (ss_cold, 5 pF), against 69.5 degrees on the schematic with
-its estimated wire loads.
+its estimated wire loads. One conv_low run at each corner (no mismatch) gave a count error of 0.45
+periods at tt, 0.31 at ss_cold and 0.24 at ff_hot, and a ratio error of 0.07% at worst.
+
+The offset bench reads the clamp's drain current by its device name in the schematic. The
+extracted OTA renumbers its devices, so that bench stops with an ngspice error on this layout
+(``signoff sim signoff/antalon.toml offset --corner tt --samples 0``) until it measures the current
+at a source of its own.
 
 What is not drawn
 -----------------
