@@ -1,9 +1,9 @@
 PYTHON ?= python3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps clean
+.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps gds layout-png clean
 
-all: cosim synth
+all: cosim synth gds
 
 include mk/logic.mk
 
@@ -49,3 +49,13 @@ slow-ramps: all
 
 clean:
 	rm -rf build
+
+# DRAWN CORE
+# one GDS a cell under build/gds; the picture is committed with its generator
+PYTHON_EXE ?= python3
+
+gds:
+	$(PYTHON) layout/antalon_core.py build/gds
+
+layout-png: gds
+	$(PYTHON_EXE) layout/picture.py build/gds doc/layout.png
