@@ -45,10 +45,15 @@ varm arm 0 0
 vforce force 0 1.2
 rforce force sense 1e12
 
+* OUTPUT HOLD
+* Holds the OTA output at vrep in the trip-point search (1 Ohm), and is open in the transient. Its
+* current is the OTA's output current at the trip level, so the clamp is read at this source.
+vhold hold 0 0.7
+rhold hold otaout 1e12
+
 .control
 set num_threads=1
-save v(vdd) v(sense) v(vcm) v(vth) v(otaout) v(vrep) v(otainp) v(fb) v(ref) v(cmp) v(arm)
-+ @m.xota.xclamp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(sense) v(vcm) v(vth) v(otaout) v(vrep) v(otainp) v(fb) v(ref) v(cmp) v(arm) i(vhold)
 
 * AUTO-ZERO
 tran 2n 20.75u
@@ -60,9 +65,11 @@ meas tran fb_after find v(fb) at=20.7u
 
 * STATIC TRIP POINT
 * Reference at VTH, follower and charge switches open, latch armed as in a charge. The trip point
-* is where out crosses vrep, found by bisection on SENSE, once with the clamp and once without.
-* Each step is one operating point. The sign-off tool runs ngspice in HSPICE mode, where a DC
-* sweep also solves every point from scratch, at about 0.25 s a point here.
+* is the SENSE level at which the OTA, its output held at vrep, delivers no current. With the output
+* held the OTA is a linear transconductor, so a secant search from 1.19 V and 1.21 V converges in a
+* few operating points. It stops once a step is under 10 uV, a hundredth of the 1 mV that the
+* offset rows judge; a search that does not get there gives no figures. The sign-off tool runs
+* ngspice in HSPICE mode, where each operating point is solved from scratch (about 0.25 s here).
 let supply = v(vdd)[0]
 let stored = sense_held - vcm_held
 let fb_closed = (fb_before gt 0.9 * supply) and (fb_after lt 0.1 * supply)
@@ -76,6 +83,15 @@ alter vref dc = supply
 alter varm dc = supply
 alter vfb dc = 0
 alter vpre dc = 0
+alter vcmp dc = supply
+op
+let replica = v(vrep)
+set result = $curplot
+setplot $state
+let replica = {$result}.replica
+destroy $result
+alter vhold dc = replica
+alter rhold = 1
 let controls_ok = 1
 foreach clamp_enabled 1 0
   if $clamp_enabled = 1
@@ -83,60 +99,70 @@ foreach clamp_enabled 1 0
   else
     alter vcmp dc = 0
   end
-  let low = 1.18
-  let high = 1.22
-  let bracket = 1
+  let previous = 1.19
+  let latest = 1.21
   let step = 0
-  while step < 20
-    let middle = (low + high) / 2
+  let converged = 0
+  let bracket = 1
+  while (step < 8) and (converged = 0)
+    let middle = latest
     if step = 0
-      let middle = low
-    end
-    if step = 1
-      let middle = high
+      let middle = previous
     end
     alter vforce dc = middle
     op
-    let over = v(otaout) - v(vrep)
-    let clamp_current = @m.xota.xclamp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let into_out = -i(vhold)
+    let held = abs(v(otaout) - v(vrep))
     let levels = (v(ref) gt 0.9 * {$state}.supply) and (v(arm) gt 0.9 * {$state}.supply) and (v(fb) lt 0.1 * {$state}.supply)
     let cmp_level = v(cmp) / {$state}.supply
     set result = $curplot
     setplot $state
-    let over_now = {$result}.over
-    let controls_ok = controls_ok and {$result}.levels
+    let current_now = {$result}.into_out
+    let controls_ok = controls_ok and {$result}.levels and ({$result}.held lt 1e-4)
     if $clamp_enabled = 1
       let controls_ok = controls_ok and ({$result}.cmp_level gt 0.9)
     else
       let controls_ok = controls_ok and ({$result}.cmp_level lt 0.1)
     end
+    let trip_vth = {$result}.v(vth)
+    destroy $result
     if step = 0
-      let bracket = bracket and (over_now gt 0)
+      let bracket = bracket and (current_now lt 0)
+      let current_previous = current_now
     end
     if step = 1
-      let bracket = bracket and (over_now lt 0)
+      let bracket = bracket and (current_now gt 0)
     end
-    if step > 1
-      if over_now > 0
-        let low = middle
-      else
-        let high = middle
-      end
+    if step > 0
+      let next = latest - current_now * (latest - previous) / (current_now - current_previous)
+      let converged = abs(next - latest) lt 1e-5
+      let previous = latest
+      let current_previous = current_now
+      let latest = next
     end
-    let trip_vth = {$result}.v(vth)
-    let trip_clamp = {$result}.clamp_current
-    destroy $result
     let step = step + 1
   end
   if $clamp_enabled = 1
-    let trip_on = (low + high) / 2 - trip_vth
-    let clamp_on = trip_clamp
-    let bracket_on = bracket
+    let trip_on = latest - trip_vth
+    let bracket_on = bracket and converged
+    let sense_on = middle
+    let current_on = current_now
   else
-    let trip_off = (low + high) / 2 - trip_vth
-    let bracket_off = bracket
+    let trip_off = latest - trip_vth
+    let bracket_off = bracket and converged
   end
 end
+
+* CLAMP CURRENT
+* The output current with the clamp disabled, at the last SENSE level of the search with it
+* enabled. The difference is the clamp's own current at out = vrep.
+alter vforce dc = sense_on
+op
+let into_out = -i(vhold)
+set result = $curplot
+setplot $state
+let clamp_on = current_on - {$result}.into_out
+destroy $result
 
 * FIGURES
 let stored_offset_mv = 1e3 * stored
@@ -151,7 +177,7 @@ if fb_closed & controls_ok & bracket_on & bracket_off
   print clamp_current_na
   print clamp_shift_mv
 else
-  echo "offset: the controls were not in their auto-zero and charge states, or the trip was outside 1.18 V to 1.22 V, no figures"
+  echo "offset: the controls were not in their auto-zero and charge states, or the trip was outside 1.19 V to 1.21 V or not found to 10 uV, no figures"
 end
 .endc
 .end

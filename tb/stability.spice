@@ -5,6 +5,7 @@
 .include $ROOT/spice/antalon_sw.spice
 
 .param csense=5e-12
+.param high_range=0
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -27,10 +28,12 @@ xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
 
 * HELD CONTROLS
-* auto-zero on the low range, small sw_fb closed and every other switch open
+* Auto-zero with the small sw_fb closed and every other switch open. high_range = 1 also closes
+* the large sw_fb, as in a high-range auto-zero.
 vpre pre 0 0
 vfb fb 0 {vdd}
-vfbl fbl 0 0
+vfbl fbl 0 {high_range * vdd}
+vrange range_flag 0 {high_range}
 vref ref 0 0
 vchg chg 0 0
 vchgh chgh 0 0
@@ -48,10 +51,11 @@ vprobe probe 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(sense) v(inn) v(vcm) v(fb) v(cmp)
+save v(sense) v(inn) v(vcm) v(fb) v(fbl) v(cmp) v(range_flag)
 op
 let settled = abs(v(sense) - v(vcm))
 let fb_level = v(fb) / v(vcm)
+let fbl_ok = abs(v(fbl) / v(fb) - v(range_flag)) lt 0.1
 let cmp_level = v(cmp)
 
 ac dec 40 10 1g
@@ -63,10 +67,11 @@ meas ac unity_phase find loop_phase when loop_db=0 fall=1
 meas ac low_db find loop_db at=10
 
 * FIGURES
-* The follower must hold SENSE within 10 mV of VCM at the operating point, or the loop never closed.
+* The follower must hold SENSE within 10 mV of VCM at the operating point, or the loop never closed,
+* and the large sw_fb must be in the state that high_range asks for.
 let phase_margin_deg = 180 + unity_phase
 let dc_gain_db = low_db
-if op1.settled < 0.01 & op1.fb_level > 1.5 & op1.cmp_level < 0.1
+if op1.settled < 0.01 & op1.fb_level > 1.5 & op1.cmp_level < 0.1 & op1.fbl_ok
   print phase_margin_deg
   print unity_gain_hz
   print dc_gain_db
