@@ -51,11 +51,11 @@ xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8
 xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
-* Narrow long lvt diodes sit 0.32 V to 0.41 V above the cascode's own VSG, which is the folding
+* Narrow long lvt diodes sit 0.28 V to 0.37 V above the cascode's own VSG, which is the folding
 * sources' VSD. A cascode gate error moves only headroom, so each leg carries a single unit.
 xpcas_sink pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcas1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpcas2 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcas1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcas2 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two in series leave the mirror 0.27 V to 0.31 V of VDS
 xncas_source ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncas1 ncas ncas ncas_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
