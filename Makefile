@@ -40,3 +40,12 @@ settle-high: all
 
 clean:
 	rm -rf build
+
+# MISMATCH RECORD
+# 300 samples of the offset and stability benches at tt, outside CI; a miss is recorded, not hidden
+.PHONY: mismatch-300
+mismatch-300:
+	signoff sim signoff/antalon.toml offset stability --corner tt --samples 300 -j 3 --out build/mismatch-300 \
+		|| echo "mismatch-300: signoff sim reported a miss or a failed run, see doc/runs/mismatch_300_tt.txt"
+	$(PYTHON) tb/runs/mismatch_summary.py build/mismatch-300/spec/values.csv doc/runs/mismatch_300_tt.txt \
+		residual_offset_every_sample follower_pm_mismatch --samples 300 --target $@
