@@ -9,18 +9,38 @@ serves as the unity-gain follower during auto-zero and as the open-loop comparat
 charge. inp is the non-inverting input (VCM in auto-zero, VTH in the charge) and inn is SENSE, so
 the output is high while SENSE ramps up towards VTH and falls at the trip.
 
-Every bias comes from the 1 uA that antalon_isrc sources into ``ibias``, where an nfet_01v8 1/2
-diode sinks it. All mirrors are counts of unit devices of the diode's own size (nfet 1/2 and
-pfet_01v8 2/2), because a wide device does not scale with W in the kit's models (see the failure
-note on mirror widths). Twelve nfet units make the 12 uA tail. Seven pfet units on each folding
-node give 7 uA, which leaves 1 uA in each cascode branch at balance. The pfet cascodes are lvt
-8/1, the nfet cascodes nfet_01v8 2/1, and the bottom mirror is 2/2 with its gates on the cascode
-drain. Two narrow diodes set the cascode gates, and they leave the folding sources 0.28 V to 0.36 V
-of VSD and the mirror 0.18 V to 0.20 V of VDS over the three corners.
+Each cascode branch carries the folding current less half the tail, so it is the small difference
+of two large mirrored currents. The bias is built so that this difference is both large and well
+matched:
+
+- Every bias comes from the 1 uA that antalon_isrc sources into ``ibias``. Two nfet_01v8 1/8
+  units, diode-connected, sink it at 0.5 uA each (gm/ID about 11 at tt).
+- Twenty-four of the same units make the 12 uA tail. Two more sink 1 uA from two pfet_01v8 4/8
+  diode units (gm/ID 10 at tt), and seventeen pfet units on each folding node give 8.5 uA.
+- That leaves 2.5 uA in each cascode branch by design. We measured 2.37 uA to 2.53 uA (table
+  below).
+- Every mirror is a count of units of one size, because a wide device does not scale with W in
+  the kit's models (see the failure note on mirror widths). The reference diode, the pfet diode
+  and its sink are two units each, so no single device sets a branch current (see the failure
+  note on starved cascode branches).
+
+The pfet cascodes are lvt 8/1, the nfet cascodes nfet_01v8 4/1, and the bottom mirror is 4/4 with
+its gates on the cascode drain. The pfet cascode gate comes from two lvt 0.42/10 diodes in
+parallel on one nfet unit, and the nfet cascode gate from two nfet 0.42/8 in series on one pfet
+unit. They leave the folding sources 0.28 V to 0.37 V of VSD and the mirror 0.27 V to 0.31 V of VDS
+over the three corners. A cascode gate error moves only headroom, so these legs carry a single
+unit each.
 
 The pair is 160 um a side (four 40/1 fingers) and runs in weak inversion, at gm/ID 22 at ff_hot by
 the nfet_01v8_lvt table. A 1 pF MIM capacitor holds inp steady against the tail's swing, which the
 pair's gate capacitance would otherwise couple into inp through sw_ref.
+
+The layout must match these groups, as the netlist lists them:
+
+- nfet units: ``xbias``, ``xtail``, ``xpbias_sink``, ``xpcas_sink``, ``xref_sink``
+- pfet units: ``xpbias``, ``xfold_p``, ``xfold_n``, ``xncas_source``, ``xlift_source``
+- the input fingers ``xinp`` and ``xinn``, interdigitated
+- ``xcasp_p`` with ``xcasp_n``, ``xcasn_p`` with ``xcasn_n``, ``xmir_p`` with ``xmir_n``
 
 Clamp
 -----
@@ -29,16 +49,16 @@ While ``cmp`` is high, a pfet clamp (``xclamp``) from ``out`` to vss holds the o
 inverter's threshold, so the trip does not wait for a swing from the rail. Its gate comes from a
 reference chain that loads ``vrep`` only with the gate of ``xlift``:
 
-- ``xlift`` (lvt 1/1) follows vrep up by one VSG.
+- ``xlift`` (lvt 1/1) follows vrep up by one VSG, on one pfet unit (0.5 uA).
 - Four drop devices (lvt 1/1, at a lower current density) come back down to ``clamp_ref``, 0.1 V to
   0.14 V above vrep.
-- Eight reference units (lvt 1/0.5) hang one VSG below ``clamp_ref`` at ``clamp_gate``.
+- Eight reference units (lvt 1/0.5) hang one VSG below ``clamp_ref`` at ``clamp_gate``, on three
+  nfet units in series (about 0.17 uA).
 - ``xclamp`` is one reference unit with its source on ``out``.
 
 When ``out`` equals vrep, ``xclamp`` passes about an eighth of a reference unit's current, reduced
-again by the step above vrep. That current shifts the trip by I/gm and is not stored by auto-zero,
-because the clamp is off in the follower. With the full output current of about 2 uA the clamp
-holds ``out`` 0.30 V to 0.41 V above vrep. ``xclamp`` must keep the reference unit's W and L (see
+again by the step above vrep, about 1 nA. That current shifts the trip by I/gm and is not stored by
+auto-zero, because the clamp is off in the follower. ``xclamp`` must keep the reference unit's W and L (see
 the failure note on clamp length). A 0.42/0.15 nfet in the clamp's drain, driven by ``cmp`` through
 the block's own two inverters, turns the clamp off in the follower.
 
@@ -76,22 +96,23 @@ Ports
 Results
 -------
 
-Every figure is from the schematic, with junction areas and estimated wire capacitors, at the
-nominal models unless a mismatch run is named. The runs are:
+Every figure is from the schematic, with junction areas and estimated wire capacitors. The runs
+are:
 
-- **stability**: ``tb/stability.spice`` in plain ngspice with the ``antalon.kit`` header of the
-  corner and ``csense`` set to each value. ``signoff sim`` of the same bench, run before the
-  clamp's lift source went from 2/8 to 2/4, agreed within 0.1 degree.
-- **offset**: ``tb/offset.spice`` in plain ngspice with the ``antalon.kit`` header of the corner.
-- **DC**: a scratch deck in plain ngspice with the OTA and antalon_comp_out alone, an ideal 1 uA
-  bias source counted in the supply current, the output held by a voltage source, and the gain
-  taken as gm over the output conductance.
-- **delay**: a scratch transient of all four leaves with the pin sources of the project's benches,
-  5 pF pin and a 23.09 pF sensor on the low range. It precharges, auto-zeroes, then charges from
-  4.25 us with ``cmp``, ``ref`` and ``chg`` high and arms the latch 250 ns later. The ramp at the
-  crossing was 8.71 mV/us (tt), 8.69 mV/us (ss_cold) and 8.73 mV/us (ff_hot), a little slower than
-  8.9 mV/us. The delay runs from SENSE crossing VTH to ``trip`` crossing VDD/2. The static trip
-  offsets at these corners are under 0.04 mV, or 4 ns of ramp.
+- **branch**: ``tb/runs/ota_branch.spice``, the four leaves wired as in the offset bench with the
+  follower closed and the clamp off, inputs at VCM and at VTH. It reads the cascode branches by
+  device name, so it serves the schematic only. With no mismatch it ran in plain ngspice with the
+  ``antalon.kit`` header of the corner. The mismatch table came from ``signoff sim`` with 30
+  samples at each corner, through a scratch configuration (not kept) that includes
+  ``signoff/antalon.toml`` and adds this deck as a bench with a 30-sample row.
+- **gm**: ``tb/runs/ota_gm.spice`` in plain ngspice. The OTA output is held by a voltage source,
+  gm is taken over 1 mV of input and the output conductance over 10 mV of output.
+- **stability** and **offset**: the sign-off benches under ``signoff sim signoff/antalon.toml``,
+  at the rows' corners, parameters and samples. The offset bench holds the OTA output at vrep with
+  its own source during the trip search, finds the trip by a secant search on SENSE to 10 uV, and
+  reads the clamp current as the change of that source's current when the clamp is disabled.
+- **conv_low**: ``signoff sim signoff/antalon.toml conv_low`` at each corner. The delay is the
+  latch crossing less the moment SENSE passes VTH plus its stored offset, for the 22 pF sensor.
 
 .. list-table::
    :header-rows: 1
@@ -102,71 +123,142 @@ nominal models unless a mismatch run is named. The runs are:
      - ff_hot
      - Run
    * - Supply current with the bias, uA
-     - 18.2
-     - 17.7
-     - 18.6
-     - DC
+     - 20.42
+     - 20.19
+     - 20.63
+     - branch
+   * - Cascode branch current, inputs at VCM / VTH, uA
+     - 2.49 / 2.44
+     - 2.43 / 2.37
+     - 2.53 / 2.49
+     - branch
+   * - Folding source VSD / mirror VDS, V
+     - 0.332 / 0.295
+     - 0.284 / 0.275
+     - 0.365 / 0.306
+     - branch
+   * - Tail VDS, inputs at VCM, V
+     - 0.439
+     - 0.372
+     - 0.499
+     - branch
    * - Follower gm at 0.9 V, uS
-     - 139.0
-     - 160.6
-     - 122.7
-     - DC
+     - 150.3
+     - 176.3
+     - 131.1
+     - gm
    * - DC gain, out 0.6 V / 1.2 V, inputs at 0.9 V, dB
-     - 73.7 / 70.1
-     - 73.8 / 69.4
-     - 73.4 / 70.8
-     - DC
+     - 75.7 / 69.3
+     - 75.8 / 68.6
+     - 75.4 / 70.7
+     - gm
    * - DC gain, out 0.6 V / 1.2 V, inputs at 1.25 V, dB
-     - 73.4 / 69.5
-     - 73.2 / 68.7
-     - 73.3 / 70.5
-     - DC
-   * - gm at 0.85 V / 1.25 V input, uS
-     - 138.6 / 140.9
-     - 160.3 / 160.9
-     - 122.3 / 125.0
-     - DC
-   * - Phase margin at 5 / 27 / 225 pF, degrees
-     - 73.3 / 86.7 / 89.6
-     - 69.5 / 85.3 / 89.4
-     - 75.3 / 87.1 / 89.7
+     - 75.2 / 68.7
+     - 75.2 / 67.9
+     - 74.9 / 70.1
+     - gm
+   * - Phase margin, low range, at 5 / 27 / 225 pF, degrees
+     - 72.4 / 86.5 / 89.6
+     - 69.0 / 85.3 / 89.4
+     - 74.2 / 86.9 / 89.6
      - stability
-   * - Unity-gain frequency at 5 pF, MHz
-     - 4.17
-     - 4.56
-     - 3.73
+   * - Phase margin, high range, at 5 pF / 225 pF / 4 nF, degrees
+     - 73.1 / 89.6 / 90.0
+     - 70.3 / 89.5 / 90.0
+     - 74.7 / 89.6 / 90.0
      - stability
-   * - Comparator delay, ns
-     - 123.2
-     - 128.2
-     - 125.9
-     - delay
+   * - Unity-gain frequency at 5 pF, low range, MHz
+     - 4.49
+     - 5.02
+     - 3.96
+     - stability
    * - Clamp current at out = vrep, nA
-     - 0.94
-     - 1.08
-     - 0.91
+     - 0.655
+     - 0.525
+     - 0.971
      - offset
    * - Trip shift from the clamp, uV
-     - -6.7
-     - -6.7
-     - -7.2
+     - -4.3
+     - -2.9
+     - -7.3
      - offset
-   * - out above vrep in the charge, V
-     - 0.36
-     - 0.30
-     - 0.41
-     - delay
    * - Residual offset, mV
-     - -0.104
-     - -0.119
-     - -0.081
+     - -0.100
+     - -0.116
+     - -0.074
      - offset
+   * - Comparator delay at 22 pF, ns
+     - 121.5
+     - 133.2
+     - 126.1
+     - conv_low
 
 The residual offset of about -0.1 mV is mostly the charge that the small sw_fb injects into the
-5 pF pin when it opens (stored offset -0.12 mV with no mismatch).
+5 pF pin when it opens.
 
-The offset bench also ran 30 mismatch samples at tt in plain ngspice (``antalon.kit --mismatch
---seed N`` for N from 1 to 30). The seeds of ``signoff run`` may differ.
+Mismatch
+--------
+
+An earlier version of this note gave 30 offset samples run in plain ngspice with ``antalon.kit
+--mismatch --seed N`` (sigma 0.050 mV, range -0.217 mV to 0.032 mV). Those are not signoff's
+samples, and under signoff's seeds the circuit of that time had a sample at +1.40 mV (sample 16,
+with a starved cascode branch), which that table did not show. It is replaced by the tables
+below, all made with ``signoff sim`` on the circuit as it stands, and read sample by sample.
+
+Branch current over 30 samples at each corner (branch run), inputs at VTH, where it is lowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No mismatch, uA
+     - Mean, p / n side, uA
+     - Sigma, p / n side, uA
+     - Lowest sample, uA
+   * - tt
+     - 2.44
+     - 2.40 / 2.41
+     - 0.116 / 0.127
+     - 2.16
+   * - ss_cold
+     - 2.37
+     - 2.32 / 2.33
+     - 0.130 / 0.143
+     - 2.06
+   * - ff_hot
+     - 2.49
+     - 2.45 / 2.46
+     - 0.109 / 0.119
+     - 2.23
+
+The widest spread is 0.143 uA (1 sigma) at ss_cold, so 3 sigma is 0.43 uA against 2.37 uA with
+no mismatch, and the lowest of the 90 samples is 2.06 uA.
+
+Follower phase margin at 5 pF on the low range, 30 samples at each corner (stability, the
+follower_pm_mismatch row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, degrees
+     - Sigma, degrees
+     - Range over 30 samples, degrees
+   * - tt
+     - 72.35
+     - 0.30
+     - 71.70 to 72.81
+   * - ss_cold
+     - 68.86
+     - 0.35
+     - 68.04 to 69.38
+   * - ff_hot
+     - 74.12
+     - 0.26
+     - 73.57 to 74.55
+
+Offset bench, 30 samples at tt (``signoff sim signoff/antalon.toml offset``, the samples of the
+residual_offset rows):
 
 .. list-table::
    :header-rows: 1
@@ -176,46 +268,49 @@ The offset bench also ran 30 mismatch samples at tt in plain ngspice (``antalon.
      - Sigma
      - Range over 30 samples
    * - residual_offset_mv
-     - -0.111
-     - 0.050
-     - -0.217 to 0.032
+     - -0.100
+     - 0.008
+     - -0.119 to -0.081
    * - stored_offset_mv
-     - -0.23
-     - 0.90
-     - -1.72 to 2.01
+     - -0.06
+     - 0.78
+     - -1.23 to 1.59
    * - clamp_current_na
-     - 1.14
-     - 0.55
-     - 0.42 to 2.48
+     - 0.70
+     - 0.37
+     - 0.17 to 1.76
+   * - clamp_shift_mv
+     - -0.0046
+     - 0.0024
+     - -0.0114 to -0.0011
 
-Mean plus and minus 3 sigma of the residual offset is -0.26 mV to 0.04 mV, against the
-specification's 1 mV.
+Every sample lies inside the specification's 1 mV, and mean plus and minus 3 sigma is -0.125 mV
+to -0.075 mV. The stored offset spreads by 0.78 mV (1 sigma), while the residual, stored less trip, stays
+within 0.02 mV of its mean in every sample, because auto-zero stores the offset that the trip then
+shows.
 
-Clamp current against delay
----------------------------
-
-A larger clamp current holds ``out`` closer to the threshold and shortens the delay, but shifts the
-trip. We changed only the lift source's length in a copy of the cell and ran the DC and delay decks
-at tt:
+``make mismatch-300`` runs the offset and stability benches at tt with 300 samples (``signoff sim
+... --corner tt --samples 300 -j 3``) and keeps every sample's figure in
+``doc/runs/mismatch_300_tt.txt``. Its run took 34 minutes on 3 cores:
 
 .. list-table::
    :header-rows: 1
 
-   * - Lift source
-     - Clamp current at out = vrep
-     - Delay
-   * - 2/4 (the cell)
-     - 0.95 nA
-     - 123 ns
-   * - 2/6
-     - 4.8 nA
-     - 101 ns
-   * - 2/8
-     - 17.4 nA
-     - 73 ns
-
-We kept 2/4. The delay leaves 72 ns of the 200 ns budget at the slowest corner, and the clamp
-current leaves room for mismatch (2.48 nA at most over 30 samples) under the 12 nA limit.
+   * - Figure
+     - Mean
+     - Sigma
+     - Range over 300 samples
+     - Samples outside the limit
+   * - residual_offset_mv
+     - -0.100
+     - 0.010
+     - -0.128 to -0.059
+     - 0
+   * - phase_margin_deg at 5 pF
+     - 72.42
+     - 0.34
+     - 71.45 to 73.35
+     - 0
 
 Budgets
 -------
@@ -229,46 +324,53 @@ Budgets
      - Run and corner
    * - Supply current with its bias
      - 20 uA
-     - 18.6 uA
-     - DC, ff_hot
+     - 20.63 uA, over by 0.63 uA
+     - branch, ff_hot
+   * - Cascode branch current
+     - 2 uA, 3-sigma spread well under that
+     - 2.37 uA, 3 sigma 0.43 uA, lowest sample 2.06 uA
+     - branch, ss_cold, 30 samples
    * - Follower gm
      - 120 uS at ff_hot
-     - 122.7 uS
-     - DC, ff_hot
+     - 131.1 uS
+     - gm, ff_hot
    * - DC gain, out 0.6 V to 1.2 V
      - 66 dB
-     - 68.7 dB
-     - DC, ss_cold, inputs at 1.25 V, out 1.2 V
-   * - Comparator delay at 8.9 mV/us
-     - 200 ns, every corner
-     - 128.2 ns at 8.69 mV/us
-     - delay, ss_cold
+     - 67.9 dB
+     - gm, ss_cold, inputs at 1.25 V, out 1.2 V
+   * - Comparator delay
+     - 200 ns at 8.9 mV/us, every corner
+     - 133.2 ns in the 22 pF conversion (about 9 mV/us)
+     - conv_low, ss_cold
    * - Phase margin at 5 pF
      - 65 degrees
-     - 69.5 degrees
+     - 69.0 degrees, 68.04 degrees over 30 samples
      - stability, ss_cold
-   * - Input range at ss_cold
-     - 0.85 V to 1.25 V
-     - gm 160.3 uS to 160.9 uS over the range, tail at 0.33 V at 0.85 V
-     - DC, ss_cold
    * - Clamp current at out = vrep
      - 12 nA, every corner
-     - 1.08 nA, 2.48 nA over 30 samples at tt
-     - offset, ss_cold and tt
+     - 0.971 nA at ff_hot, 1.76 nA over 30 samples at tt
+     - offset
 
-Every budget is met on the schematic.
+The supply current is 0.2 uA to 0.6 uA over the block's 20 uA budget, because each branch now
+carries 2.5 uA instead of 1 uA. That adds about 4 uW to the macro's supply power, which was
+43.0 uW in the last recorded sign-off run against the specification's 75 uW. The power bench was
+not run on this circuit.
 
 Not run
 -------
 
-- Mismatch ran at tt only, which is where the residual offset row is judged.
+- Offset mismatch ran at tt only, which is where the residual offset rows are judged.
 - The delay ran at one slope and on the low range only. The model bench measures delay against
   slope.
+- The input range at ss_cold (gm from 0.85 V to 1.25 V) was not measured again on this circuit.
+- The lift source's length, which sets the clamp current, was chosen on the earlier bias, where
+  scratch runs at tt gave 0.95 nA and 123 ns of delay for 2/4 and 17.4 nA and 73 ns for 2/8. It was
+  not swept again. Its pfet
+  unit now carries 0.5 uA, close to the 0.45 uA of that choice.
 - No run covered the crossings of process, supply and temperature beyond the three corners, the
   supply ripple, or auto-zero settling at 255 pF.
 - The stability bench breaks the loop at the gate of the pair, so SENSE does not carry the pair's
   gate capacitance (about 0.5 pF) in the AC run. That raises the unity-gain frequency a little and
   makes the margin slightly pessimistic.
-- ``clamp_current_na`` reads ``xclamp`` by its schematic name. An extracted netlist renames devices,
-  so once the cell is drawn that figure needs ``--schematic``. ``clamp_shift_mv`` does not depend on
-  device names.
+- The branch run reads devices by their schematic names. The sign-off benches do not: the offset
+  bench reads the clamp at its own output-hold source.
