@@ -50,7 +50,7 @@ inverter's threshold, so the trip does not wait for a swing from the rail. Its g
 reference chain that loads ``vrep`` only with the gate of ``xlift``:
 
 - ``xlift`` (lvt 1/1) follows vrep up by one VSG, on one pfet unit (0.5 uA).
-- Four drop devices (lvt 1/1, at a lower current density) come back down to ``clamp_ref``, 0.1 V to
+- Four drop devices (lvt 1/1, at a lower current density) come back down to ``clamp_ref``, 0.11 V to
   0.14 V above vrep.
 - Eight reference units (lvt 1/0.5) hang one VSG below ``clamp_ref`` at ``clamp_gate``, on three
   nfet units in series (about 0.17 uA).
@@ -82,7 +82,7 @@ Ports
      - to sw_fb and to antalon_comp_out
    * - ibias
      - input
-     - 1 uA sourced by antalon_isrc, sunk by the OTA's diode (0.64 V to 0.75 V)
+     - 1 uA sourced by antalon_isrc, sunk by the OTA's diode (0.69 V to 0.78 V)
    * - cmp
      - input
      - clamp enable, active high, through a local inverter

@@ -135,7 +135,7 @@ xcmp_pp cmp_p cmp_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * CLAMP REFERENCE
 * vrep sees only the gate of xlift. The drop devices run at a lower density than xlift, so
-* clamp_ref sits 0.1 V to 0.14 V above vrep and leaves the reference units headroom at ss_cold.
+* clamp_ref sits 0.11 V to 0.14 V above vrep and leaves the reference units headroom at ss_cold.
 * xclamp matches one reference unit and passes about 1 nA when out equals vrep.
 xlift_source clamp_lift pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlift vss vrep clamp_lift vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
