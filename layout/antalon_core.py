@@ -242,6 +242,24 @@ def tap(name, length, pch_well, avoid=()):
     return element
 
 
+def tap_column(name, height):
+    """A contacted p+ tap standing beside a tall nfet strip, tied to vss from its top."""
+    element = Element(name)
+    cell = element.cell
+    rect(cell, TAP, 0, 0, RING, height)
+    rect(cell, PSDM, -IMPLANT_ENC, -IMPLANT_ENC, RING + IMPLANT_ENC, height + IMPLANT_ENC)
+    cuts = spread(TAP_ENC, height - TAP_ENC, CONTACT, 0.5)
+    for cy in cuts:
+        centred(cell, LICON, RING / 2, cy, CONTACT)
+        centred(cell, MCON, RING / 2, cy, CONTACT)
+    rect(cell, LI, RING / 2 - CONTACT / 2, cuts[0] - CONTACT / 2 - LI_ENC, RING / 2 + CONTACT / 2,
+         cuts[-1] + CONTACT / 2 + LI_ENC)
+    rect(cell, MET1, RING / 2 - 0.16, cuts[0] - CONTACT / 2 - 0.06, RING / 2 + 0.16,
+         cuts[-1] + CONTACT / 2 + 0.06)
+    element.pins.append(('vss', snap(RING / 2), cuts[-1], 'up'))
+    return element
+
+
 def merge(name, parts, bridge=None, gap=0.45):
     """Parts side by side in one element; the columns of net bridge are joined in met1."""
     element = Element(name)
@@ -633,17 +651,8 @@ def antalon_isrc():
     return block.build()
 
 
-def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
+def antalon_ota(drops=4, references=8):
     block = Block('antalon_ota', ['inp', 'inn', 'out', 'ibias', 'cmp', 'vrep', 'vdd', 'vss'])
-
-    def pairs(rail, drains, gates, length, dummy):
-        """Finger pairs on a shared rail, one pair a drain, with a dummy gate at each end."""
-        regions = [rail, (length, dummy, 'above', 'left'), rail]
-        for drain, gate in zip(drains, gates):
-            side = gate[1] if isinstance(gate, tuple) else 'above'
-            net = gate[0] if isinstance(gate, tuple) else gate
-            regions += [(length, net, side), drain, (length, net, side), rail]
-        return regions + [(length, dummy, 'above', 'right'), rail]
 
     def simple(name, pch, w, l, drain, gate, source, lvt=False, fingers=1):
         regions = [source]
@@ -651,19 +660,11 @@ def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
             regions += [(l, gate), drain if i % 2 == 0 else source]
         return transistor(name, w, regions, pch, lvt)
 
-    # INPUT PAIR
-    # four pairs of A B B A, ten-micron fingers, a shorted dummy at both ends
-    pattern = ['p', 'n', 'n', 'p'] * 4
-    pair = transistor('pair', 10.0, pairs('tail', [f'fold_{side}' for side in pattern],
-                                          ['inp' if side == 'p' else ('inn', 'below')
-                                           for side in pattern], 1, 'tail'), False, True,
-                      link='tail')
-
-    def shared(name, pch, w, l, rail, drains, gate, lvt=False, dummy=None):
+    def shared(name, pch, w, l, rail, drains, gate, dummy=False):
         """Unit devices on a shared source rail, two fingers a drain column.
 
         A drain given as (net,) is a single finger and may stand only at an end of the strip.
-        Rail columns at the ends get a shorted dummy of the rail when one is named.
+        With dummy set, rail columns at the ends get a shorted dummy gate of the rail.
         """
         regions = []
         for index, net in enumerate(drains):
@@ -671,63 +672,78 @@ def antalon_ota(tail_units=12, fold_units=7, drops=4, references=8):
                 regions += [net[0], (l, gate), rail] if index == 0 else [(l, gate), net[0]]
                 continue
             if not regions:
-                regions = [rail] + ([(l, dummy, 'above', 'left'), rail] if dummy else [])
+                regions = [rail] + ([(l, rail, 'above', 'left'), rail] if dummy else [])
             regions += [(l, gate), net, (l, gate), rail]
         if dummy and regions[-1] == rail:
-            regions += [(l, dummy, 'above', 'right'), rail]
-        return transistor(name, w, regions, pch, lvt)
+            regions += [(l, rail, 'above', 'right'), rail]
+        return transistor(name, w, regions, pch)
 
-    def split(units, net):
-        """Drain columns for a count of units, with a single finger at the start if it is odd."""
-        return ([(net,)] if units % 2 else []) + [net] * (units // 2)
+    # INPUT PAIR
+    # 40/1 fingers in the order A B B A twice, a dummy on the tail at both ends
+    regions = ['tail', (1, 'tail', 'above', 'left'), 'tail']
+    for side in ['p', 'n', 'n', 'p']:
+        gate = (1, 'inp') if side == 'p' else (1, 'inn', 'below')
+        regions += [gate, f'fold_{side}', gate, 'tail']
+    regions += [(1, 'tail', 'above', 'right'), 'tail']
+    pair = transistor('pair', 40.0, regions, False, True, link='tail')
+    # the tail leaves upwards from its strap, towards the tail units above the pair
+    strap_y = spread(0, 40.0, CONTACT, CONTACT_PITCH)[-1]
+    pair.pins = [(net, px, py, direction) if net != 'tail' or direction == 'up'
+                 else (net, px, strap_y, 'up') for net, px, py, direction in pair.pins]
 
-    # NFET BIAS
-    # the tail units in two halves either side of the diode and the bias sinks
-    left_units = (tail_units + 1) // 2
-    tail_left = shared('tail_left', False, 1.0, 2, 'vss', split(left_units, 'tail'), 'ibias',
-                       dummy='vss')
-    tail_right = shared('tail_right', False, 1.0, 2, 'vss',
-                        split(tail_units - left_units, 'tail')[::-1], 'ibias', dummy='vss')
-    diode = transistor('diode', 1.0, ['pbias', (2, 'ibias'), 'vss', (2, 'ibias'), 'ibias'],
-                       False)
-    pcas_sink = simple('pcas_sink', False, 1.0, 2, 'pcas', 'ibias', 'vss')
-    mirror = transistor('mirror', 2.0, ['mirror_p', (2, 'mirror'), 'vss', (2, 'mirror'),
-                                        'mirror_n'], False)
+    # NFET UNITS
+    # tail pairs round the pfet bias sinks, the ibias diode and the pcas sink, the diode in the
+    # middle row
+    n_units = [shared('units_top', False, 1.0, 8, 'vss', [('pcas',)] + ['tail'] * 4, 'ibias',
+                      True),
+               shared('units_mid', False, 1.0, 8, 'vss',
+                      ['tail', 'tail', 'ibias', 'tail', 'tail'], 'ibias'),
+               shared('units_low', False, 1.0, 8, 'vss',
+                      ['tail', 'tail', 'pbias', 'tail', 'tail'], 'ibias')]
 
-    # FOLDING SOURCES
-    # point-symmetric p and n columns, single fingers at the ends when the count is odd
-    if fold_units % 2:
-        columns = [('fold_p',)] + ['fold_n', 'fold_p'] * (fold_units // 2) + [('fold_n',)]
-    else:
-        columns = ['fold_p', 'fold_n', 'fold_n', 'fold_p'] * (fold_units // 4) + \
-            ['fold_p', 'fold_n'] * (fold_units % 4 // 2)
-    fold = shared('fold', True, 2.0, 2, 'vdd', columns, 'pbias')
-    fold_diode = transistor('fold_diode', 2.0, ['pbias', (2, 'pbias'), 'vdd', (2, 'pbias'),
-                                                'ncas'], True)
+    # PFET UNITS
+    # fold_p and fold_n balanced in every row, the pbias diode pair in the middle of the array
+    p_units = [shared('fold_1', True, 4.0, 8, 'vdd',
+                      [('fold_p',), 'fold_n', 'fold_p', 'fold_p', 'fold_n', ('fold_n',)],
+                      'pbias'),
+               shared('fold_2', True, 4.0, 8, 'vdd',
+                      ['fold_p', 'fold_n', 'pbias', 'fold_n', 'fold_p'], 'pbias'),
+               shared('fold_3', True, 4.0, 8, 'vdd',
+                      ['fold_n', 'fold_p', 'fold_n', 'fold_p'], 'pbias', True),
+               shared('fold_4', True, 4.0, 8, 'vdd',
+                      [('ncas',), 'fold_p', 'fold_n', 'fold_n', 'fold_p', ('clamp_lift',)],
+                      'pbias')]
 
-    p_row = [fold, fold_diode,
-             simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
-             simple('casp_n', True, 8.0, 1, 'out', 'pcas', 'fold_n', True),
-             simple('pcas', True, 0.42, 2, 'pcas', 'pcas', 'vdd', True),
-             simple('lift_source', True, 2.0, 4, 'clamp_lift', 'pbias', 'vdd')]
+    cascode_row = [simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
+                   simple('casp_n', True, 8.0, 1, 'out', 'pcas', 'fold_n', True),
+                   simple('clamp', True, 1.0, 0.5, 'clamp_drain', 'clamp_gate', 'out', True),
+                   simple('pcas', True, 0.42, 10, 'pcas', 'pcas', 'vdd', True, 2)]
+    mirror_row = [transistor('mirror', 4.0, ['mirror_p', (4, 'mirror'), 'vss', (4, 'mirror'),
+                                             'mirror_n'], False),
+                  simple('casn_p', False, 4.0, 1, 'mirror', 'ncas', 'mirror_p'),
+                  simple('casn_n', False, 4.0, 1, 'out', 'ncas', 'mirror_n'),
+                  transistor('ncas', 0.42, ['ncas', (8, 'ncas'), None, (8, 'ncas'), 'vss'],
+                             False),
+                  transistor('ref_sink', 1.0, ['clamp_gate', (8, 'ibias'), None, (8, 'ibias'),
+                                               None, (8, 'ibias'), 'vss'], False),
+                  simple('cmp_n', False, 0.42, 0.15, 'cmp_n', 'cmp', 'vss'),
+                  simple('cmp_p', False, 0.42, 0.15, 'cmp_p', 'cmp_n', 'vss'),
+                  simple('clamp_enable', False, 0.42, 0.15, 'clamp_drain', 'cmp_p', 'vss')]
     clamp_row = [simple('lift', True, 1.0, 1, 'vss', 'vrep', 'clamp_lift', True),
                  simple('drop', True, 1.0, 1, 'clamp_ref', 'clamp_ref', 'clamp_lift', True,
                         drops),
                  simple('reference', True, 1.0, 0.5, 'clamp_gate', 'clamp_gate', 'clamp_ref',
                         True, references),
-                 simple('clamp', True, 1.0, 0.5, 'clamp_drain', 'clamp_gate', 'out', True),
                  simple('cmp_np', True, 0.84, 0.15, 'cmp_n', 'cmp', 'vdd'),
                  simple('cmp_pp', True, 0.84, 0.15, 'cmp_p', 'cmp_n', 'vdd')]
-    pair_row = [pair, mim('inp_cap', 22, 22, 'inp', 'vss')]
-    n_row = [tail_left, diode, pcas_sink, tail_right, mirror,
-             simple('casn_p', False, 2.0, 1, 'mirror', 'ncas', 'mirror_p'),
-             simple('casn_n', False, 2.0, 1, 'out', 'ncas', 'mirror_n'),
-             simple('ncas', False, 0.42, 4, 'ncas', 'ncas', 'vss'),
-             simple('ref_sink', False, 1.0, 16, 'clamp_gate', 'ibias', 'vss'),
-             simple('cmp_n', False, 0.42, 0.15, 'cmp_n', 'cmp', 'vss'),
-             simple('cmp_p', False, 0.42, 0.15, 'cmp_p', 'cmp_n', 'vss'),
-             simple('clamp_enable', False, 0.42, 0.15, 'clamp_drain', 'cmp_p', 'vss')]
-    for row in (clamp_row, p_row, pair_row, n_row):
+
+    for element in n_units:
+        block.row([element])
+    # the row's own tap strip is too far from the lower half of the 40 um pair (LU.2)
+    block.row([pair, tap_column('pair_tap', 40.0), mim('inp_cap', 22, 22, 'inp', 'vss')])
+    for element in p_units:
+        block.row([element])
+    for row in (cascode_row, mirror_row, clamp_row):
         block.row(row)
     return block.build()
 
