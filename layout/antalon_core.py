@@ -702,16 +702,17 @@ def antalon_ota(drops=4, references=8):
                       ['tail', 'tail', 'pbias', 'tail', 'tail'], 'ibias')]
 
     # PFET UNITS
-    # fold_p and fold_n balanced in every row, the pbias diode pair in the middle of the array
+    # fold_p and fold_n in the halves of each row, crossed from row to row (A B, B A, B A, A B)
+    # for a common centroid; halves keep each row's fold trunks half as long as interleaving
     p_units = [shared('fold_1', True, 4.0, 8, 'vdd',
-                      [('fold_p',), 'fold_n', 'fold_p', 'fold_p', 'fold_n', ('fold_n',)],
+                      [('fold_p',), 'fold_p', 'fold_p', 'fold_n', 'fold_n', ('fold_n',)],
                       'pbias'),
                shared('fold_2', True, 4.0, 8, 'vdd',
-                      ['fold_p', 'fold_n', 'pbias', 'fold_n', 'fold_p'], 'pbias'),
+                      ['fold_n', 'fold_n', 'pbias', 'fold_p', 'fold_p'], 'pbias'),
                shared('fold_3', True, 4.0, 8, 'vdd',
-                      ['fold_n', 'fold_p', 'fold_n', 'fold_p'], 'pbias', True),
+                      ['fold_n', 'fold_n', 'fold_p', 'fold_p'], 'pbias', True),
                shared('fold_4', True, 4.0, 8, 'vdd',
-                      [('ncas',), 'fold_p', 'fold_n', 'fold_n', 'fold_p', ('clamp_lift',)],
+                      [('ncas',), 'fold_p', 'fold_p', 'fold_n', 'fold_n', ('clamp_lift',)],
                       'pbias')]
 
     cascode_row = [simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
