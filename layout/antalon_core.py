@@ -715,21 +715,28 @@ def antalon_ota(drops=4, references=8):
                       [('ncas',), 'fold_p', 'fold_p', 'fold_n', 'fold_n', ('clamp_lift',)],
                       'pbias')]
 
-    cascode_row = [simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
-                   simple('casp_n', True, 8.0, 1, 'out', 'pcas', 'fold_n', True),
+    # PAIR, CASCODES AND MIRROR
+    # placed under the middle of the folding rows, where the spines of fold_p, fold_n, mirror and
+    # out run, so their trunks stay short
+    centre = 38.0
+    inp_cap = mim('inp_cap', 22, 22, 'inp', 'vss')
+    pair_left = tap_column('pair_tap_left', 40.0)
+    pair_row = [inp_cap, pair_left, pair, tap_column('pair_tap_right', 40.0)]
+    cascode_row = [simple('pcas', True, 0.42, 10, 'pcas', 'pcas', 'vdd', True, 2),
                    simple('clamp', True, 1.0, 0.5, 'clamp_drain', 'clamp_gate', 'out', True),
-                   simple('pcas', True, 0.42, 10, 'pcas', 'pcas', 'vdd', True, 2)]
-    mirror_row = [transistor('mirror', 4.0, ['mirror_p', (4, 'mirror'), 'vss', (4, 'mirror'),
+                   simple('casp_p', True, 8.0, 1, 'mirror', 'pcas', 'fold_p', True),
+                   simple('casp_n', True, 8.0, 1, 'out', 'pcas', 'fold_n', True)]
+    mirror_row = [transistor('ncas', 0.42, ['ncas', (8, 'ncas'), None, (8, 'ncas'), 'vss'],
+                             False),
+                  simple('clamp_enable', False, 0.42, 0.15, 'clamp_drain', 'cmp_p', 'vss'),
+                  transistor('mirror', 4.0, ['mirror_p', (4, 'mirror'), 'vss', (4, 'mirror'),
                                              'mirror_n'], False),
                   simple('casn_p', False, 4.0, 1, 'mirror', 'ncas', 'mirror_p'),
                   simple('casn_n', False, 4.0, 1, 'out', 'ncas', 'mirror_n'),
-                  transistor('ncas', 0.42, ['ncas', (8, 'ncas'), None, (8, 'ncas'), 'vss'],
-                             False),
-                  transistor('ref_sink', 1.0, ['clamp_gate', (8, 'ibias'), None, (8, 'ibias'),
-                                               None, (8, 'ibias'), 'vss'], False),
                   simple('cmp_n', False, 0.42, 0.15, 'cmp_n', 'cmp', 'vss'),
                   simple('cmp_p', False, 0.42, 0.15, 'cmp_p', 'cmp_n', 'vss'),
-                  simple('clamp_enable', False, 0.42, 0.15, 'clamp_drain', 'cmp_p', 'vss')]
+                  transistor('ref_sink', 1.0, ['clamp_gate', (8, 'ibias'), None, (8, 'ibias'),
+                                               None, (8, 'ibias'), 'vss'], False)]
     clamp_row = [simple('lift', True, 1.0, 1, 'vss', 'vrep', 'clamp_lift', True),
                  simple('drop', True, 1.0, 1, 'clamp_ref', 'clamp_ref', 'clamp_lift', True,
                         drops),
@@ -740,12 +747,13 @@ def antalon_ota(drops=4, references=8):
 
     for element in n_units:
         block.row([element])
-    # the row's own tap strip is too far from the lower half of the 40 um pair (LU.2)
-    block.row([pair, tap_column('pair_tap', 40.0), mim('inp_cap', 22, 22, 'inp', 'vss')])
+    # taps either side of the 40 um pair, whose lower half is too far from the row's strip (LU.2)
+    block.row(pair_row, at={pair_left.cell.name: centre - 2.0})
     for element in p_units:
         block.row([element])
-    for row in (cascode_row, mirror_row, clamp_row):
-        block.row(row)
+    block.row(cascode_row, at={'casp_p': centre + 4.0})
+    block.row(mirror_row, at={'mirror': centre})
+    block.row(clamp_row)
     return block.build()
 
 
