@@ -33,24 +33,36 @@ Matching
   ``xdummy3`` form the row above the array, and the reference and bias cores form the two rows
   below it. Each core is one strip of three 4/20 gates in series, with its 8/1 cascode as a strip of
   its own beside it.
-- antalon_ota. The input pair is one strip of 32 fingers of 10/1 in the order A B B A, four times,
-  with a dummy at each end whose gate, source and drain are all on the tail. The folding sources
-  are one strip of 2/2 fingers on a shared vdd rail, p and n drains in a point-symmetric order. The
-  tail units are two strips of 1/2 fingers with vss dummies, either side of the bias diode and the
-  bias sinks. The nfet mirror is a 2/2 pair on one source. The 22 by 22 um MIM capacitor sits at the
-  end of the input pair's row.
+- antalon_ota. The OTA is a column of rows, 88.1 um wide. From the top, three rows of nfet units
+  hold the 24 tail units, the two ibias diode units in the middle of the middle row, the two pbias
+  sink units in the middle of the row below it and the pcas sink at the end of the top row, every
+  unit a 1/8 finger on a shared vss rail. The input pair is one strip of eight 40/1 fingers, two a
+  drain column and the columns in the order A B B A (xinp as A), with a dummy on the tail at each
+  end, a p+ tap column on each
+  side and the 22 by 22 um MIM capacitor to its left. Four rows of 4/8 pfet units follow, in which
+  fold_p fills one half of each row and fold_n the other, crossed from row to row (A B, B A, B A,
+  A B) for a common centroid. The two pbias diode units sit in the middle of the second row, the
+  shorter third row has a vdd dummy at each end, and the ncas and clamp lift sources stand at the
+  ends of the fourth. Below them are the lvt cascodes with the
+  clamp and the pcas diodes, then the nfet mirror (xmir_p and xmir_n on one source), the nfet
+  cascodes, the ncas diodes, the three series clamp sinks and the inverters' nfets, and at the
+  bottom the clamp reference chain with the inverters' pfets.
+- The pair, the pfet cascodes and the nfet mirror are placed under the middle of the folding rows,
+  where the spines of fold_p, fold_n, mirror and out run, so their trunks stay short (see the
+  failure note on folding node wiring).
 - antalon_sw. Each n device sits under its p partner.
 
 Every finger of the OTA and the current source is as wide as its schematic device, because a
 narrower finger is simulated as a different device (see the failure note on finger widths). The
-wide switches of antalon_sw use 7.5 um fingers. The counts of tail units, folding units, drop
-devices and reference devices are arguments of the OTA's cell function.
+wide switches of antalon_sw use 7.5 um fingers. The counts of drop devices and reference devices
+are arguments of the OTA's cell function.
 
 Sizes and checks
 ----------------
 
-The figures come from ``signoff run signoff/antalon_core.toml -j 2`` on the revision that added
-this note, on the extracted layout. DRC covers the kit's KLayout deck and Magic's full rules.
+The figures come from ``signoff run signoff/antalon_core.toml -j 3`` on the revision that drew the
+rebiased OTA, on the extracted layout, which ended SIGNOFF PASS with the planted steering fault
+caught by LVS. DRC covers the kit's KLayout deck and Magic's full rules.
 Antenna and density rules were not run.
 
 =============  ===============  =================  ======  ========
@@ -58,7 +70,7 @@ Cell           Size (um)        Extracted devices  DRC     LVS
 =============  ===============  =================  ======  ========
 antalon_sw     34.9 x 43.9      34                 clean   matched
 antalon_isrc   211.5 x 125.9    108                clean   matched
-antalon_ota    95.2 x 77.6      99                 clean   matched
+antalon_ota    88.1 x 164.7     113                clean   matched
 =============  ===============  =================  ======  ========
 
 The extracted counts hold every finger and the shorted dummies, which LVS drops.
@@ -68,23 +80,38 @@ Each block has one row of its own, on a bench in ``tb/core`` that holds that blo
 ==================  ==================  ===============  ===============  ===============
 Row                 Limit               tt               ss_cold          ff_hot
 ==================  ==================  ===============  ===============  ===============
-ota_phase_margin    at least 60 deg     65.6 to 76.7     61.3 to 76.5     68.3 to 77.3
+ota_phase_margin    at least 60 deg     72.5 to 73.9     71.2 to 72.9     73.6 to 74.8
 isrc_current_ratio  7.84 to 8.16        7.975 to 8.026   7.972 to 8.028   7.977 to 8.024
 sw_pre_ron          at most 500 Ohm     242              423              193
 ==================  ==================  ===============  ===============  ===============
 
 The first two rows give the least and greatest of 30 mismatch samples at each corner. The OTA's
 bench closes the follower through a 13 um high-resistance poly resistor (about 15 kOhm at tt) in
-place of the small sw_fb, into 5 pF, with 1 uA of bench bias.
+place of the small sw_fb, into 5 pF, with 1 uA of bench bias. On the schematic,
+``signoff sim signoff/antalon_core.toml ota_follower --corner tt,ss_cold,ff_hot --schematic -j 3``
+gave 74.4 to 75.7 degrees at tt, 73.1 to 74.6 at ss_cold and 75.5 to 76.7 at ff_hot, so the drawn
+OTA costs about 1.9 degrees at every corner. Nearly all of it is the wiring of fold_p (57 fF) and
+fold_n (61 fF) in the extracted netlist. The other signal nets carry out 11 fF, mirror 11 fF, inn
+21 fF, tail 79 fF and inp 74 fF, where inp is held by the MIM capacitor and tail is common to both
+sides of the pair.
 
 The three cells also carry their layout keys in ``signoff/antalon.toml``, so the front-end benches
 there simulate the extracted netlists, with antalon_comp_out still its schematic. On this layout,
-``signoff sim signoff/antalon.toml isrc --corner tt -j 2`` gave a current ratio of 7.998 on average
-over its 30 mismatch samples (7.976 to 8.026, and 7.960 to 8.036 as the row's 3 sigma), and
-``signoff sim signoff/antalon.toml stability --corner tt,ss_cold,ff_hot -j 2`` gave a follower
-phase margin of 67.8 degrees at worst (ss_cold, 5 pF), against 69.5 degrees on the schematic with
-its estimated wire loads. One conv_low run at each corner (no mismatch) gave a count error of 0.45
-periods at tt, 0.31 at ss_cold and 0.24 at ff_hot, and a ratio error of 0.07% at worst.
+``signoff sim signoff/antalon.toml stability --corner tt,ss_cold,ff_hot -j 3`` (no mismatch) gave
+these follower phase margins:
+
+=======  ===============  ===============  ===============
+csense   tt               ss_cold          ff_hot
+=======  ===============  ===============  ===============
+5 pF     71.8 deg         68.5 deg         73.4 deg
+27 pF    86.3 deg         85.0 deg         86.7 deg
+225 pF   89.6 deg         89.4 deg         89.6 deg
+=======  ===============  ===============  ===============
+
+The isrc and conv_low benches were last run on the earlier OTA layout. The isrc bench gave a
+current ratio of 7.998 on average over its 30 mismatch samples at tt (7.976 to 8.026), and one
+conv_low run at each corner gave a count error of 0.45 periods at worst. They have not been run on
+the rebiased OTA.
 
 The offset bench reads the clamp's drain current by its device name in the schematic. The
 extracted OTA renumbers its devices, so that bench stops with an ngspice error on this layout
