@@ -679,7 +679,7 @@ def antalon_ota(drops=4, references=8):
         return transistor(name, w, regions, pch)
 
     # INPUT PAIR
-    # 40/1 fingers in the order A B B A twice, a dummy on the tail at both ends
+    # 40/1 fingers two a drain column, columns A B B A, a dummy on the tail at both ends
     regions = ['tail', (1, 'tail', 'above', 'left'), 'tail']
     for side in ['p', 'n', 'n', 'p']:
         gate = (1, 'inp') if side == 'p' else (1, 'inn', 'below')
@@ -692,8 +692,7 @@ def antalon_ota(drops=4, references=8):
                  else (net, px, strap_y, 'up') for net, px, py, direction in pair.pins]
 
     # NFET UNITS
-    # tail pairs round the pfet bias sinks, the ibias diode and the pcas sink, the diode in the
-    # middle row
+    # tail pairs either side of the pbias sinks and the ibias diode, the diode in the middle row
     n_units = [shared('units_top', False, 1.0, 8, 'vss', [('pcas',)] + ['tail'] * 4, 'ibias',
                       True),
                shared('units_mid', False, 1.0, 8, 'vss',
@@ -702,8 +701,8 @@ def antalon_ota(drops=4, references=8):
                       ['tail', 'tail', 'pbias', 'tail', 'tail'], 'ibias')]
 
     # PFET UNITS
-    # fold_p and fold_n in the halves of each row, crossed from row to row (A B, B A, B A, A B)
-    # for a common centroid; halves keep each row's fold trunks half as long as interleaving
+    # Each net fills half a row, crossed from row to row (A B, B A, B A, A B) for a common
+    # centroid. Halves keep the fold trunks of a row half as long as alternating columns would.
     p_units = [shared('fold_1', True, 4.0, 8, 'vdd',
                       [('fold_p',), 'fold_p', 'fold_p', 'fold_n', 'fold_n', ('fold_n',)],
                       'pbias'),
