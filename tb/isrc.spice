@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_afe.spice
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -23,6 +24,7 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
+xwires sense otaout otainp ibias vss antalon_afe_wires
 
 * HELD CONTROLS
 * As in a charge after arming: switches open, reference at VTH, clamp on, latch armed, charge on,
@@ -56,7 +58,7 @@ set num_threads=1
 * The default tolerances leave single sweep points out of line by about 1e-5 of the current, and
 * variation_pct takes its extremes from single points.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
-save v(vdd) v(chg) v(chgh) v(ref) v(cmp) v(arm) i(vsense) i(vvdd_probe) i(vout_probe) i(vibias_probe)
+save v(vdd) v(iref) v(chg) v(chgh) v(ref) v(cmp) v(arm) i(vsense) i(vvdd_probe) i(vout_probe) i(vibias_probe)
 
 * LOW RANGE
 * 50 mV steps keep a point on 1.2 V. Against 5 mV steps they move current_ratio by about 1e-6 of
@@ -79,6 +81,7 @@ meas dc high_min min i(vsense) from=0.9 to=1.25
 meas dc probe_supply find i(vvdd_probe) at=1.05
 meas dc probe_out find i(vout_probe) at=1.05
 meas dc probe_ibias find i(vibias_probe) at=1.05
+meas dc iref_level find v(iref) at=1.05
 
 * FIGURES
 * Every figure names its sweep's plot, so a missing sweep leaves the figures unprinted instead of
@@ -98,6 +101,7 @@ if variation_high > variation_low
   let variation_pct = variation_high
 end
 let ibias_ua = 1e6 * dc2.probe_ibias
+let iref_pin_v = dc2.iref_level
 let bias_supply_ua = -1e6 * (dc2.probe_supply + dc2.probe_out)
 let supply_level = dc1.supply
 if low_chg > 0.9 * supply_level & low_chgh < 0.1 * supply_level & high_chg > 0.9 * supply_level & high_chgh > 0.9 * supply_level & charge_controls > 2.7 * supply_level
@@ -107,6 +111,7 @@ if low_chg > 0.9 * supply_level & low_chgh < 0.1 * supply_level & high_chg > 0.9
   print variation_pct
   print ibias_ua
   print bias_supply_ua
+  print iref_pin_v
 else
   echo "isrc: the controls were not at their range settings, no figures"
 end

@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_afe.spice
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -23,6 +24,7 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
+xwires sense otaout otainp ibias vss antalon_afe_wires
 
 * EMPTY PIN
 cpin sense 0 5p

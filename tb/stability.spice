@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_afe.spice
 
 .param csense=5e-12
 .param high_range=0
@@ -26,6 +27,7 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp inn otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
+xwires sense otaout otainp ibias vss antalon_afe_wires
 
 * HELD CONTROLS
 * Auto-zero with the small sw_fb closed and every other switch open. high_range = 1 also closes
