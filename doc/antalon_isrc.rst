@@ -135,10 +135,11 @@ runs gave the following.
      - 2.005
      - 2.107
 
-The ratio at ff_hot is 0.19% high because about 0.5 nA leaks out of SENSE through the off nfet of
-the large sw_fb (15 um lvt) while the stand-in holds the OTA output at 0 V. With the stand-in's
-output held at 1.05 V instead, the ff_hot ratio is 8.0003. The real OTA output sets this leakage,
-so the ff_hot figure must be run again once that cell exists.
+The ratio at ff_hot was 0.19% high because about 0.5 nA leaked out of SENSE through the off nfet
+of the large sw_fb (15 um lvt) while the stand-in held the OTA output at 0 V, a state that no
+charge reaches. The isrc bench now holds the controls of an armed charge (reference at VTH, clamp
+and latch on), the real OTA output then sits near 1.12 V, both sw_fb pairs leak at most 7.2 pA, and
+the ff_hot ratio is 8.0003 (``doc/runs/budget_items.txt``, schematic).
 
 The same bench ran 30 mismatch samples at each corner (``antalon.kit --mismatch --seed N`` for N
 from 1 to 30). The unit's sigma is the ratio's sigma divided by 0.935, because the low-range unit
@@ -190,7 +191,7 @@ Budgets
      - isrc bench, 30 seeds, ss_cold
    * - Systematic ratio error
      - 0.2%
-     - 0.19% at ff_hot (sw_fb leakage), under 0.01% at tt and ss_cold
+     - under 0.01% at every corner with the charge controls (0.19% at ff_hot with the old ones)
      - isrc bench, nominal
    * - Output current over 0.9 V to 1.25 V
      - 0.5% at ss_cold
@@ -226,5 +227,7 @@ after the supply ramp at tt.
 Not run
 -------
 
-- Layout. The array's placement (common centroid with the low-range unit at the centre) is set when
-  the cell is drawn.
+- Layout. The cell is drawn (see the layout note): the eight units sit in a 3 by 3 array with the
+  low-range unit at its centre and a dummy in the eighth ring position, so the seven outer units'
+  centroid lies about 2.9 um from the centre unit's. A linear gradient across the array therefore
+  reaches the ratio through that offset, which no run here measures.

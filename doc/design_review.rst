@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and read only the
-specification and the plan. They worked concrete cases by hand and ran no simulation. A second
-reading of the plan later added findings 9 and 10. Every finding below was fixed in the plan, and no
-limit was eased. The last column names the test or run that covers the finding today. Where that
-test is not built yet, the row says so and the item stands in ``signoff/pending``.
+specification and the plan. They worked concrete cases by hand and ran no simulation (findings 1
+to 8). The first cut as built was then read by a reviewer who had no part in it, and its failing
+cases were checked by simulation on the schematic (findings 9 to 16). Findings 17 and 18 are the
+cases of a second reading of the plan, and 19 and 20 are cases that the first-cut review found
+sound or stated wrongly and that now have their own run. Every finding was fixed, and no limit was
+eased. The last column names the test or run that covers the finding today. Where that test is not
+built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,6 +18,7 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - Failing case
      - Severity
      - Fix
+     - Test or run
      - Test or run
    * - 1
      - A high-range reading of 1.5 nF or 2.2 nF after a 3.3 nF trim, with SENSE left at 1.2 V.
@@ -51,7 +55,10 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - At ff and 85 C the OTA needs 10 uA to 15 uA for its gm, over its 12 uA budget.
      - low
      - OTA budget of 20 uA with a follower gm of at least 120 uS at ff_hot, 51 uW in all.
-     - power bench (``supply_power``). The gm figure of the model bench is not built yet.
+     - power bench (``supply_power``). ``tb/runs/ota_gm.spice`` gives a follower gm of 131 uS at
+       ff_hot (schematic). The rebiased OTA draws 20.2 uA to 20.6 uA over the corners, just over
+       its 20 uA budget, which ``signoff/pending`` lists. The gm figure of the model bench is not
+       built yet.
    * - 6
      - With IREF open, or a conversion started before the bias settles, the latch sets at arming
        and the converter returns a count near 1 with OVF clear.
@@ -75,6 +82,73 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - isrc, offset and stability benches; ``tests/test_wiring.py`` checks their wiring against
        antalon_afe.
    * - 9
+     - The OTA's cascode branches carried the difference of 7 uA of folding current and 6 uA of
+       pair current, each mirrored from a single reference device, so mismatch took a branch from
+       0.85 uA to as little as 0.56 nA (signoff's offset sample 16 at tt, residual offset
+       +1.40 mV). Over 300 samples at tt the follower's phase margin at 5 pF spread from 53.1 to
+       77.4 degrees, 4 samples under 60.
+     - high
+     - The OTA was rebiased from counts of one nfet unit (1/8) and one pfet unit (4/8), the
+       references built of two units each at lower gm/ID, 17 folding units a side, so each branch
+       carries 2.5 uA by design. Over 30 samples at each corner the lowest branch current is
+       2.06 uA (ss_cold), with a sigma of 0.12 uA to 0.14 uA (schematic, ``tb/runs/ota_branch.spice``).
+     - Project rows ``follower_pm_mismatch`` (30 samples at every corner, every sample) and
+       ``residual_offset_every_sample``. ``make mismatch-300`` keeps 300 samples at tt in
+       ``doc/runs/mismatch_300_tt.txt``.
+   * - 10
+     - A 3-sigma row hides one failing part: residual_offset read -0.857 mV to 0.785 mV while
+       sample 16 sat at +1.40 mV. The OTA note's own 30-seed table, made in plain ngspice, did not
+       show the outlier.
+     - medium
+     - Rows that every sample must meet, and every mismatch table says how it was made. The OTA
+       note's tables were made again with ``signoff sim`` on the rebiased circuit.
+     - ``residual_offset_every_sample`` and ``follower_pm_mismatch``.
+   * - 11
+     - The offset bench read the clamp's current through ``@m.xota.xclamp...[id]``. Extracted
+       devices are renumbered, so the bench would void at every corner once the OTA is drawn.
+     - medium
+     - A bench source holds the OTA output at vrep at the trip level of SENSE, and the clamp's
+       current is the change in that source's current when the clamp is switched off. No block
+       bench reads an inner device by name.
+     - offset bench (``residual_offset``, ``clamp_current``), which runs on the extracted OTA in
+       ``signoff/antalon.toml``.
+   * - 12
+     - The isrc bench held the reference at VCM, so the OTA output sat at 0 V and the large sw_fb
+       leaked about 0.5 nA out of SENSE, which a charge never does (+0.19% on the ratio at ff_hot).
+     - low
+     - The bench holds the controls of an armed charge (reference at VTH, clamp and latch on). Both
+       sw_fb pairs then leak at most 7.2 pA at ff_hot, inside the 100 pA budget.
+     - isrc bench (``current_ratio``); ``doc/runs/budget_items.txt``.
+   * - 13
+     - The IREF pin sits at 0.26 V at ss_cold. Raising it by 0.19 V would double the units' gm/ID
+       and put the ratio's 3 sigma near the 2% limit.
+     - medium
+     - No change. The README states the pin's level at each corner as a requirement on the
+       system's sink.
+     - isrc bench prints ``iref_pin_v`` at each corner; README pin table.
+   * - 14
+     - A fault that the model's block decks also see (a unit left on the dump, the clamp
+       disabled) moves the model and the transistors together and can't move the model's rows.
+     - low
+     - The model's fault is to be planted where the block decks don't look (sw_ref's VTH gate).
+     - Not built yet: ``fault_circuit_model`` and the model stand in ``signoff/pending``.
+   * - 15
+     - Once the three cells drop their wire estimates, the wiring that joins them (SENSE, the OTA
+       output and inputs, ibias) is neither drawn nor estimated.
+     - low
+     - ``antalon_afe`` holds ``antalon_afe_wires``, an estimate of those four nets from the cells'
+       sizes, and the block benches carry the same instance.
+     - conv_low, conv_high and the block benches on the extracted core; ``tests/test_wiring.py``
+       checks that the block benches carry the wires as ``antalon_afe`` does.
+   * - 16
+     - A clean-clone ``.ci/run`` failed after 48 minutes: the power bench started last and ran its
+       four logic windows one after another, so it passed its 20-minute time-out.
+     - high
+     - The benches start longest first, the power bench runs its windows beside the analog deck,
+       the isrc sweep and the offset search are cut to the resolution their rows need, and
+       ``.ci/run`` prints its own wall time.
+     - ``.ci/run``, and ``doc/runs/ci_time.txt`` for the CPU time of each bench.
+   * - 17
      - At 85 C the overdriven OTA pushes over 7 uA into the output clamp. A clamp 0.1 V from the
        inverter threshold still carries about 0.29 uA at the threshold and moves the trip about 2.4 mV.
        The clamp is off during auto-zero, so the error is not stored, and a static sweep with the
@@ -83,9 +157,8 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - The offset bench finds the static trip with the clamp enabled as in a charge, and the clamp
        may carry at most 12 nA (0.1 mV) at the threshold, sitting further away at full overdrive.
      - offset bench, rows ``residual_offset`` and ``clamp_current`` (a project row, at most
-       12 nA at every corner). The OTA's first cut carried 17 nA at tt and was
-       resized to about 1 nA.
-   * - 10
+       12 nA at every corner).
+   * - 18
      - conv_high only forms a ratio of two high-range times, which cancels any gain. A sequencer that
        dropped the high-range control would read eight times too large and pass every accuracy row.
      - high
@@ -93,3 +166,23 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
        to the 100 pF and 220 pF readings, which must lie within the current ratio's 2% plus the
        counts' quantisation.
      - conv_high, project row ``trim_carry_high`` (``trim_error_fraction``).
+   * - 19
+     - The stability bench closed only the small sw_fb, so the high-range follower (both sw_fb
+       closed, up to 4 nF) had no row.
+     - low
+     - The bench has a ``high_range`` parameter that closes both sw_fb.
+     - Project row ``follower_pm_high`` at 5 pF, 225 pF and 4 nF.
+   * - 20
+     - The plan held the comparator's delay under 200 ns at the slowest ramp. The delay grows as the
+       ramp slows, so the count lies within one period of the latch crossing (the rows) but not
+       always of SENSE's own crossing.
+     - low
+     - The plan's statement was wrong and no row changes. The conversion benches print each
+       conversion's delay (``comparator_delay_N_ns``), and the OTA note and the README give the
+       figures at slow ramps.
+     - ``make slow-ramps`` (22 pF and 150 pF on the low range, 1 nF on the high range, at every
+       corner), kept in ``doc/runs/slow-ramps.md``.
+
+The crossings that the specification's ranges allow (ff and ss at 1.71 V and 85 C, ff at 1.71 V and
+-40 C, ss at 1.89 V and 85 C, and passives against transistors) are run by ``make crossings`` on the
+stability, isrc, offset and conv_low benches and kept in ``doc/runs/crossings.md``.
