@@ -1,7 +1,7 @@
 PYTHON ?= python3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps gds layout-png clean
+.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
 
 all: cosim synth gds
 
@@ -23,20 +23,11 @@ gmid:
 	$(PYTHON) gmid/gmid.py
 
 # RECORDED RUNS
-# too long for CI; each leaves its figures under doc/runs
+# too long for CI; each leaves its figures under doc/runs, from signoff sim on tb/runs/records.toml
 runs: sw-ron powerup settle-low settle-high
 
-sw-ron:
-	$(RECORD) tb/runs/sw_ron.spice ss_cold doc/runs/sw_ron_ss_cold.txt --target $@
-
-powerup: all
-	$(RECORD) tb/runs/powerup.spice tt doc/runs/powerup_tt.txt --target $@
-
-settle-low: all
-	$(RECORD) tb/runs/settle_low.spice ss_cold doc/runs/settle_low_ss_cold.txt --target $@
-
-settle-high: all
-	$(RECORD) tb/runs/settle_high.spice ss_cold doc/runs/settle_high_ss_cold.txt --target $@
+sw-ron powerup settle-low settle-high: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records $@
 
 # CROSSINGS AND SLOW RAMPS
 # signoff sim on tb/runs/records.toml, whose corners add the crossings of the supply, temperature
@@ -53,6 +44,7 @@ clean:
 # DRAWN CORE
 # one GDS a cell under build/gds; the picture is committed with its generator
 PYTHON_EXE ?= python3
+JOBS ?= 3
 
 gds:
 	$(PYTHON) layout/antalon_core.py build/gds
@@ -61,10 +53,6 @@ layout-png: gds
 	$(PYTHON_EXE) layout/picture.py build/gds doc/layout.png
 
 # MISMATCH RECORD
-# 300 samples of the offset and stability benches at tt, outside CI; a miss is recorded, not hidden
-.PHONY: mismatch-300
+# 300 samples of the offset and stability benches at tt, outside CI
 mismatch-300: all
-	signoff sim signoff/antalon.toml offset stability --corner tt --samples 300 -j 3 --out build/mismatch-300 \
-		|| echo "mismatch-300: signoff sim reported a miss or a failed run, see doc/runs/mismatch_300_tt.txt"
-	$(PYTHON) tb/runs/mismatch_summary.py build/mismatch-300/spec/values.csv doc/runs/mismatch_300_tt.txt \
-		residual_offset_every_sample follower_pm_mismatch --samples 300 --target $@
+	PYTHONPATH=python $(PYTHON) -m antalon.records mismatch-300 -j $(JOBS)

@@ -218,11 +218,14 @@ diode on ``ibias``) put the IREF pin within 1 mV of its final level 17 us after 
 Sign-off
 --------
 
-With the real OTA and output stage, the sign-off run of ``signoff/antalon.toml`` (schematic, 30
-samples at each corner) put the 3-sigma span of current_ratio at 7.932 to 8.081, the widest at
-ff_hot, against 7.84 to 8.16. The recorded power-up run of the whole front end
-(``doc/runs/powerup_tt.txt``, ``make powerup``) settled IREF and the OTA bias within 1 mV 17 us
-after the supply ramp at tt.
+With the real OTA and output stage, before the core was drawn, the sign-off run of
+``signoff/antalon.toml`` (schematic, 30 samples at each corner) put the 3-sigma span of
+current_ratio at 7.932 to 8.081, the widest at ff_hot. On the drawn core, with the bench in a
+charge's state, the clean-clone CI run put it at 7.955 to 8.039, the widest at ss_cold, against
+7.84 to 8.16, and the block's own row in ``signoff/antalon_core.toml`` read 7.972 to 8.028 over
+every one of its 30 samples at each corner (extracted). The recorded power-up run of the whole
+front end (``doc/runs/powerup.md``, ``make powerup``, extracted core) settled IREF and the OTA
+bias within 1 mV 17.3 us after the supply ramp at tt.
 
 Not run
 -------

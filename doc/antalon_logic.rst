@@ -194,17 +194,19 @@ on any copy that lost its state.
    * - Done and idle
      - 1.77 uA
 
-Without the wire estimates the same windows drew 1.93, 1.92, 1.94 and 1.54 uA. Each window takes
-about 2 minutes, so the logic half of the bench takes about 9 minutes, while the analog deck runs
-beside it.
+Without the wire estimates the same windows drew 1.93, 1.92, 1.94 and 1.54 uA. These window
+currents were measured before the generator gave the cells junction areas. The four windows now
+run as ngspice processes of their own beside the analog deck, so the bench takes as long as its
+slowest run.
 
 Caveats
 -------
 
-- The kit's cell netlists carry no junction areas, so their drain capacitance is missing and the
-  currents above are low by an amount we have not measured.
-- With the whole front end, ``signoff sim signoff/antalon.toml power --corner tt`` gave 43.0 uW
-  (analog 38.8 uW, logic 4.2 uW) over a conversion of 211.4 us and count 135, schematic with the
-  logic part scaled. The bench took 564 s.
+- The kit's cell netlists carry no junction areas. The generator of the logic's transistor netlist
+  now gives every device ad and as of 0.29 um times its width, and pd and ps of twice the width plus
+  0.29 um, which raised the logic power at tt from 4.16 uW to 4.60 uW (schematic, power bench).
+- In the clean-clone CI run, the power bench at tt gave 47.3 uW (analog 42.7 uW, logic 4.6 uW) for
+  a 220 pF high-range conversion, on the extracted core with the logic part scaled. The five
+  ngspice runs took 231 s side by side.
 - Only tt was run. The logic's slack at the kit's slow and fast corners belongs to the flow bench,
   which was not run here.

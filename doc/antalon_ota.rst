@@ -290,27 +290,65 @@ within 0.02 mV of its mean in every sample, because auto-zero stores the offset 
 shows.
 
 ``make mismatch-300`` runs the offset and stability benches at tt with 300 samples (``signoff sim
-... --corner tt --samples 300 -j 3``) and keeps every sample's figure in
-``doc/runs/mismatch_300_tt.txt``. Its run took 34 minutes on 3 cores:
+... --corner tt --samples 300``) and keeps signoff's output, its row table and every sample's
+figure in ``doc/runs/mismatch-300.md``. On the extracted core its run took 13.4 minutes on 8 cores:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Mean
      - Sigma
      - Range over 300 samples
      - Samples outside the limit
    * - residual_offset_mv
-     - -0.100
-     - 0.010
-     - -0.128 to -0.059
-     - 0
+     - 0.013
+     - -0.106 to -0.032
+     - none
    * - phase_margin_deg at 5 pF
-     - 72.42
-     - 0.34
-     - 71.45 to 73.35
-     - 0
+     - 0.32
+     - 70.58 to 72.65
+     - none
+
+The same target run on the schematic of the rebiased OTA, before the core was drawn, gave -0.128 mV
+to -0.059 mV and 71.45 to 73.35 degrees over its 300 samples.
+
+Extracted layout
+----------------
+
+The OTA is drawn (see the layout note), and the sign-off benches simulate its extracted netlist
+with the current source and switches extracted too. The figures below come from the clean-clone
+CI run of ``signoff/antalon.toml`` on that layout, except the delays, which come from
+``make slow-ramps`` (``doc/runs/slow-ramps.md``) on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin, low range, at 5 / 27 / 225 pF, degrees
+     - 71.8 / 86.3 / 89.6
+     - 68.3 / 85.0 / 89.4
+     - 73.5 / 86.7 / 89.6
+   * - Phase margin at 5 pF, 30 samples, degrees (follower_pm_mismatch)
+     - 71.0 to 72.7
+     - 67.5 to 69.4
+     - 72.8 to 74.2
+   * - Residual offset, 30 samples at tt, mV (residual_offset_every_sample)
+     - -0.088 to -0.033
+     -
+     -
+   * - Comparator delay at 22 pF / 150 pF on the low range, 1 nF on the high range, ns
+     - 143 / 287 / 276
+     - 148 / 291 / 273
+     - 143 / 290 / 276
+
+The drawn OTA costs about 1.5 degrees at 5 pF against the schematic, nearly all of it through the
+wiring on fold_p and fold_n. The comparator's delay grows as the ramp slows, from about 145 ns at
+22 pF to about 290 ns at 150 pF on the low range, so the count lies within one period of the
+latch's crossing, which the rows judge, but up to 1.4 periods from SENSE's own crossing at the
+slow ramps. The plan's figure of 200 ns at the slowest ramp does not hold, and no row depends on it.
 
 Budgets
 -------

@@ -49,7 +49,7 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Standard-Vt transmission gates are below threshold at 0.9 V at ss, 1.71 V, -40 C.
      - medium
      - lvt gates everywhere, sw_pre at most 500 Ohm and the large sw_fb at most 1 kOhm.
-     - ``make sw-ron`` at ss_cold over 0.85 V to 1.25 V (``doc/runs/sw_ron_ss_cold.txt``),
+     - ``make sw-ron`` at ss_cold over 0.85 V to 1.25 V (``doc/runs/sw-ron.md``),
        conv_high at ss_cold.
    * - 5
      - At ff and 85 C the OTA needs 10 uA to 15 uA for its gm, over its 12 uA budget.
@@ -94,7 +94,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        2.06 uA (ss_cold), with a sigma of 0.12 uA to 0.14 uA (schematic, ``tb/runs/ota_branch.spice``).
      - Project rows ``follower_pm_mismatch`` (30 samples at every corner, every sample) and
        ``residual_offset_every_sample``. ``make mismatch-300`` keeps 300 samples at tt in
-       ``doc/runs/mismatch_300_tt.txt``.
+       ``doc/runs/mismatch-300.md``: on the extracted core every sample met both rows, with phase
+       margins of 70.6 to 72.6 degrees at 5 pF and residual offsets of -0.106 mV to -0.032 mV.
    * - 10
      - A 3-sigma row hides one failing part: residual_offset read -0.857 mV to 0.785 mV while
        sample 16 sat at +1.40 mV. The OTA note's own 30-seed table, made in plain ngspice, did not

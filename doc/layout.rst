@@ -95,28 +95,18 @@ fold_n (61 fF) in the extracted netlist. The other signal nets carry out 11 fF, 
 21 fF, tail 79 fF and inp 74 fF, where inp is held by the MIM capacitor and tail is common to both
 sides of the pair.
 
-The three cells also carry their layout keys in ``signoff/antalon.toml``, so the front-end benches
-there simulate the extracted netlists, with antalon_comp_out still its schematic. On this layout,
-``signoff sim signoff/antalon.toml stability --corner tt,ss_cold,ff_hot -j 3`` (no mismatch) gave
-these follower phase margins:
+The three cells also carry their layout keys in ``signoff/antalon.toml``, so every bench there
+simulates the extracted netlists, with antalon_comp_out still its schematic and the wiring between
+the cells estimated in ``antalon_afe``. The README's results table gives the figures of the
+clean-clone CI run on this layout. Its follower phase margins (stability bench, no mismatch) were:
 
 =======  ===============  ===============  ===============
 csense   tt               ss_cold          ff_hot
 =======  ===============  ===============  ===============
-5 pF     71.8 deg         68.5 deg         73.4 deg
+5 pF     71.8 deg         68.3 deg         73.5 deg
 27 pF    86.3 deg         85.0 deg         86.7 deg
 225 pF   89.6 deg         89.4 deg         89.6 deg
 =======  ===============  ===============  ===============
-
-The isrc and conv_low benches were last run on the earlier OTA layout. The isrc bench gave a
-current ratio of 7.998 on average over its 30 mismatch samples at tt (7.976 to 8.026), and one
-conv_low run at each corner gave a count error of 0.45 periods at worst. They have not been run on
-the rebiased OTA.
-
-The offset bench reads the clamp's drain current by its device name in the schematic. The
-extracted OTA renumbers its devices, so that bench stops with an ngspice error on this layout
-(``signoff sim signoff/antalon.toml offset --corner tt --samples 0``) until it measures the current
-at a source of its own.
 
 What is not drawn
 -----------------

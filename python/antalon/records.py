@@ -20,6 +20,13 @@ RECORDS = {
     "slow-ramps": [
         ["conv_slow", "--corner", "tt,ss_cold,ff_hot"],
     ],
+    "sw-ron": [["sw_ron", "--corner", "ss_cold"]],
+    "powerup": [["powerup", "--corner", "tt"]],
+    "settle-low": [["settle_low", "--corner", "ss_cold"]],
+    "settle-high": [["settle_high", "--corner", "ss_cold"]],
+    "mismatch-300": [
+        ["offset", "stability", "--corner", "tt", "--samples", "300"],
+    ],
 }
 
 
@@ -42,6 +49,10 @@ def record(name, cores):
             lines += table.read_text().rstrip().splitlines() + [""]
         else:
             lines += ["No row table was written.", ""]
+        values = folder / "spec" / "values.csv"
+        if "--samples" in arguments and values.is_file():
+            lines += ["Each sample's figure, as signoff sim wrote it:", "", "```"]
+            lines += values.read_text().rstrip().splitlines() + ["```", ""]
         status = status or result.returncode
     return "\n".join(lines), status
 

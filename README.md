@@ -23,43 +23,73 @@ its offset and the offset drops out of the 0.3 V step (sensor-compensated auto-z
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with junction areas and
-estimated wire loads, in the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made on
-a clean clone of this revision. Each is the worst over the corners tt, ss_cold (ss, 1.71 V, -40 C)
-and ff_hot (ff, 1.89 V, 85 C) and over the parameters that the row sweeps.
+The figures below come from the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made on
+a clean clone of this revision. antalon_ota, antalon_isrc and antalon_sw are simulated as the
+netlists that Magic extracts from the drawn core, with the estimated wiring between them;
+antalon_comp_out is its schematic with junction areas and estimated wire loads, and the logic runs
+under d_cosim. signoff's table marks every row "met on the schematic" because one cell is still a
+schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -40 C) and ff_hot
+(ff, 1.89 V, 85 C) and over the parameters and samples that the row sweeps.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_tt: count against crossing time, low range | at most 1 period | 0.236 periods | tt | schematic |
-| function: the same at every corner | at most 1 period | 0.491 periods | ss_cold | schematic |
-| count_error_high: count against crossing time, high range | at most 1 period | 0.480 periods | ff_hot | schematic |
-| ratio_error_low: 22 pF over 10 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.080% | ss_cold | schematic; the row asks for the extracted layout |
-| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.034% | ss_cold | schematic; the row asks for the extracted layout |
-| current_ratio: high to low current, 3 sigma of 30 samples | 7.84 to 8.16 | 7.932 to 8.081 | ff_hot | schematic |
-| residual_offset: after auto-zero, 3 sigma of 30 samples | -1 mV to 1 mV | -0.857 mV to 0.785 mV | tt | schematic |
-| ripple_shift: 22 pF crossing under 13 MHz supply ripple | at most 1% | 0.237% | ff_hot, phase 90 degrees | schematic |
-| follower_pm: 5 pF to 225 pF | at least 60 degrees | 69.5 degrees | ss_cold, 5 pF | schematic |
-| supply_power: 220 pF high-range conversion | at most 75 uW | 43.0 uW (analog 38.8 uW, logic 4.2 uW) | tt | schematic; the logic part is scaled from transistor-level windows of each phase |
-| trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.305 | ss_cold | schematic |
-| clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 1.07 nA | ss_cold | schematic |
+| function_tt: count against crossing time, low range | at most 1 period | 0.415 periods | tt | extracted core |
+| function: the same at every corner | at most 1 period | 0.415 periods | tt | extracted core |
+| count_error_high: count against crossing time, high range | at most 1 period | 0.430 periods | ss_cold | extracted core |
+| ratio_error_low: 22 pF over 10 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.104% | ss_cold | extracted core |
+| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.065% | tt | extracted core |
+| current_ratio: high to low current, 3 sigma of 30 samples at each corner | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
+| residual_offset: after auto-zero, 3 sigma of 30 samples | -1 mV to 1 mV | -0.101 mV to -0.020 mV | tt | extracted core |
+| ripple_shift: 22 pF crossing under 13 MHz supply ripple | at most 1% | 0.125% | tt, phase 45 degrees | extracted core |
+| follower_pm: 5 pF to 225 pF | at least 60 degrees | 68.3 degrees | ss_cold, 5 pF | extracted core |
+| supply_power: 220 pF high-range conversion | at most 75 uW | 47.3 uW (analog 42.7 uW, logic 4.6 uW) | tt | extracted core; the logic part is scaled from transistor-level windows of each phase |
+| trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.154 | ff_hot | extracted core |
+| clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 0.97 nA | ff_hot | extracted core |
+| follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 67.5 degrees | ss_cold, sample 21 | extracted core |
+| residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | RESIDUAL_EVERY | RESIDUAL_WHERE | extracted core |
+| follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
 | model_agreement, model_calibration | 1%, 0.5% | not built | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | RTL and flow |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`.
 
+The comparator decides 143 ns to 148 ns after SENSE crosses at 22 pF on the low range, 287 ns to
+291 ns at 150 pF and 273 ns to 276 ns at 1 nF on the high range (`make slow-ramps`, extracted core,
+the three corners). The count therefore lies within one period of the latch's crossing, which the
+rows judge, but up to 1.40 periods from SENSE's own crossing at the slow ramps.
+
+## Drawn core
+
+![Drawn core: antalon_sw, antalon_isrc and antalon_ota](doc/layout.png)
+
+antalon_sw, antalon_isrc and antalon_ota are drawn by one gdstk script, `layout/antalon_core.py`
+(`make gds`), and checked by `signoff run signoff/antalon_core.toml`, a configuration of kind analog
+that ended SIGNOFF PASS in the same CI run. The picture is generated from the built GDS by
+`layout/picture.py` (`make layout-png`). `doc/layout.rst` describes the floorplan and matching.
+
+| Cell | Size | DRC | LVS | Block row (extracted, every corner) |
+|---|---|---|---|---|
+| antalon_sw | 34.9 um x 43.9 um | clean | matched | sw_pre on-resistance at most 500 Ohm: 423 Ohm at ss_cold |
+| antalon_isrc | 211.5 um x 125.9 um | clean | matched | current ratio 7.84 to 8.16, every one of 30 samples: 7.972 to 8.028 |
+| antalon_ota | 88.1 um x 164.7 um | clean | matched | follower phase margin into 5 pF, every one of 30 samples: 71.2 degrees at worst (ss_cold) |
+
+Antenna and density rules are not run, the cells have no LEF, and the wiring that joins them is not
+drawn (`antalon_afe` carries an estimate of it).
+
 ## Quick start
 
 On a fresh machine with the EDA tools of this workplace on PATH (ngspice 45, Icarus Verilog, Yosys,
 signoff), these two commands do all the set-up they need (Debian and Python packages, the cosim
-model and the synthesised logic):
+model, the synthesised logic and the drawn core):
 
 ```
 make convert    # one 22 pF conversion on the low range at tt; prints COUNT (about 131)
 make test       # builds everything and runs the project's tests
 ```
 
-`.ci/run` is what CI runs: `make test`, then `signoff run` on every configuration in `signoff/`, then
-it prints `signoff/pending`.
+`.ci/run` is what CI runs: the set-up and `make all` (which also draws the core's GDS), then
+`make test` beside `signoff run` on every configuration in `signoff/`, then it prints
+`signoff/pending` and its own wall time.
 
 ## Sign-off
 
@@ -70,24 +100,28 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts
 
 | Bench | Rows | Runs in a sign-off | One run at tt |
 |---|---|---|---|
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 71 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 263 s |
-| isrc | current_ratio | 3 corners, 30 samples each | 12 s |
-| offset | residual_offset, clamp_current | 30 samples at tt, and 3 corners without mismatch | 21 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 102 s |
-| stability | follower_pm | 3 corners, 3 values of csense each | under 1 s |
-| power | supply_power | tt | 564 s |
+| power | supply_power | tt | 231 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 439 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | 437 s |
+| conv_low | function_tt, function, ratio_error_low | 3 corners | 106 s |
+| isrc | current_ratio | 3 corners, 30 samples each | 5 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 26 s |
+| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
 
-The times are wall-clock seconds of one `signoff sim signoff/antalon.toml BENCH --corner tt` run on
-this machine. The whole sign-off run in `.ci/run` took 18.5 minutes on 8 cores, with the project's
-tests running beside it, and all of `.ci/run` took 18.5 minutes on a clean clone.
+The benches start in this order, longest run first. The times are wall-clock seconds of one run at
+tt on the extracted core inside the clean-clone CI run, with up to eight runs at once on 8 cores.
+The power bench runs its analog deck and its four logic windows as five ngspice processes side by
+side. CI_TIMES
+
+`signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
+block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
 
 ## Pins
 
 | Pin | Direction | Level | Note |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 V to 1.89 V | shared with the CPU core |
-| IREF | input | 1 uA sunk by the system | the pin sits at 0.26 V (ss_cold) to 0.59 V (ff_hot), so the sink must keep its current down to 0.26 V |
+| IREF | input | 1 uA sunk by the system | the pin sits at 0.264 V at ss_cold, 0.429 V at tt and 0.591 V at ff_hot (`iref_pin_v` of the isrc bench, extracted core), so the sink must keep its current down to 0.26 V |
 | VCM | input | 0.9 V | |
 | VTH | input | 1.2 V | |
 | SENSE | analog | 0.9 V to 1.25 V | sensor to ground, 5 pF of pin parasitic |
@@ -104,22 +138,36 @@ comparator already showed a trip when the latch was armed (no IREF, bias not set
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: `antalon_ota`, `antalon_comp_out`, `antalon_isrc`, `antalon_sw`, the joining `antalon_afe` and the cosim wrapper of the logic |
+| `spice/` | one subcircuit a block: `antalon_ota`, `antalon_comp_out`, `antalon_isrc`, `antalon_sw`, the joining `antalon_afe` with its wire estimates, and the cosim wrapper of the logic |
+| `layout/` | the gdstk script of the drawn core and the script of its picture |
 | `rtl/` | sequencer, counter and top of the logic, and the d_cosim wrapper |
 | `syn/` | Yosys script and the generator of the logic's transistor netlist |
-| `tb/` | sign-off benches; `tb/runs/` holds decks of recorded runs outside CI |
-| `python/antalon/` | measurement and run scripts used by the benches |
+| `tb/` | sign-off benches; `tb/core/` holds the benches of the drawn blocks alone, `tb/runs/` the decks and configuration of recorded runs outside CI |
+| `python/antalon/` | measurement and run scripts used by the benches and the records |
 | `gmid/` | gm/ID sweep script and its generated tables |
-| `tests/` | the project's tests; `tests/cases/` holds decks written here |
-| `doc/` | block notes, the design review, recorded results and notes of design failures |
+| `tests/` | the project's tests; `tests/cases/` holds decks written here, `tests/faults/` the planted faults |
+| `doc/` | block notes, the layout note, the design review, recorded results and notes of design failures |
 
 ## Recorded runs
 
-Runs too long for CI are make targets, and their figures are kept in `doc/runs/`:
+Runs too long for CI are make targets, and their figures are kept in `doc/runs/` whether the rows
+pass or not:
 
-| Target | Run | Corner |
-|---|---|---|
-| `make sw-ron` | on-resistance of every switch over 0.85 V to 1.25 V | ss_cold |
-| `make powerup` | bias settling after VDD ramps up with IREF applied | tt |
-| `make settle-low` | precharge and auto-zero of 255 pF on the low range | ss_cold |
-| `make settle-high` | precharge and auto-zero of 4 nF on the high range | ss_cold |
+| Target | Run | Corner | Netlists |
+|---|---|---|---|
+| `make crossings` | stability (5 pF and 225 pF, both ranges), isrc, offset and conv_low at the crossings of the supply, temperature and process ranges: ff and ss at 1.71 V and 85 C, ff at 1.71 V and -40 C, ss at 1.89 V and 85 C, ss with res and cap low, ff with res and cap high | six crossings | extracted core |
+| `make slow-ramps` | 22 pF and 150 pF on the low range and 1 nF on the high range, with each conversion's comparator delay | tt, ss_cold, ff_hot | extracted core |
+| `make mismatch-300` | offset and stability benches with 300 mismatch samples | tt | extracted core |
+| `make sw-ron` | on-resistance of every switch over 0.85 V to 1.25 V | ss_cold | extracted core |
+| `make powerup` | bias settling after VDD ramps up with IREF applied | tt | extracted core |
+| `make settle-low` | precharge and auto-zero of 255 pF on the low range | ss_cold | extracted core |
+| `make settle-high` | precharge and auto-zero of 4 nF on the high range | ss_cold | extracted core |
+
+At every crossing each row that the four benches print was met (`doc/runs/crossings.md`): the
+follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF), the count error
+0.46 periods and the low-range ratio error 0.11% (ss at 1.89 V and 85 C).
+
+Every record runs `signoff sim` on `tb/runs/records.toml`, which includes the sign-off
+configuration and adds the crossing corners and the record benches, so each sees the drawn core.
+After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 17.3 us at tt
+(`doc/runs/powerup.md`), which is the time to wait before the first conversion.
