@@ -335,10 +335,10 @@ CI run of ``signoff/antalon.toml`` on that layout, except the delays, which come
      - 71.0 to 72.7
      - 67.5 to 69.4
      - 72.8 to 74.2
-   * - Residual offset, 30 samples at tt, mV (residual_offset_every_sample)
+   * - Residual offset, 30 samples, mV (residual_offset_every_sample)
      - -0.088 to -0.033
-     -
-     -
+     - -0.117 to -0.076
+     - -0.085 to 0.013
    * - Comparator delay at 22 pF / 150 pF on the low range, 1 nF on the high range, ns
      - 143 / 287 / 276
      - 148 / 291 / 273

@@ -46,7 +46,7 @@ schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -4
 | trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.154 | ff_hot | extracted core |
 | clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 0.97 nA | ff_hot | extracted core |
 | follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 67.5 degrees | ss_cold, sample 21 | extracted core |
-| residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | RESIDUAL_EVERY | RESIDUAL_WHERE | extracted core |
+| residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold, sample 11 | extracted core |
 | follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
 | model_agreement, model_calibration | 1%, 0.5% | not built | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | RTL and flow |
@@ -100,18 +100,20 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts
 
 | Bench | Rows | Runs in a sign-off | One run at tt |
 |---|---|---|---|
-| power | supply_power | tt | 231 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 439 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 437 s |
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 106 s |
+| power | supply_power | tt | 266 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 392 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | 396 s |
+| conv_low | function_tt, function, ratio_error_low | 3 corners | 89 s |
 | isrc | current_ratio | 3 corners, 30 samples each | 5 s |
-| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 26 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 24 s |
 | stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
 
 The benches start in this order, longest run first. The times are wall-clock seconds of one run at
 tt on the extracted core inside the clean-clone CI run, with up to eight runs at once on 8 cores.
 The power bench runs its analog deck and its four logic windows as five ngspice processes side by
-side. CI_TIMES
+side. The sign-off of `signoff/antalon.toml` took 15.4 minutes of spec runs and 77 s of
+planted-fault runs, and all of `.ci/run` took 17.1 minutes on a clean clone, with the project's
+tests (46 passed, 7.3 minutes) running beside the sign-off.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
