@@ -114,3 +114,13 @@ What is not drawn
 - antalon_comp_out and the logic stay schematic and RTL.
 - The cells are not placed or joined into a macro, and have no LEF.
 - No fill and no density check, and no antenna check.
+- The OTA's input pair alternates by drain column (fingers A A B B B B A A), not finger by finger.
+- The OTA's folding sources form a common centroid of crossed half rows, not alternating columns,
+  because alternating columns lengthened the fold_p and fold_n trunks. With 17 units a side the
+  two centroids differ by about 0.06 of a unit pitch (about 0.5 um), from a count of the placement.
+- The three series clamp sinks (``xref_sink``) sit in the mirror row, outside the nfet unit array
+  that holds the other nfet units.
+- Only the top nfet row and the third pfet row of the OTA end in dummies. The other unit rows end on
+  a drain or rail column.
+- In the current source the seventh outer unit has no ring position of its own, so the outer units'
+  centroid lies about 2.9 um from the centre unit.
