@@ -111,9 +111,9 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts
 The benches start in this order, longest run first. The times are wall-clock seconds of one run at
 tt on the extracted core inside the clean-clone CI run, with up to eight runs at once on 8 cores.
 The power bench runs its analog deck and its four logic windows as five ngspice processes side by
-side. The sign-off of `signoff/antalon.toml` took 15.4 minutes of spec runs and 77 s of
-planted-fault runs, and all of `.ci/run` took 17.1 minutes on a clean clone, with the project's
-tests (46 passed, 7.3 minutes) running beside the sign-off.
+side. The sign-off of `signoff/antalon.toml` took 14.6 minutes of spec runs and 80 s of
+planted-fault runs, and all of `.ci/run` took 16.4 minutes on a clean clone, with the project's
+tests (46 passed, 6.6 minutes) running beside the sign-off.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
