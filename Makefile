@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# cores of one record run
+JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
 .PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
@@ -27,16 +29,16 @@ gmid:
 runs: sw-ron powerup settle-low settle-high
 
 sw-ron powerup settle-low settle-high: all
-	PYTHONPATH=python $(PYTHON) -m antalon.records $@
+	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)
 
 # CROSSINGS AND SLOW RAMPS
 # signoff sim on tb/runs/records.toml, whose corners add the crossings of the supply, temperature
 # and process ranges to the sign-off's own
 crossings: all
-	PYTHONPATH=python $(PYTHON) -m antalon.records crossings
+	PYTHONPATH=python $(PYTHON) -m antalon.records crossings -j $(JOBS)
 
 slow-ramps: all
-	PYTHONPATH=python $(PYTHON) -m antalon.records slow-ramps
+	PYTHONPATH=python $(PYTHON) -m antalon.records slow-ramps -j $(JOBS)
 
 clean:
 	rm -rf build
@@ -44,7 +46,6 @@ clean:
 # DRAWN CORE
 # one GDS a cell under build/gds; the picture is committed with its generator
 PYTHON_EXE ?= python3
-JOBS ?= 3
 
 gds:
 	$(PYTHON) layout/antalon_core.py build/gds
