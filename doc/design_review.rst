@@ -118,7 +118,7 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        leaked about 0.5 nA out of SENSE, which a charge never does (+0.19% on the ratio at ff_hot).
      - low
      - The bench holds the controls of an armed charge (reference at VTH, clamp and latch on). Both
-       sw_fb pairs then leak at most 7.2 pA at ff_hot, inside the 100 pA budget.
+       sw_fb pairs then leak at most 7.2 pA at ff_hot (schematic), inside the 100 pA budget.
      - isrc bench (``current_ratio``); ``doc/runs/budget_items.txt``.
    * - 13
      - The IREF pin sits at 0.26 V at ss_cold. Raising it by 0.19 V would double the units' gm/ID
