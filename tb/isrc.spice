@@ -70,6 +70,9 @@ meas dc low_wide avg i(vsense) from=0.9 to=1.25
 meas dc low_max max i(vsense) from=0.9 to=1.25
 meas dc low_min min i(vsense) from=0.9 to=1.25
 let supply = v(vdd)[0]
+set wr_singlescale
+set wr_vecnames
+wrdata isrc_low.txt i(vsense)
 
 * HIGH RANGE
 alter vchgh dc = $&supply
@@ -82,6 +85,7 @@ meas dc probe_supply find i(vvdd_probe) at=1.05
 meas dc probe_out find i(vout_probe) at=1.05
 meas dc probe_ibias find i(vibias_probe) at=1.05
 meas dc iref_level find v(iref) at=1.05
+wrdata isrc_high.txt i(vsense)
 
 * FIGURES
 * Every figure names its sweep's plot, so a missing sweep leaves the figures unprinted instead of

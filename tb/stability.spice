@@ -67,6 +67,9 @@ let loop_phase = 180 / pi * cph(loop_gain)
 meas ac unity_gain_hz when loop_db=0 fall=1
 meas ac unity_phase find loop_phase when loop_db=0 fall=1
 meas ac low_db find loop_db at=10
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_phase
 
 * FIGURES
 * The follower must hold SENSE within 10 mV of VCM at the operating point, or the loop never closed,
