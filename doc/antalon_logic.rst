@@ -161,12 +161,106 @@ the RTL.
      - positive
      - not run here
      - the flow bench
+   * - logic_bench: failures of the self-checking bench
+     - 0
+     - 0 (21 sensors and 16 further cases), trip table from a stand-in of the model
+     - ``signoff sim signoff/antalon.toml logic --corner tt``, RTL in Icarus
+   * - logic_reset: unknown output samples
+     - 0
+     - 0 of 2,564 samples
+     - the same run
 
 The directed Icarus bench (``tests/logic/antalon_logic_tb.sv``, run by ``tests/test_logic.py``)
 checks the reset, nine conversions (trips at 10.3, 10.7, 129.8, 135.2 and 1.6 periods, a trip at
 1.2 periods and one present at arming, no trip, and a START that toggles during a conversion) and
 an asynchronous reset in mid-conversion. It reports 0 failures on the RTL and on the synthesised
 netlist with the kit's Verilog cell models (functional, 0.1 ns unit delay).
+
+Logic bench
+-----------
+
+The logic bench (``python/antalon/logic_bench.py``, the command bench ``logic``) runs two Icarus
+testbenches on the RTL. ``tb/logic/antalon_front_end.sv`` stands in for the analog front end in
+both. It sets its latch a given time after CHG rises, chosen by CHGH from one time on each range,
+and the latch is cleared whenever ARM is low, as in antalon_comp_out. A conversion run on the
+wrong range therefore trips at the wrong time as well as showing the wrong phases.
+
+The self-checking bench (``tb/logic/antalon_logic_bench.sv``) reads its sensors from a trip table
+given by ``+table=FILE``. ``python/antalon/trip_table.py`` writes the table from the converter's
+model at its nominal parameters, with one line a sensor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - range
+     - low or high
+   * - capacitance_pf
+     - sensor, without the 5 pF pin
+   * - trip_ns
+     - ``crossing_time`` of the model, from the charge start to the latch output
+   * - count, ovf
+     - ``count_of`` of the model, the expected COUNT and OVF
+   * - neighbour
+     - the other count accepted where the trip lies within 0.05 period of a half period, because
+       the synchroniser's first flop decides there, and otherwise the count again
+
+The sensors are 0 (the empty pin), 10, 22, 47, 100, 150, 220 and 250 pF on the low range, with
+470 pF, 820 pF and 1 nF past its span, and 95 pF, 100 pF, 220 pF, 470 pF, 1 nF, 2.2 nF, 3.3 nF and
+3.995 nF on the high range, with 6.8 nF and 10 nF past its span. Every sensor of the table is
+converted, followed by these cases:
+
+- a latch already set when it is armed, on each range (COUNT 4095, OVF, DONE 3.5 periods after
+  the charge start);
+- no trip, on each range (COUNT 4095, OVF, DONE 4097.5 periods after the charge start);
+- START falling and rising again in precharge, auto-zero and charge, and held high past DONE,
+  at 22 pF low and 220 pF high (ignored);
+- RANGE changed 4 periods after START, about one period after it is sampled, at 220 pF in each
+  direction (the conversion keeps the sampled range);
+- RST_N asserted in precharge, in high-range auto-zero with FBL closed, in a high-range charge
+  after arming, and with DONE and OVF set, each followed by a whole conversion.
+
+For every conversion the bench checks that the precharge starts on the third rising edge after
+START and lasts 16 or 192 cycles, that FB closes one cycle after PRE opens and stays 64 or 512
+cycles, that FBL closes with FB and opens one cycle before it on the high range and stays open on
+the low range, that CHG rises half a period after FB opens on a falling clock edge, and that ARM
+follows one period later. DONE must rise on a rising edge, count + 2.5 periods after the charge
+start, with CHG and ARM opening on the same edge. COUNT must equal the table's count or its
+neighbour, and OVF its flag, and both must hold with DONE for 20 periods. At every output change
+REF and CMP must follow CHG, CHGH must be CHG on the high range only, no two phases may overlap and
+no switch may be closed while DONE is high. A reset must open every switch and clear COUNT, DONE
+and OVF 1 ps after RST_N falls, and nothing may move during the reset or in the six periods after
+its release.
+
+Every failed expectation adds one to the failure count, which the bench prints as
+``failures = N``. A conversion with no DONE within its phase lengths plus 4107 periods counts as a
+failure and the bench resets the logic and goes on. A limit on the whole run in simulated time
+prints ``time-out`` and counts one more failure.
+
+The reset test (``tb/logic/antalon_logic_reset.sv``) leaves RST_N unknown and asserts it before
+the first rising clock edge, so that every flop is still X when the reset comes (all 22 output
+bits must be unknown just before it). From 1 ps after the assertion it samples every output at
+each clock edge and at each output change, through the release and the whole first conversion
+(220 pF on the high range, trip at 135.2 periods), and counts every sample with an X or Z bit as
+``unknown_outputs``.
+
+The command compiles both with ``iverilog -g2012``, writes the trip table and the logs into the
+run folder, and prints ``failures`` and ``unknown_outputs``. It exits with an error and prints no
+figure when a tool is missing, a compile or run fails, a run passes 600 s of wall time or prints
+``time-out``, the bench read another number of sensors than the table holds, or a figure is missing, garbled
+or printed twice. ``make logic-bench`` runs it outside signoff into ``build/logic_bench``.
+
+The figures in the results table were made while ``antalon.model`` was not yet in this branch,
+with a stand-in of its interface that gives the ideal crossing time (C + 5 pF) 0.3 V / I and the
+count rounded to the nearest period (low range 130 at 22 pF, high range 135 at 220 pF). No trip
+of that table lies near a half period, so no neighbour was used. No case of the bench failed, so
+it lists no miss.
+
+The planted fault ``fault_logic`` (``tests/faults/large_feedback_switch_release.patch``) releases
+FBL on ``full`` instead of ``near_full``, so that the large sw_fb opens with the small one. On a
+patched copy of the project the same run gave 16 failures, one for each of the 16 high-range
+conversions that reached DONE ("FBL opens one cycle before FB"), and 0 unknown outputs.
 
 The cosimulation test runs ``antalon_logic_cosim`` in ngspice with a PWL latch output and the
 bench's CLK, RST_N and START sources. It found precharge, gaps and auto-zero within 5 ns of their
@@ -208,5 +302,7 @@ Caveats
 - In the clean-clone CI run, the power bench at tt gave 47.3 uW (analog 42.7 uW, logic 4.6 uW) for
   a 220 pF high-range conversion, on the extracted core with the logic part scaled. The five
   ngspice runs took 231 s side by side.
+- The logic bench and the reset test run on the RTL alone. The synthesised netlist goes through
+  the directed testbench only.
 - Only tt was run. The logic's slack at the kit's slow and fast corners belongs to the flow bench,
   which was not run here.

@@ -3,7 +3,7 @@ LOGIC_RTL := rtl/antalon_counter.sv rtl/antalon_seq.sv rtl/antalon_logic.sv
 LOGIC_CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-.PHONY: cosim synth logic-test
+.PHONY: cosim synth logic-test logic-bench
 
 cosim: $(LOGIC_BUILD)/antalon_logic_cosim.vvp
 
@@ -11,6 +11,11 @@ synth: $(LOGIC_BUILD)/antalon_logic_cells.spice
 
 logic-test: $(LOGIC_BUILD)/antalon_logic_tb.vvp
 	vvp -n $<
+
+# The sign-off's logic bench run by hand, with its trip table and logs left in the folder.
+logic-bench:
+	@mkdir -p $(LOGIC_BUILD)/logic_bench
+	SIGNOFF_DIR=$(LOGIC_BUILD)/logic_bench PYTHONPATH=python $(PYTHON) -m antalon.logic_bench
 
 # The wrapper comes first so that its timescale covers every module.
 $(LOGIC_BUILD)/antalon_logic_cosim.vvp: rtl/antalon_logic_cosim.sv $(LOGIC_RTL)
