@@ -11,7 +11,7 @@ RTL = ["rtl/antalon_counter.sv", "rtl/antalon_seq.sv", "rtl/antalon_logic.sv"]
 FRONT_END = "tb/logic/antalon_front_end.sv"
 BENCH = "tb/logic/antalon_logic_bench.sv"
 RESET_TEST = "tb/logic/antalon_logic_reset.sv"
-WALL_LIMIT = 600   # seconds a compile or run; both benches take under a second here
+WALL_LIMIT = 600   # seconds a compile or run, far above the second that each takes here
 
 
 class LogicBenchError(RuntimeError):

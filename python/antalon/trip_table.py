@@ -3,11 +3,12 @@ import sys
 from pathlib import Path
 
 PERIOD = 250e-9
-HALF_PERIOD_MARGIN = 0.05   # periods; closer to a half period the synchroniser's flop decides
+HALF_PERIOD_MARGIN = 0.05   # periods, inside which the synchroniser's flop decides
 
 # SENSORS
 # (high range, sensor capacitance in F), the 5 pF pin not included. The low range is accurate
-# from the empty pin to 250 pF and the high range from 95 pF to 3995 pF; the rest lie past those spans.
+# from the empty pin to 250 pF and the high range from 95 pF to 3995 pF, and the rest lie past
+# those spans.
 SENSORS = [
     (False, 0.0),
     (False, 10e-12),
