@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
+.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
 
 all: cosim synth gds
 
@@ -19,6 +19,11 @@ test: setup all
 # 22 pF on the low range at tt
 convert: setup all
 	$(RECORD) tb/runs/convert.spice tt build/convert.txt --target $@
+
+# OPENROAD FLOW OF THE LOGIC
+# the kit's stock ORFS in $(FLOW_HOME), into build/flow
+flow:
+	flow/run.sh build/flow
 
 # GM/ID TABLES
 gmid:
