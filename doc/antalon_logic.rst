@@ -131,10 +131,120 @@ inputs to a rail (the kit's tie cell uses a resistor that its ngspice models lac
 estimated wire load to every net (2 fF and 1 fF a sink, 631 fF in all). ``make -f mk/logic.mk
 cosim synth`` builds both into ``build/``.
 
+Place and route
+---------------
+
+``flow/run.sh`` runs the kit's stock OpenROAD-flow-scripts (``$FLOW_HOME``, left untouched) on
+``antalon_logic`` for sky130hd, with ``flow/config.mk`` and ``flow/constraint.sdc``. Logs, results
+and reports go under the folder given as its argument (``build/flow`` from ``make flow``), which is
+emptied first, since the flow's make targets would otherwise skip stages whose results are present.
+The script sets TMPDIR to ``/tmp`` for ABC and runs two threads. It needs nothing from HOME.
+
+The flow reads the three SystemVerilog files with its slang front end (``SYNTH_HDL_FRONTEND =
+slang``), which calls the read_slang built into this Yosys. Its own synthesis gives 132 cells
+(1,460 um2) at the tt liberty, against 127 from ``syn/antalon_logic.tcl``, because it maps without
+the project's clock buffer and with the flow's own ABC script.
+
+We use a fixed floorplan:
+
+- Die 60 um by 60 um, core 50 um by 50 um (2,432 um2 once snapped to the rows).
+- After routing the core holds 195 cells, of which 30 are tap cells, 26 port buffers, 8 clock tree
+  cells, one hold buffer and one tie cell, at 70% utilisation.
+- The tie cell (``conb_1``) is placed with one site of padding on each side before every
+  legalisation (``flow/tie_padding.tcl``), because it breaks the kit's npc.2 rule beside some
+  cells. The GDS was not run through a DRC deck here.
+- Port buffers are ``buf_2``. Left to itself, the flow's ``buffer_ports`` picks the smallest
+  buffer, which in this library is the delay cell ``clkdlybuf4s15_1``.
+
+Repair and reporting use both kit corners in one session (``CORNERS = slow fast``), with
+``sky130_fd_sc_hd__ss_100C_1v60.lib`` as slow and ``sky130_fd_sc_hd__ff_n40C_1v95.lib`` as fast,
+so that hold is repaired at the fast corner, and a hold margin of 0.1 ns.
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Setting
+     - Reason
+   * - CLK
+     - 250 ns, setup uncertainty 0.25 ns, hold uncertainty 0.05 ns
+     - jitter does not move a hold check, which compares one edge with itself
+   * - Derate
+     - 0.95 early, 1.05 late, on cells and nets
+     - required at both corners
+   * - Input drive
+     - ``buf_2`` on every input, CLK included
+     - a 2 ns input edge exceeds the fast library's 1.5 ns transition limit
+   * - RANGE
+     - input delay 50 ns max, 2 ns min
+     - held from START's rise for three periods and sampled on the third edge, so timing it as a
+       synchronous input is the tighter case
+   * - START, TRIP, RST_N
+     - false paths from the ports
+     - START and TRIP reach only the first flop of their two-flop synchronisers, RST_N only the
+       asynchronous resets of the reset synchroniser
+   * - Outputs
+     - output delay 50 ns max, 0 ns min, 20 fF load
+     - each output drives the local inverter of an analog block
+
+The reset synchroniser's output is timed as data into the asynchronous resets of every other flop
+(recovery and removal). The falling-edge flops ``drive`` and ``armed`` have half a period from the
+rising-edge phase flops and to the output delay. We do not tie the port delays to the built
+clock tree (0.6 ns latency at the slow corner), because against a 50 ns budget that latency does
+not matter.
+
+Figures
+~~~~~~~
+
+The command bench ``flow`` (``python/antalon/flow.py``) runs the script into ``orfs`` under its
+own ``$SIGNOFF_DIR`` (``build/flow`` when run by hand) and reads three figures. Route violations
+come from the detailed router's metrics, which must agree with the entries of its DRC report
+(``5_route_drc.rpt``). Slack comes from ``6_finish_corners.rpt``, which ``flow/corners.tcl``
+writes in the flow's final report step with the routed design's OpenRCX parasitics loaded. It
+holds the worst path of every group at each corner. The worst over both corners must agree with
+the flow's own ``finish__timing__setup__ws`` and ``finish__timing__hold__ws`` within 0.01 ns.
+The bench fails, printing no figure, if the flow fails or times out (900 s), a tool is missing,
+or a report, a section or a line can't be read.
+
+The figures below come from ``signoff sim signoff/antalon.toml flow --corner tt``, on the flow's
+routed layout with its own extraction (not the drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Slow
+     - Fast
+     - Worst path
+   * - Setup slack
+     - 72.33 ns
+     - 73.91 ns
+     - ``drive`` (falling edge) to CHGH
+   * - Hold slack
+     - 0.63 ns
+     - 0.16 ns
+     - ``reset_meta`` to ``reset_n``
+   * - Recovery slack
+     - 124.50 ns
+     - 124.66 ns
+     - ``reset_n`` to ``armed`` (falling edge)
+   * - Removal slack
+     - 0.44 ns
+     - 0.17 ns
+     - ``reset_n`` to ``fb``
+
+Detailed routing ended with 0 violations, and the flow found no antenna, slew, capacitance or
+fanout violation. The flow took 97 s under ``signoff sim`` (64 s in its steps, the longest being
+detailed routing at 22 s) and 105 s by ``flow/run.sh`` alone, on two threads.
+
 Results
 -------
 
-All figures are from runs made here at tt. The logic power comes from the synthesised netlist at
+All figures are from runs made here at tt, apart from the slack, which the flow gives at the kit's
+slow and fast corners on its routed layout. The logic power comes from the synthesised netlist at
 transistor level (schematic, the kit's cells with estimated wire loads), and everything else from
 the RTL.
 
@@ -159,8 +269,8 @@ the RTL.
      - power bench at tt (``signoff sim signoff/antalon.toml power --corner tt``), scaled from the windows below
    * - Slack at 4 MHz, slow and fast corners
      - positive
-     - not run here
-     - the flow bench
+     - 72.33 ns setup, 0.16 ns hold, 0 route violations (flow's routed layout, extracted)
+     - ``signoff sim signoff/antalon.toml flow --corner tt``
 
 The directed Icarus bench (``tests/logic/antalon_logic_tb.sv``, run by ``tests/test_logic.py``)
 checks the reset, nine conversions (trips at 10.3, 10.7, 129.8, 135.2 and 1.6 periods, a trip at
@@ -208,5 +318,5 @@ Caveats
 - In the clean-clone CI run, the power bench at tt gave 47.3 uW (analog 42.7 uW, logic 4.6 uW) for
   a 220 pF high-range conversion, on the extracted core with the logic part scaled. The five
   ngspice runs took 231 s side by side.
-- Only tt was run. The logic's slack at the kit's slow and fast corners belongs to the flow bench,
-  which was not run here.
+- The power windows ran at tt only. The logic's slack at the kit's slow and fast corners comes
+  from the flow bench above.
