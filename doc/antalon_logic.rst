@@ -196,6 +196,11 @@ rising-edge phase flops and to the output delay. We do not tie the port delays t
 clock tree (0.6 ns latency at the slow corner), because against a 50 ns budget that latency does
 not matter.
 
+In an OpenSTA session of our own on the routed design, ``check_setup`` listed only the D pins of
+the START and TRIP synchronisers' first flops as unconstrained endpoints, as intended. Removing
+the derate in the same session moved the worst setup slack at the slow corner from 72.33 ns to
+72.44 ns, so the flow's figures include it.
+
 Figures
 ~~~~~~~
 
