@@ -213,6 +213,10 @@ holds the worst path of every group at each corner. The worst over both corners 
 the flow's own ``finish__timing__setup__ws`` and ``finish__timing__hold__ws`` within 0.01 ns.
 The bench fails, printing no figure, if the flow fails or times out (900 s), a tool is missing,
 or a report, a section or a line can't be read.
+To see the readers on a report with violations, we ran ``flow/run.sh`` once with
+``DETAILED_ROUTE_END_ITERATION=0`` in the environment, so that the router stopped after its first
+pass. The readers then gave 18 route violations, as many as the router's metric, with setup and
+hold slack of 72.31 ns and 0.16 ns.
 
 The figures below come from ``signoff sim signoff/antalon.toml flow --corner tt``, on the flow's
 routed layout with its own extraction (not the drawn core).

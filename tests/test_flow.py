@@ -48,6 +48,11 @@ def test_worst_slack_in_either_corner_order():
         assert flow.worst_slack(slacks, "min") == 0.10     # fast is worse
 
 
+def test_group_name_with_a_space():
+    text = (CASES / "flow_corners.rpt").read_text().replace("group asynchronous", "group path delay")
+    assert flow.worst_slack(flow.corner_slacks(text), "max") == 71.22
+
+
 def test_violated_slack_is_read_negative():
     text = (CASES / "flow_corners.rpt").read_text()
     text = text.replace("   0.10 (MET)", "  -0.30 (VIOLATED)")

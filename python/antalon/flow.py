@@ -15,10 +15,10 @@ METRIC_TOLERANCE_NS = 0.01   # the corner report prints two decimals, the metric
 TOOLS = ("make", "yosys", "openroad", "klayout")
 
 SECTION = re.compile(r"^corner (\S+) report_checks -path_delay (max|min)$")
-GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)$")
+GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (.+)$")
 ENDPOINT = re.compile(r"^\S+(?: \([^)]*\))?\s+-?\d+\.\d+\s+-?\d+\.\d+\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 TABLE = re.compile(r"^(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+|=+)$")
-DRC_FIELD = re.compile(r"^(violation type:|srcs:|congestion information:|bbox = )")
+DRC_FIELD = re.compile(r"^(violation type:|srcs:|bbox = )")
 
 
 class FlowError(RuntimeError):
