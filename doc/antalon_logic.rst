@@ -142,8 +142,7 @@ The script sets TMPDIR to ``/tmp`` for ABC and runs two threads. It needs nothin
 
 The flow reads the three SystemVerilog files with its slang front end (``SYNTH_HDL_FRONTEND =
 slang``), which calls the read_slang built into this Yosys. Its own synthesis gives 132 cells
-(1,460 um2) at the tt liberty, against 127 from ``syn/antalon_logic.tcl``, because it maps without
-the project's clock buffer and with the flow's own ABC script.
+(1,460 um2) at the tt liberty, where ``syn/antalon_logic.tcl`` gives 127 with its own mapping.
 
 We use a fixed floorplan:
 
@@ -174,7 +173,7 @@ Constraints
      - jitter does not move a hold check, which compares one edge with itself
    * - Derate
      - 0.95 early, 1.05 late, on cells and nets
-     - required at both corners
+     - the specification's margin for on-chip variation
    * - Input drive
      - ``buf_2`` on every input, CLK included
      - a 2 ns input edge exceeds the fast library's 1.5 ns transition limit
@@ -192,7 +191,7 @@ Constraints
 
 The reset synchroniser's output is timed as data into the asynchronous resets of every other flop
 (recovery and removal). The falling-edge flops ``drive`` and ``armed`` have half a period from the
-rising-edge phase flops and to the output delay. We do not tie the port delays to the built
+rising-edge phase flops and to the output delay, and the worst setup path is one of them. We do not tie the port delays to the built
 clock tree (0.6 ns latency at the slow corner), because against a 50 ns budget that latency does
 not matter.
 
@@ -213,6 +212,7 @@ holds the worst path of every group at each corner. The worst over both corners 
 the flow's own ``finish__timing__setup__ws`` and ``finish__timing__hold__ws`` within 0.01 ns.
 The bench fails, printing no figure, if the flow fails or times out (900 s), a tool is missing,
 or a report, a section or a line can't be read.
+
 To see the readers on a report with violations, we ran ``flow/run.sh`` once with
 ``DETAILED_ROUTE_END_ITERATION=0`` in the environment, so that the router stopped after its first
 pass. The readers then gave 18 route violations, as many as the router's metric, with setup and
@@ -247,7 +247,7 @@ routed layout with its own extraction (not the drawn core).
 
 Detailed routing ended with 0 violations, and the flow found no antenna, slew, capacitance or
 fanout violation. The flow took 97 s under ``signoff sim`` (64 s in its steps, the longest being
-detailed routing at 22 s) and 105 s by ``flow/run.sh`` alone, on two threads.
+detailed routing at 22 s) and 84 s and 105 s in two runs of ``make flow`` and ``flow/run.sh``, on two threads.
 
 Results
 -------
