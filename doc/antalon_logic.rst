@@ -147,8 +147,8 @@ slang``), which calls the read_slang built into this Yosys. Its own synthesis gi
 We use a fixed floorplan:
 
 - Die 60 um by 60 um, core 50 um by 50 um (2,432 um2 once snapped to the rows).
-- After routing the core holds 195 cells, of which 30 are tap cells, 26 port buffers, 8 clock tree
-  cells, one hold buffer and one tie cell, at 70% utilisation.
+- After routing the core holds 195 cells, of which 30 are tap cells, 8 clock tree cells, one tie
+  cell and 29 repair buffers (26 at the ports, one for hold), at 70% utilisation.
 - The tie cell (``conb_1``) is placed with one site of padding on each side before every
   legalisation (``flow/tie_padding.tcl``), because it breaks the kit's npc.2 rule beside some
   cells. The GDS was not run through a DRC deck here.
