@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [WORK_HOME]   (default build/flow; emptied first)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
