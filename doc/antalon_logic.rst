@@ -246,8 +246,9 @@ routed layout with its own extraction (not the drawn core).
      - ``reset_n`` to ``fb``
 
 Detailed routing ended with 0 violations, and the flow found no antenna, slew, capacitance or
-fanout violation. The flow took 97 s and 111 s in two runs under ``signoff sim`` (64 s in the steps of the first, the longest being
-detailed routing at 22 s) and 84 s and 105 s in two runs of ``make flow`` and ``flow/run.sh``, on two threads.
+fanout violation. On two threads the flow took 97 s and 111 s in two runs under ``signoff sim``
+(64 s in the steps of the first, the longest being detailed routing at 22 s), and 84 s and 105 s
+in one run each of ``make flow`` and ``flow/run.sh``.
 
 Results
 -------
