@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
+.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png plots clean
 
 all: cosim synth gds
 
@@ -62,3 +62,8 @@ layout-png: gds
 # 300 samples of the offset and stability benches at tt, outside CI
 mismatch-300: all
 	PYTHONPATH=python $(PYTHON) -m antalon.records mismatch-300 -j $(JOBS)
+
+# DATASHEET PLOTS
+# small PNGs under doc/plots from the runs that python/antalon/plots.py names, and the model records
+plots: all layout-png
+	PYTHONPATH=python $(PYTHON) -m antalon.plots doc/plots
