@@ -1,0 +1,558 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from antalon.conversion import conversions
+from antalon.power import deck
+from antalon.record import log_failures
+from antalon.waveform import MeasureError, read_wrdata
+
+PERIOD = 250e-9
+FULL_COUNT = 4095
+PIN_CAPACITANCE = 5e-12
+VCM_SOURCE_OHM = 1e3
+VCM_PIN_CAPACITANCE = 10e-12
+PRECHARGE_CYCLES = {False: 16, True: 192}
+AUTOZERO_CYCLES = {False: 64, True: 512}
+AGREEMENT_SENSOR = 22e-12
+CALIBRATION_REFERENCE = 3.3e-9
+CALIBRATION_SENSORS = (1.5e-9, 2.2e-9)
+CORES = 3
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+RANGES = {False: "low", True: "high"}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Curve:
+    """A quantity against the SENSE voltage, linear between points and held flat outside them."""
+    voltages: tuple
+    values: tuple
+
+    def __post_init__(self):
+        if len(self.voltages) != len(self.values) or not self.voltages:
+            raise ModelError("a curve needs as many values as voltages, and at least one")
+        if any(b <= a for a, b in zip(self.voltages, self.voltages[1:])):
+            raise ModelError("a curve's voltages must rise")
+        if not all(math.isfinite(value) for value in (*self.voltages, *self.values)):
+            raise ModelError("a curve holds a value that is not a number")
+
+    def at(self, voltage):
+        return np.interp(voltage, self.voltages, self.values)
+
+    @classmethod
+    def constant(cls, value):
+        return cls((0.0,), (float(value),))
+
+
+@dataclass(frozen=True)
+class Settling:
+    start_level: float        # SENSE when precharge begins
+    precharge_ohm: float      # sw_pre
+    fb_small_ohm: float
+    fb_large_ohm: float
+    gm: float                 # follower transconductance
+    source_limit: float       # OTA output current limits, A
+    sink_limit: float
+    vcm_source_ohm: float = VCM_SOURCE_OHM
+    vcm_pin_capacitance: float = VCM_PIN_CAPACITANCE
+
+
+@dataclass(frozen=True)
+class Parameters:
+    vcm: float
+    vth: float
+    pin_capacitance: float
+    current: dict             # range -> Curve of the charge current, A
+    macro_capacitance: dict   # range -> Curve of the macro's own capacitance on SENSE, F
+    kick_charge: dict         # range -> charge put into SENSE at the charge start, C
+    delay_slopes: tuple = ()  # V/s
+    delays: tuple = ()        # s, comparator delay at each slope
+    settling: Settling = None
+    source: str = ""
+
+
+def nominal_parameters():
+    # design values of the specification and the plan, not a simulation
+    return Parameters(vcm=0.9, vth=1.2, pin_capacitance=PIN_CAPACITANCE,
+                      current={False: Curve.constant(0.25e-6), True: Curve.constant(2e-6)},
+                      macro_capacitance={False: Curve.constant(0.0), True: Curve.constant(0.0)},
+                      kick_charge={False: 0.0, True: 0.0}, source="design values")
+
+
+# SETTLING
+
+def precharge_residue(settling, vcm, capacitance, cycles):
+    """SENSE less VCM after precharge: VCM's source resistance and pin capacitance, then sw_pre into C."""
+    source, pin, switch = settling.vcm_source_ohm, settling.vcm_pin_capacitance, settling.precharge_ohm
+    matrix = np.array([[-(1 / source + 1 / switch) / pin, 1 / (switch * pin)],
+                       [1 / (switch * capacitance), -1 / (switch * capacitance)]])
+    rates, vectors = np.linalg.eig(matrix)
+    start = np.array([0.0, settling.start_level - vcm])
+    weights = np.linalg.solve(vectors, start)
+    end = vectors @ (weights * np.exp(rates * cycles * PERIOD))
+    return float(np.real(end[1]))
+
+
+def follow(error, capacitance, gm, limit, fb_ohm, duration):
+    """Follower error after a time: slewing at the OTA's current limit, then one time constant."""
+    linear = limit / gm
+    size = abs(error)
+    if size > linear:
+        slewing = capacitance * (size - linear) / limit
+        if slewing >= duration:
+            return math.copysign(size - limit * duration / capacitance, error)
+        duration -= slewing
+        size = linear
+    # the plan's series form C (1/gm + R_fb), which errs long for an OTA whose output is a current
+    tau = capacitance * (1 / gm + fb_ohm)
+    return math.copysign(size * math.exp(-duration / tau), error)
+
+
+def autozero_residue(settling, capacitance, error, high_range):
+    """Follower error at the end of auto-zero, from the error that precharge left."""
+    cycles = AUTOZERO_CYCLES[high_range]
+    limit = settling.sink_limit if error > 0 else settling.source_limit
+    small = settling.fb_small_ohm
+    if not high_range:
+        return follow(error, capacitance, settling.gm, limit, small, cycles * PERIOD)
+    both = 1 / (1 / small + 1 / settling.fb_large_ohm)
+    error = follow(error, capacitance, settling.gm, limit, both, (cycles - 1) * PERIOD)
+    limit = settling.sink_limit if error > 0 else settling.source_limit
+    return follow(error, capacitance, settling.gm, limit, small, PERIOD)
+
+
+def residue(parameters, capacitance, high_range):
+    """What precharge and auto-zero leave of the step, SENSE less VCM and its stored offset."""
+    settling = parameters.settling
+    if settling is None:
+        return 0.0
+    total = capacitance + parameters.pin_capacitance + float(parameters.macro_capacitance[high_range].at(parameters.vcm))
+    error = precharge_residue(settling, parameters.vcm, total, PRECHARGE_CYCLES[high_range])
+    return autozero_residue(settling, total, error, high_range)
+
+
+# CROSSING TIME
+
+def comparator_delay(parameters, slope):
+    """Delay against ramp slope, straight between measured points on log axes and beyond them."""
+    if not parameters.delay_slopes:
+        return 0.0
+    slopes = np.log(np.asarray(parameters.delay_slopes))
+    delays = np.log(np.asarray(parameters.delays))
+    order = np.argsort(slopes)
+    slopes, delays = slopes[order], delays[order]
+    if len(slopes) == 1:
+        return float(np.exp(delays[0]))
+    x = math.log(slope)
+    k = int(np.clip(np.searchsorted(slopes, x) - 1, 0, len(slopes) - 2))
+    fraction = (x - slopes[k]) / (slopes[k + 1] - slopes[k])
+    return float(np.exp(delays[k] + fraction * (delays[k + 1] - delays[k])))
+
+
+def ramp_time(parameters, capacitance, high_range, start, stop, points=601):
+    """Integral of C_total dV / I(V) over the ramp."""
+    if stop <= start:
+        return 0.0
+    levels = np.linspace(start, stop, points)
+    total = capacitance + parameters.pin_capacitance + parameters.macro_capacitance[high_range].at(levels)
+    current = parameters.current[high_range].at(levels)
+    if np.any(current <= 0):
+        raise ModelError("the charge current must be positive over the ramp")
+    return float(np.trapezoid(total / current, levels))
+
+
+def crossing_time(parameters, capacitance, high_range):
+    """Seconds from the charge start to the latch output, for a sensor capacitance without the pin."""
+    high_range = bool(high_range)
+    start = parameters.vcm + residue(parameters, capacitance, high_range)
+    stop = parameters.vth
+    current = parameters.current[high_range]
+    ramp = ramp_time(parameters, capacitance, high_range, start, stop)
+    kick = -parameters.kick_charge[high_range] / float(current.at(start))
+    total = capacitance + parameters.pin_capacitance + float(parameters.macro_capacitance[high_range].at(stop))
+    slope = float(current.at(stop)) / total
+    return ramp + kick + comparator_delay(parameters, slope)
+
+
+def count_of(crossing):
+    """COUNT and OVF for a crossing time: the nearest whole period, valid from 2 to 4094."""
+    if not math.isfinite(crossing):
+        return FULL_COUNT, True
+    count = math.floor(crossing / PERIOD + 0.5)
+    if count < 2 or count >= FULL_COUNT:
+        return FULL_COUNT, True
+    return count, False
+
+
+# CALIBRATION
+
+@dataclass(frozen=True)
+class Trim:
+    empty: int
+    farads_per_count: float
+
+    def reading(self, count):
+        return (count - self.empty) * self.farads_per_count
+
+
+def trim(count_one, count_two, reference_capacitance):
+    """Empty-pin and one-point trim from two counts, in either order: the smaller is the empty pin."""
+    empty, reference = sorted((count_one, count_two))
+    if reference == empty:
+        raise ModelError("the empty pin and the reference read the same count")
+    if reference_capacitance <= 0:
+        raise ModelError("the reference capacitance must be positive")
+    return Trim(empty, reference_capacitance / (reference - empty))
+
+
+def calibration(parameters):
+    """High-range readings after the empty-pin and 3.3 nF trim, and each one's error in %."""
+    counts = {}
+    for capacitance in (0.0, CALIBRATION_REFERENCE, *CALIBRATION_SENSORS):
+        count, overflow = count_of(crossing_time(parameters, capacitance, True))
+        if overflow:
+            raise ModelError(f"the model overflows at {capacitance * 1e12:g} pF on the high range")
+        counts[capacitance] = count
+    fit = trim(counts[0.0], counts[CALIBRATION_REFERENCE], CALIBRATION_REFERENCE)
+    rows = []
+    for capacitance in CALIBRATION_SENSORS:
+        reading = fit.reading(counts[capacitance])
+        rows.append((capacitance, counts[capacitance], reading, 100.0 * (reading / capacitance - 1.0)))
+    return counts, rows
+
+
+# BLOCK DECK OUTPUTS
+
+def figures(text, names, source):
+    """The named figures of an ngspice log, each present as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in names and not any(name.startswith(prefix) for prefix in names if prefix.endswith("_")):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{source}: unparsed figure line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{source}: {name} is not a number")
+        if name in found and found[name] != value:
+            raise ModelError(f"{source}: {name} printed twice with different values")
+        found[name] = value
+    missing = [name for name in names if not name.endswith("_") and name not in found]
+    if missing:
+        raise ModelError(f"{source}: missing {', '.join(missing)}")
+    return found
+
+
+def current_curve(path):
+    """Charge current against SENSE from a DC sweep written by the isrc bench."""
+    try:
+        wave = read_wrdata(path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    if set(wave) != {"v-sweep", "i(vsense)"}:
+        raise ModelError(f"{path}: expected the columns v-sweep and i(vsense), found {', '.join(sorted(wave))}")
+    voltages, currents = wave["v-sweep"], wave["i(vsense)"]
+    if np.any(currents <= 0):
+        raise ModelError(f"{path}: the charge current is not positive at every point")
+    return Curve(tuple(voltages), tuple(currents))
+
+
+def capacitance_curve(path, grid):
+    """Capacitance on SENSE from a triangle: the current rising is I(V) - C dV/dt into the source,
+    falling I(V) + C dV/dt, so C is their difference over twice the slope."""
+    try:
+        wave = read_wrdata(path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    if not {"time", "sense", "i(vsense)"} <= set(wave):
+        raise ModelError(f"{path}: expected time, sense and i(vsense)")
+    time_axis, sense, current = wave["time"], wave["sense"], wave["i(vsense)"]
+    bottom = int(np.argmin(sense))
+    top = bottom + int(np.argmax(sense[bottom:]))
+    if not bottom < top < len(sense) - 2:
+        raise ModelError(f"{path}: no triangle of SENSE after the hold")
+    low, high = sense[bottom], sense[top]
+    if low > grid[0] or high < grid[-1]:
+        raise ModelError(f"{path}: the triangle spans {low:.3f} V to {high:.3f} V, short of the ramp")
+    slope = (high - low) / (time_axis[top] - time_axis[bottom])
+    rising = np.interp(grid, sense[bottom:top + 1], current[bottom:top + 1])
+    falling_sense, falling_current = sense[top:][::-1], current[top:][::-1]
+    if np.any(np.diff(falling_sense) <= 0) or np.any(np.diff(sense[bottom:top + 1]) <= 0):
+        raise ModelError(f"{path}: SENSE does not move steadily along the triangle")
+    falling = np.interp(grid, falling_sense, falling_current)
+    capacitance = (falling - rising) / (2 * slope)
+    if np.any(capacitance <= 0) or np.any(capacitance > 5e-12):
+        raise ModelError(f"{path}: the capacitance on SENSE reads {capacitance.min() * 1e15:.0f} fF to "
+                         f"{capacitance.max() * 1e15:.0f} fF, outside 0 to 5 pF")
+    return Curve(tuple(grid), tuple(capacitance))
+
+
+def delay_table(found):
+    slopes, delays = [], []
+    index = 1
+    while f"slope_{index}_v_per_s" in found:
+        if f"delay_{index}_ns" not in found:
+            raise ModelError(f"comparator: slope {index} has no delay")
+        slopes.append(found[f"slope_{index}_v_per_s"])
+        delays.append(found[f"delay_{index}_ns"] * 1e-9)
+        index += 1
+    if len(slopes) < 2:
+        raise ModelError("comparator: fewer than two delays against slope")
+    if min(slopes) <= 0 or min(delays) <= 0:
+        raise ModelError("comparator: a slope or a delay is not positive")
+    return tuple(slopes), tuple(delays)
+
+
+def block_parameters(folder, texts, corner):
+    """The model's parameters from the block decks' logs and files in folder."""
+    folder = Path(folder)
+    grid = np.linspace(0.9, 1.2, 61)
+    comparator = figures(texts["comparator"], ("trip_point_v", "slope_", "delay_"), "comparator")
+    switches = figures(texts["switches"], ("sw_pre_ohm", "sw_fb_small_ohm", "sw_fb_large_ohm", "follower_gm_us",
+                                           "slew_source_ua", "slew_sink_ua"), "switches")
+    charge = figures(texts["charge"], ("kick_low_fc", "kick_high_fc"), "charge")
+    figures(texts["isrc"], ("current_ratio",), "isrc")
+    slopes, delays = delay_table(comparator)
+    for name, value in switches.items():
+        if value <= 0:
+            raise ModelError(f"switches: {name} is not positive")
+    vth = 1.2
+    settling = Settling(start_level=vth, precharge_ohm=switches["sw_pre_ohm"],
+                        fb_small_ohm=switches["sw_fb_small_ohm"], fb_large_ohm=switches["sw_fb_large_ohm"],
+                        gm=switches["follower_gm_us"] * 1e-6, source_limit=switches["slew_source_ua"] * 1e-6,
+                        sink_limit=switches["slew_sink_ua"] * 1e-6)
+    parameters = Parameters(
+        vcm=0.9, vth=vth, pin_capacitance=PIN_CAPACITANCE,
+        current={False: current_curve(folder / "isrc_low.txt"), True: current_curve(folder / "isrc_high.txt")},
+        macro_capacitance={False: capacitance_curve(folder / "charge_low.txt", grid),
+                           True: capacitance_curve(folder / "charge_high.txt", grid)},
+        kick_charge={False: charge["kick_low_fc"] * 1e-15, True: charge["kick_high_fc"] * 1e-15},
+        delay_slopes=slopes, delays=delays, settling=settling,
+        source=f"block simulations at {corner}")
+    return parameters, comparator["trip_point_v"]
+
+
+# DECKS
+
+BLOCK_DECKS = {
+    "isrc": "tb/isrc.spice",
+    "comparator": "tb/model/comparator.spice",
+    "charge": "tb/model/charge.spice",
+    "switches": "tb/model/switches.spice",
+}
+CONVERSION_DECK = "tb/model/conversion.spice"
+
+
+def run_decks(decks, root, folder, header, netlist, cores=CORES):
+    """Each deck its own ngspice run in folder, at most cores at once, in the order given."""
+    waiting = list(decks.items())
+    running, texts = [], {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < cores:
+                name, path = waiting.pop(0)
+                (folder / f"{name}.spice").write_text(deck(root / path, root, header, netlist))
+                log = open(folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running.append((name, log, process))
+            time.sleep(0.2)
+            for job in list(running):
+                name, log, process = job
+                if process.poll() is None:
+                    continue
+                running.remove(job)
+                log.close()
+                text = (folder / f"{name}.log").read_text(errors="replace")
+                if process.returncode != 0:
+                    raise ModelError(f"{name}: ngspice exited with {process.returncode}")
+                failed = log_failures(text)
+                if failed:
+                    raise ModelError(f"{name}: ngspice reported {failed[0].strip()!r}")
+                texts[name] = text
+    finally:
+        for name, log, process in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return texts
+
+
+def transistor_crossing(folder):
+    try:
+        found = conversions(read_wrdata(folder / "conversion.txt"))
+    except MeasureError as error:
+        raise ModelError(f"conversion: {error}") from None
+    if len(found) != 1:
+        raise ModelError(f"conversion: {len(found)} conversions ran, one was planned")
+    if found[0].overflow:
+        raise ModelError("conversion: the 22 pF conversion overflowed")
+    return found[0]
+
+
+# REPORTS
+
+def parameter_lines(parameters, trip_point):
+    settling = parameters.settling
+    lines = []
+    for high_range, name in RANGES.items():
+        levels = np.linspace(parameters.vcm, parameters.vth, 61)
+        lines += [f"{name}_current_ua = {1e6 * float(np.mean(parameters.current[high_range].at(levels))):.5f}",
+                  f"macro_capacitance_{name}_ff = "
+                  f"{1e15 * float(np.mean(parameters.macro_capacitance[high_range].at(levels))):.2f}",
+                  f"kick_{name}_fc = {1e15 * parameters.kick_charge[high_range]:.2f}"]
+    lines += [f"trip_point_v = {trip_point:.6f}",
+              f"delay_points = {len(parameters.delay_slopes)}",
+              f"sw_pre_ohm = {settling.precharge_ohm:.1f}",
+              f"sw_fb_small_ohm = {settling.fb_small_ohm:.1f}",
+              f"sw_fb_large_ohm = {settling.fb_large_ohm:.1f}",
+              f"follower_gm_us = {1e6 * settling.gm:.2f}",
+              f"slew_source_ua = {1e6 * settling.source_limit:.3f}",
+              f"slew_sink_ua = {1e6 * settling.sink_limit:.3f}"]
+    return lines
+
+
+def bench_lines(parameters, trip_point, measured, corner):
+    model = crossing_time(parameters, AGREEMENT_SENSOR, False)
+    model_count, _ = count_of(model)
+    total = AGREEMENT_SENSOR + parameters.pin_capacitance + float(parameters.macro_capacitance[False].at(parameters.vth))
+    slope = float(parameters.current[False].at(parameters.vth)) / total
+    counts, rows = calibration(parameters)
+    worst = max(abs(error) for _, _, _, error in rows)
+    lines = [f"crossing_error_pct = {100.0 * abs(model / measured.crossing - 1.0):.4f}",
+             f"calibrated_error_pct = {worst:.4f}",
+             f"model_crossing_us = {model * 1e6:.5f}",
+             f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
+             f"model_count = {model_count}",
+             f"transistor_count = {measured.count}",
+             f"model_delay_ns = {comparator_delay(parameters, slope) * 1e9:.1f}",
+             f"transistor_delay_ns = {(measured.crossing - measured.sense_crossing) * 1e9:.1f}"]
+    for capacitance, count, reading, error in rows:
+        lines += [f"reading_{capacitance * 1e12:.0f}pf = {reading * 1e12:.2f}",
+                  f"reading_error_{capacitance * 1e12:.0f}pf_pct = {error:.4f}"]
+    lines += [f"count_empty_high = {counts[0.0]}", f"count_reference_high = {counts[CALIBRATION_REFERENCE]}"]
+    lines += parameter_lines(parameters, trip_point)
+    lines.append(f"note: crossing_error_pct and calibrated_error_pct come from the model with parameters from "
+                 f"block simulations at {corner}; crossing_error_pct compares it with the transistor conversion "
+                 f"of 22 pF on the low range in the same run")
+    return lines
+
+
+def transfer_rows(parameters):
+    """Crossing time, count and ratio error from the empty pin to the first overflow, both ranges.
+
+    The ratio error is that of the crossing time with the empty pin subtracted, against the 10 pF
+    (low range) or 100 pF (high range) reading.
+    """
+    rows = []
+    for high_range, (reference, step) in {False: (10e-12, 10e-12), True: (100e-12, 100e-12)}.items():
+        empty = crossing_time(parameters, 0.0, high_range)
+        scale = (crossing_time(parameters, reference, high_range) - empty) / reference
+        capacitance = 0.0
+        while True:
+            crossing = crossing_time(parameters, capacitance, high_range)
+            count, overflow = count_of(crossing)
+            error = 100.0 * ((crossing - empty) / (scale * capacitance) - 1.0) if capacitance else 0.0
+            rows.append((RANGES[high_range], capacitance, crossing, count, overflow, error))
+            if overflow:
+                break
+            capacitance += step
+    return rows
+
+
+def write_transfer(parameters, path, corner):
+    rows = transfer_rows(parameters)
+    lines = [f"# generated by python/antalon/model.py transfer: model with parameters from block simulations at {corner}",
+             "range,capacitance_pf,crossing_us,count,overflow,ratio_error_pct"]
+    lines += [f"{name},{capacitance * 1e12:.1f},{crossing * 1e6:.4f},{count},{int(overflow)},{error:.4f}"
+              for name, capacitance, crossing, count, overflow, error in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    figures_out = [f"transfer_points = {len(rows)}"]
+    spans = {"low": (10e-12, 255e-12), "high": (100e-12, 4e-9)}
+    for name, (smallest, largest) in spans.items():
+        valid = [row for row in rows if row[0] == name and not row[4]]
+        inside = [abs(row[5]) for row in valid if smallest <= row[1] <= largest + 1e-15]
+        figures_out += [f"full_scale_{name}_pf = {valid[-1][1] * 1e12:.1f}",
+                        f"ratio_error_{name}_pct = {max(inside):.4f}"]
+    figures_out.append(f"note: model with parameters from block simulations at {corner}; ratio errors are the "
+                       "worst inside the accurate spans, 10 pF to 255 pF and 100 pF to 4 nF")
+    return figures_out
+
+
+def write_calibration(parameters, path, corner):
+    counts, rows = calibration(parameters)
+    lines = [f"# generated by python/antalon/model.py calibration: model with parameters from block simulations at {corner}",
+             "corner,capacitance_pf,count,empty_count,reference_count,reading_pf,error_pct"]
+    lines += [f"{corner},{capacitance * 1e12:.0f},{count},{counts[0.0]},{counts[CALIBRATION_REFERENCE]},"
+              f"{reading * 1e12:.3f},{error:.4f}" for capacitance, count, reading, error in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    worst = max(abs(row[3]) for row in rows)
+    figures_out = [f"calibrated_error_pct = {worst:.4f}"]
+    figures_out += [f"reading_{capacitance * 1e12:.0f}pf = {reading * 1e12:.2f}" for capacitance, _, reading, _ in rows]
+    figures_out.append(f"note: model with parameters from block simulations at {corner}, high range, empty pin and "
+                       "3.3 nF trim")
+    return figures_out
+
+
+def main_options(argv):
+    parser = argparse.ArgumentParser(description="the converter's model with parameters from block decks")
+    parser.add_argument("task", nargs="?", default="bench", choices=("bench", "transfer", "calibration"))
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = main_options(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    root = Path.cwd()
+    decks = dict(BLOCK_DECKS)
+    if args.task == "bench":
+        decks = {"conversion": CONVERSION_DECK, **decks}
+    try:
+        texts = run_decks(decks, root, folder, header, netlist)
+        parameters, trip_point = block_parameters(folder, texts, corner)
+        if args.task == "bench":
+            lines = bench_lines(parameters, trip_point, transistor_crossing(folder), corner)
+        elif args.task == "transfer":
+            lines = write_transfer(parameters, folder / "transfer.csv", corner)
+        else:
+            lines = write_calibration(parameters, folder / "calibration.csv", corner)
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
