@@ -7,6 +7,9 @@ BLOCK_BENCHES = {
     "tb/isrc.spice": {},
     "tb/offset.spice": {},
     "tb/stability.spice": {("xota", 1): "inn"},  # loop break at the OTA's inverting input
+    "tb/model/comparator.spice": {},
+    "tb/model/charge.spice": {},
+    "tb/model/switches.spice": {},
 }
 
 

@@ -1,0 +1,249 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from antalon import model
+from antalon.model import (PERIOD, Curve, ModelError, Settling, count_of, crossing_time, nominal_parameters,
+                           trim)
+
+
+def plain(current=0.25e-6, vcm=0.9, vth=1.2):
+    """Design values with a chosen current and step: C times the step over I, nothing else."""
+    parameters = nominal_parameters()
+    return dataclasses.replace(parameters, vcm=vcm, vth=vth,
+                               current={False: Curve.constant(current), True: Curve.constant(8 * current)})
+
+
+def write_sweep(path, voltages, currents, names=("v-sweep", "i(vsense)")):
+    lines = [" ".join(names)] + [f"{v:.6e} {i:.6e}" for v, i in zip(voltages, currents)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# KNOWN ANSWERS
+
+def test_crossing_is_c_times_the_step_over_the_current():
+    parameters = nominal_parameters()
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(27e-12 * 0.3 / 0.25e-6, rel=1e-9)
+    assert crossing_time(parameters, 220e-12, True) == pytest.approx(225e-12 * 0.3 / 2e-6, rel=1e-9)
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(32.4e-6, rel=1e-9)
+
+
+def test_a_factor_of_two_in_current_or_step_is_seen():
+    base = crossing_time(plain(), 22e-12, False)
+    assert crossing_time(plain(current=0.5e-6), 22e-12, False) == pytest.approx(base / 2, rel=1e-9)
+    assert crossing_time(plain(vth=1.5), 22e-12, False) == pytest.approx(base * 2, rel=1e-9)
+    assert crossing_time(plain(), 22e-12, True) == pytest.approx(base / 8, rel=1e-9)
+
+
+def test_current_against_voltage_is_integrated():
+    # I = I0 (1 + k (V - VCM)) gives t = C / (I0 k) ln(1 + 0.3 k)
+    voltages = tuple(np.linspace(0.9, 1.2, 301))
+    k = 0.5
+    currents = tuple(0.25e-6 * (1 + k * (v - 0.9)) for v in voltages)
+    parameters = dataclasses.replace(plain(), current={False: Curve(voltages, currents), True: Curve.constant(2e-6)})
+    expected = 27e-12 / (0.25e-6 * k) * math.log(1 + 0.3 * k)
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(expected, rel=1e-6)
+
+
+def test_fixed_charge_and_own_capacitance_add_their_terms():
+    parameters = dataclasses.replace(plain(), kick_charge={False: 25e-15, True: 0.0},
+                                     macro_capacitance={False: Curve.constant(0.5e-12), True: Curve.constant(0.0)})
+    expected = 27.5e-12 * 0.3 / 0.25e-6 - 25e-15 / 0.25e-6
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(expected, rel=1e-9)
+
+
+def test_delay_follows_the_slope_between_and_beyond_the_points():
+    # two points on delay = k / sqrt(slope), which is a straight line on log axes
+    k = 1e-5
+    slopes = (1e3, 1e5)
+    parameters = dataclasses.replace(plain(), delay_slopes=slopes, delays=tuple(k / math.sqrt(s) for s in slopes))
+    for slope in (1e4, 300.0, 4e5):
+        assert model.comparator_delay(parameters, slope) == pytest.approx(k / math.sqrt(slope), rel=1e-9)
+    slope = 0.25e-6 / 27e-12
+    expected = 27e-12 * 0.3 / 0.25e-6 + k / math.sqrt(slope)
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(expected, rel=1e-9)
+
+
+# SETTLING
+
+def settling(**changes):
+    values = dict(start_level=1.2, precharge_ohm=400.0, fb_small_ohm=15e3, fb_large_ohm=800.0, gm=120e-6,
+                  source_limit=5e-6, sink_limit=4e-6)
+    values.update(changes)
+    return Settling(**values)
+
+
+def test_precharge_is_one_time_constant_without_the_pin_capacitance():
+    one = settling(precharge_ohm=500.0, vcm_pin_capacitance=1e-18)
+    residue = model.precharge_residue(one, 0.9, 1e-9, 2)
+    expected = 0.3 * math.exp(-2 * PERIOD / ((1e3 + 500.0) * 1e-9))
+    assert residue == pytest.approx(expected, rel=1e-6)
+
+
+def test_follower_slews_then_settles():
+    capacitance, gm, limit = 1e-9, 100e-6, 5e-6
+    # 0.2 V slews at 5 uA into 1 nF down to limit / gm = 50 mV in 30 us, then settles
+    slewing = capacitance * (0.2 - 0.05) / limit
+    tau = capacitance * (1 / gm + 1e3)
+    error = model.follow(0.2, capacitance, gm, limit, 1e3, slewing + tau)
+    assert error == pytest.approx(0.05 * math.exp(-1), rel=1e-9)
+    assert model.follow(-0.2, capacitance, gm, limit, 1e3, slewing / 2) == pytest.approx(-0.125, rel=1e-9)
+    assert model.follow(0.01, capacitance, gm, limit, 1e3, tau) == pytest.approx(0.01 * math.exp(-1), rel=1e-9)
+
+
+def test_settling_leaves_a_short_step_when_the_phases_are_too_short():
+    parameters = dataclasses.replace(plain(), settling=settling(precharge_ohm=50e3, gm=1e-6))
+    # 16 cycles through 51 kOhm into 27 pF leave 16 mV, and a 1 uS follower takes back only half
+    assert model.residue(parameters, 22e-12, False) > 1e-3
+    assert crossing_time(parameters, 22e-12, False) < crossing_time(plain(), 22e-12, False)
+    settled = dataclasses.replace(plain(), settling=settling())
+    assert abs(model.residue(settled, 22e-12, False)) < 1e-9
+
+
+# COUNT
+
+@pytest.mark.parametrize("periods, count", [(10.3, 10), (10.7, 11), (129.8, 130), (135.2, 135), (1.6, 2), (4094.4, 4094)])
+def test_count_is_the_nearest_period(periods, count):
+    assert count_of(periods * PERIOD) == (count, False)
+
+
+@pytest.mark.parametrize("periods", [0.3, 1.2, 1.45, 4094.6, 5000.0, math.inf, math.nan])
+def test_early_late_and_missing_trips_overflow(periods):
+    assert count_of(periods * PERIOD) == (4095, True)
+
+
+# CALIBRATION
+
+def test_trim_in_either_order():
+    first = trim(3, 1983, 3.3e-9)
+    second = trim(1983, 3, 3.3e-9)
+    assert first == second
+    assert first.reading(903) == pytest.approx(3.3e-9 * 900 / 1980, rel=1e-12)
+    assert trim(3, 1983, 3.3e-9).reading(1983) == pytest.approx(3.3e-9, rel=1e-12)
+
+
+def test_trim_of_equal_counts_or_no_reference_fails():
+    with pytest.raises(ModelError):
+        trim(500, 500, 3.3e-9)
+    with pytest.raises(ModelError):
+        trim(3, 1983, 0.0)
+
+
+def test_calibration_of_the_design_values_reads_within_quantisation():
+    counts, rows = model.calibration(nominal_parameters())
+    assert counts[0.0] == 3 and counts[3.3e-9] == 1983
+    for capacitance, count, reading, error in rows:
+        assert abs(error) < 100.0 / (count - 3)
+
+
+def test_calibration_catches_a_gain_that_moves_with_capacitance():
+    # 192 cycles through 21 kOhm leave 0.15 V on 3.3 nF, which the follower slews and settles only
+    # in part, so 3.3 nF sees a shorter step than 1.5 nF and the trim carries the difference
+    parameters = dataclasses.replace(nominal_parameters(), settling=settling(precharge_ohm=20e3))
+    _, rows = model.calibration(parameters)
+    assert max(abs(row[3]) for row in rows) > 0.5
+
+
+# BLOCK DECK OUTPUTS
+
+def test_figures_read_and_missing_or_garbled_fail():
+    text = "x = 1\nsw_pre_ohm = 4.2e2\nslope_1_v_per_s = 5e3\n"
+    assert model.figures(text, ("sw_pre_ohm", "slope_"), "deck") == {"sw_pre_ohm": 420.0, "slope_1_v_per_s": 5000.0}
+    with pytest.raises(ModelError):
+        model.figures(text, ("sw_pre_ohm", "follower_gm_us"), "deck")
+    with pytest.raises(ModelError):
+        model.figures("sw_pre_ohm = 4.2.1\n", ("sw_pre_ohm",), "deck")
+    with pytest.raises(ModelError):
+        model.figures("sw_pre_ohm = nan\n", ("sw_pre_ohm",), "deck")
+    with pytest.raises(ModelError):
+        model.figures("sw_pre_ohm = 1\nsw_pre_ohm = 2\n", ("sw_pre_ohm",), "deck")
+
+
+def test_delay_table_needs_two_positive_points():
+    found = {"slope_1_v_per_s": 5e3, "delay_1_ns": 150.0, "slope_2_v_per_s": 5e2, "delay_2_ns": 400.0}
+    slopes, delays = model.delay_table(found)
+    assert slopes == (5e3, 5e2) and delays == pytest.approx((150e-9, 400e-9), rel=1e-12)
+    with pytest.raises(ModelError):
+        model.delay_table({"slope_1_v_per_s": 5e3, "delay_1_ns": 150.0})
+    with pytest.raises(ModelError):
+        model.delay_table({**found, "delay_2_ns": -1.0})
+    with pytest.raises(ModelError):
+        model.delay_table({"slope_1_v_per_s": 5e3, "delay_1_ns": 150.0, "slope_2_v_per_s": 5e2})
+
+
+def test_current_sweep_read_and_bad_files_fail(tmp_path):
+    path = tmp_path / "isrc_low.txt"
+    write_sweep(path, [0.9, 1.0, 1.1, 1.2], [2.51e-7, 2.509e-7, 2.508e-7, 2.507e-7])
+    curve = model.current_curve(path)
+    assert float(curve.at(1.05)) == pytest.approx(2.5085e-7, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.current_curve(tmp_path / "absent.txt")
+    write_sweep(path, [0.9, 1.0, 1.1], [2.51e-7, -1e-9, 2.5e-7])
+    with pytest.raises(ModelError):
+        model.current_curve(path)
+    path.write_text("v-sweep i(vsense)\n0.9 2.5e-7\n1.0 garbled\n1.1 2.5e-7\n")
+    with pytest.raises(ModelError):
+        model.current_curve(path)
+    write_sweep(path, [0.9, 1.0, 1.1], [2.5e-7] * 3, names=("v-sweep", "i(vother)"))
+    with pytest.raises(ModelError):
+        model.current_curve(path)
+
+
+def triangle(path, capacitance, current=2.5e-7, slope=85e3):
+    up = np.linspace(0.88, 1.22, 400)
+    down = up[::-1][1:]
+    sense = np.concatenate([np.full(50, 0.9), up, down])
+    times = np.concatenate([np.linspace(0, 21e-6, 50), 21.2e-6 + (up - 0.88) / slope,
+                            21.2e-6 + 0.34 / slope + (1.22 - down) / slope])
+    rising = np.concatenate([np.full(50, current), current - capacitance(up) * slope])
+    falling = current + capacitance(down) * slope
+    lines = ["time v(sense) i(vsense)"] + [f"{t:.9e} {v:.9e} {i:.9e}"
+                                          for t, v, i in zip(times, sense, np.concatenate([rising, falling]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_capacitance_is_read_from_a_triangle(tmp_path):
+    path = tmp_path / "charge_low.txt"
+    grid = np.linspace(0.9, 1.2, 31)
+    triangle(path, lambda v: 0.3e-12 + 0.4e-12 * (v - 0.9))
+    curve = model.capacitance_curve(path, grid)
+    assert np.allclose(curve.values, 0.3e-12 + 0.4e-12 * (grid - 0.9), rtol=1e-3)
+    triangle(path, lambda v: -0.3e-12 + 0 * v)
+    with pytest.raises(ModelError):
+        model.capacitance_curve(path, grid)
+    path.write_text("time v(sense)\n0 0.9\n1e-6 0.9\n2e-6 0.9\n")
+    with pytest.raises(ModelError):
+        model.capacitance_curve(path, grid)
+    with pytest.raises(ModelError):
+        model.capacitance_curve(tmp_path / "absent.txt", grid)
+
+
+def test_block_parameters_fail_on_a_missing_file(tmp_path):
+    texts = {"comparator": "trip_point_v = 1.2\nslope_1_v_per_s = 5e3\ndelay_1_ns = 150\n"
+                           "slope_2_v_per_s = 5e2\ndelay_2_ns = 400\n",
+             "switches": "sw_pre_ohm = 400\nsw_fb_small_ohm = 15e3\nsw_fb_large_ohm = 800\nfollower_gm_us = 120\n"
+                         "slew_source_ua = 5\nslew_sink_ua = 5\n",
+             "charge": "kick_low_fc = 10\nkick_high_fc = 100\n",
+             "isrc": "current_ratio = 8.0\n"}
+    for name in ("isrc_low.txt", "isrc_high.txt"):
+        write_sweep(tmp_path / name, [0.9, 1.05, 1.25], [2.5e-7, 2.5e-7, 2.5e-7])
+    triangle(tmp_path / "charge_low.txt", lambda v: 0.3e-12 + 0 * v)
+    with pytest.raises(ModelError):
+        model.block_parameters(tmp_path, texts, "tt")
+    triangle(tmp_path / "charge_high.txt", lambda v: 0.4e-12 + 0 * v)
+    parameters, trip_point = model.block_parameters(tmp_path, texts, "tt")
+    assert trip_point == 1.2 and parameters.kick_charge[True] == pytest.approx(100e-15)
+    garbled = dict(texts, switches=texts["switches"].replace("follower_gm_us = 120", "follower_gm_us = x"))
+    with pytest.raises(ModelError):
+        model.block_parameters(tmp_path, garbled, "tt")
+    missing = dict(texts, charge="kick_low_fc = 10\n")
+    with pytest.raises(ModelError):
+        model.block_parameters(tmp_path, missing, "tt")
+
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1
