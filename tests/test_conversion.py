@@ -124,6 +124,16 @@ def test_unfinished_conversion_fails():
         conversion.conversions(wave)
 
 
+def test_trip_before_sense_reaches_the_threshold():
+    wave = synthetic([(20, 2.0e-6, 1.9e-6, 8, 0.0)])
+    wave["sense"] = np.minimum(wave["sense"], 1.1)
+    with pytest.raises(MeasureError):
+        conversion.conversions(wave)
+    (one,) = conversion.conversions(wave, require_sense=False)
+    assert one.crossing == pytest.approx(2.0e-6, abs=2e-9)
+    assert np.isnan(one.sense_crossing)
+
+
 def test_plan_count_must_match():
     wave = synthetic([(20, 2.0e-6, 1.9e-6, 8, 0.0)])
     with pytest.raises(MeasureError):

@@ -33,7 +33,9 @@ class Conversion:
         return self.count - self.sense_crossing / PERIOD
 
 
-def conversions(wave):
+def conversions(wave, require_sense=True):
+    """Every conversion of a run. Without require_sense, a trip that comes before SENSE reaches VTH
+    plus the offset keeps its crossing time and gets no SENSE crossing (nan)."""
     missing = [name for name in ("time", *VECTORS) if name not in wave]
     if missing:
         raise MeasureError(f"waveform lacks {', '.join(missing)}")
@@ -71,7 +73,10 @@ def conversions(wave):
         window = (time > start) & (time < trip + 2e-6)
         above = wave["sense"][window] - wave["vth"][window] - offset
         if not np.any(above >= 0):
-            raise MeasureError(f"conversion {k + 1}: SENSE never reached VTH plus the offset")
+            if require_sense:
+                raise MeasureError(f"conversion {k + 1}: SENSE never reached VTH plus the offset")
+            found.append(Conversion(start, trip - start, np.nan, offset, int(round(count)), False))
+            continue
         rise = crossings(time[window], above, 0.0, "rise")
         sense_time = float(rise[0]) if len(rise) else float(time[window][np.argmax(above >= 0)])
         found.append(Conversion(start, trip - start, sense_time - start, offset, int(round(count)), False))

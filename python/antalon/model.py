@@ -401,7 +401,7 @@ def run_decks(decks, root, folder, header, netlist, cores=CORES):
 
 def transistor_crossing(folder):
     try:
-        found = conversions(read_wrdata(folder / "conversion.txt"))
+        found = conversions(read_wrdata(folder / "conversion.txt"), require_sense=False)
     except MeasureError as error:
         raise ModelError(f"conversion: {error}") from None
     if len(found) != 1:
@@ -446,8 +446,9 @@ def bench_lines(parameters, trip_point, measured, corner):
              f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
              f"model_count = {model_count}",
              f"transistor_count = {measured.count}",
-             f"model_delay_ns = {comparator_delay(parameters, slope) * 1e9:.1f}",
-             f"transistor_delay_ns = {(measured.crossing - measured.sense_crossing) * 1e9:.1f}"]
+             f"model_delay_ns = {comparator_delay(parameters, slope) * 1e9:.1f}"]
+    if math.isfinite(measured.sense_crossing):
+        lines.append(f"transistor_delay_ns = {(measured.crossing - measured.sense_crossing) * 1e9:.1f}")
     for capacitance, count, reading, error in rows:
         lines += [f"reading_{capacitance * 1e12:.0f}pf = {reading * 1e12:.2f}",
                   f"reading_error_{capacitance * 1e12:.0f}pf_pct = {error:.4f}"]
@@ -456,6 +457,9 @@ def bench_lines(parameters, trip_point, measured, corner):
     lines.append(f"note: crossing_error_pct and calibrated_error_pct come from the model with parameters from "
                  f"block simulations at {corner}; crossing_error_pct compares it with the transistor conversion "
                  f"of 22 pF on the low range in the same run")
+    if not math.isfinite(measured.sense_crossing):
+        lines.append("note: the transistor conversion tripped before SENSE reached VTH plus its stored offset, "
+                     "so it has no comparator delay")
     return lines
 
 

@@ -59,8 +59,8 @@ set num_threads=1
 save v(vdd) v(sense) v(otaout) v(vrep) v(trip) v(ref) v(cmp) v(fb) v(chg) i(vhold)
 
 * STATIC TRIP POINT
-* SENSE level at which the OTA, its output held at vrep, delivers no current, by a secant search
-* from 1.19 V and 1.21 V that stops once a step is under 10 uV
+* SENSE level at which the OTA, its output held at vrep, delivers no current. A bisection from
+* 1.0 V and 1.4 V halves the bracket 16 times, to 6 uV.
 op
 let supply = v(vdd)
 let replica = v(vrep)
@@ -72,16 +72,18 @@ let replica = op1.replica
 let controls_ok = op1.controls_ok
 alter vhold dc = replica
 alter rhold = 1
-let previous = 1.19
-let latest = 1.21
-let step = 0
-let converged = 0
+let lower = 1.0
+let upper = 1.4
 let bracket = 1
+let step = 0
 let trip_level = 0
-while (step < 8) and (converged = 0)
-  let middle = latest
+while step < 18
+  let middle = (lower + upper) / 2
   if step = 0
-    let middle = previous
+    let middle = lower
+  end
+  if step = 1
+    let middle = upper
   end
   alter vlevel dc = middle
   op
@@ -91,36 +93,31 @@ while (step < 8) and (converged = 0)
   set result = $curplot
   setplot $state
   let current_now = {$result}.into_out
-  let sense_level = {$result}.sense_now
   let controls_ok = controls_ok and ({$result}.held lt 1e-4)
+  let trip_level = {$result}.sense_now
   destroy $result
   if step = 0
     let bracket = bracket and (current_now lt 0)
-    let current_previous = current_now
-    let sense_previous = sense_level
   end
   if step = 1
     let bracket = bracket and (current_now gt 0)
   end
-  if step > 0
-    let next = latest - current_now * (latest - previous) / (current_now - current_previous)
-    let converged = abs(next - latest) lt 1e-5
-    let trip_level = sense_level - current_now * (sense_level - sense_previous) / (current_now - current_previous)
-    let previous = latest
-    let current_previous = current_now
-    let sense_previous = sense_level
-    let latest = next
+  if step > 1
+    if current_now lt 0
+      let lower = middle
+    else
+      let upper = middle
+    end
   end
   let step = step + 1
 end
 alter rhold = 1e12
-alter vlevel dc = 1.15
 let trip_point_v = trip_level
-let search_ok = bracket and converged and controls_ok
+let search_ok = bracket and controls_ok and (upper - lower lt 1e-5)
 if search_ok
   print trip_point_v
 else
-  echo "comparator: the controls were not in their charge state, or the trip was outside 1.19 V to 1.21 V or not found to 10 uV, no figures"
+  echo "comparator: the controls were not in their charge state, or the trip was outside 1.0 V to 1.4 V, no figures"
 end
 
 * DELAY AGAINST SLOPE

@@ -51,7 +51,7 @@ vhold out_level otaout 1m
 
 .control
 set num_threads=1
-save v(vdd) v(sense) v(vcm) v(otaout) v(otainp) v(pre) v(fb) v(fbl) v(ref) v(cmp) i(vsense) i(vhold)
+save v(vdd) v(sense) v(vcm) v(otaout) v(otainp) v(pre) v(fb) v(fbl) v(ref) i(vsense) i(vhold)
 op
 let supply = v(vdd)
 setplot new
