@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 gds layout-png clean
+.PHONY: all setup test convert gmid runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 model-transfer model-calibration gds layout-png clean
 
 all: cosim synth gds
 
@@ -52,6 +52,11 @@ gds:
 
 layout-png: gds
 	$(PYTHON_EXE) layout/picture.py build/gds doc/layout.png
+
+# MODEL RECORDS
+# transfer curve on both ranges at tt, calibration at the three corners; each leaves a table and a CSV
+model-transfer model-calibration: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)
 
 # MISMATCH RECORD
 # 300 samples of the offset and stability benches at tt, outside CI
