@@ -28,7 +28,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Phase lengths per range (16 and 64 cycles low, 192 and 512 high), a 1.5 kOhm precharge
        path and a large sw_fb on the high range. Accurate spans are 5 pF to 255 pF and 100 pF to 4 nF.
      - ``make settle-low`` (255 pF) and ``make settle-high`` (4 nF) at ss_cold, kept in
-       ``doc/runs/``. The model's settling terms are not built yet.
+       ``doc/runs/``. The model bench ``model`` carries the precharge and auto-zero settling terms
+       from its switch and follower deck, and its 1.5 nF and 2.2 nF readings after the 3.3 nF trim
+       are the row ``model_calibration`` at every corner.
    * - 2
      - The comparator takes about two clock periods to decide at 22 pF, and the delay changes with
        the ramp, so no fixed correction fits the count.
@@ -57,8 +59,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - OTA budget of 20 uA with a follower gm of at least 120 uS at ff_hot, 51 uW in all.
      - power bench (``supply_power``). ``tb/runs/ota_gm.spice`` gives a follower gm of 131 uS at
        ff_hot (schematic). The rebiased OTA draws 20.2 uA to 20.6 uA over the corners, just over
-       its 20 uA budget, which ``signoff/pending`` lists. The gm figure of the model bench is not
-       built yet.
+       its 20 uA budget, which ``signoff/pending`` lists. The model bench ``model`` measures the
+       follower gm at every corner (``follower_gm_us``, 150 uS at tt, 176 uS at ss_cold and
+       131 uS at ff_hot, extracted core) and uses it in the auto-zero settling.
    * - 6
      - With IREF open, or a conversion started before the bias settles, the latch sets at arming
        and the converter returns a count near 1 with OVF clear.
@@ -131,8 +134,11 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - A fault that the model's block decks also see (a unit left on the dump, the clamp
        disabled) moves the model and the transistors together and can't move the model's rows.
      - low
-     - The model's fault is to be planted where the block decks don't look (sw_ref's VTH gate).
-     - Not built yet: ``fault_circuit_model`` and the model stand in ``signoff/pending``.
+     - The model's fault is planted where the block decks don't look. A VTH-side pfet gate tied
+       off was measured and rejected, because the comparator deck saw it too. The fault drives
+       sw_ref's VCM-side pfet from the wrong control, so the reference moves only in a conversion.
+     - ``fault_circuit_model`` (``tests/faults/sw_ref_vcm_gate.patch``) on the model bench
+       ``model``, row ``model_agreement``.
    * - 15
      - Once the three cells drop their wire estimates, the wiring that joins them (SENSE, the OTA
        output and inputs, ibias) is neither drawn nor estimated.

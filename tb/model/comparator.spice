@@ -121,10 +121,10 @@ else
 end
 
 * DELAY AGAINST SLOPE
-* Each ramp starts 20 us of its own slope below the trip point (10 mV at least), so that the OTA
-* output sits at its clamp as in a charge, and the delay runs from SENSE crossing the trip point
-* to the latch output at half the supply. Slopes in V/s. The time step scales with the slope
-* (0.1 mV of ramp, 2 ns to 20 ns), which moves no delay by more than about a nanosecond.
+* Each ramp starts 20 us of its own slope below the trip point (at least 10 mV, at most 0.29 V),
+* so that the OTA output sits at its clamp as in a charge, and the delay runs from SENSE crossing
+* the trip point to the latch output at half the supply. Slopes in V/s. The time step is 0.1 mV of
+* ramp, kept within 2 ns to 20 ns.
 let index = 0
 foreach ramp 5e5 2e5 8e4 3e4 1.2e4 5e3 2e3 8e2 2.5e2
   let head_v = $ramp * 20e-6

@@ -1,0 +1,192 @@
+Converter model
+===============
+
+Design
+------
+
+The model in ``python/antalon/model.py`` predicts a conversion's crossing time and count from a
+handful of block parameters. The crossing time runs from the falling clock edge that starts the
+charge to the latch output through VDD/2, as ``antalon.conversion`` measures it on a transistor
+run. It is the sum of four terms:
+
+- the ramp, the integral of C_total(V) dV / I(V) from VCM + e to VTH, where
+  C_total = C_sensor + 5 pF + C_macro(V) and e is what precharge and auto-zero leave unsettled. The
+  stored offset and the comparator's offset cancel, so the step is VTH - VCM less e;
+- the fixed charge Q_kick that the steering and the OTA put into SENSE at the charge start, as
+  -Q_kick / I(VCM + e);
+- the comparator's delay t_d(S) at the ramp slope S = I(VTH) / C_total(VTH), interpolated on log
+  axes between the measured slopes, and extrapolated from the end segments beyond them.
+
+Precharge starts from SENSE at VTH, where the last conversion leaves it. The VCM pin (1 kOhm,
+10 pF) and sw_pre into C_total form a two-node RC network, solved exactly over 16 cycles (low
+range) or 192 cycles (high range). The gap that follows holds SENSE. Auto-zero then removes the
+error at the follower's current limit until it falls below I_limit / gm, and exponentially after
+that with tau = C_total (1/gm + R_fb). This is the plan's series form. The OTA's output is a
+current, so the true time constant is closer to C_total / gm, and the form errs long by at most
+the ratio R_fb gm. The high range runs 511 cycles with both sw_fb closed and its last cycle on the
+small one alone. The charge starts half a cycle into the second gap.
+
+The count is the crossing time in periods rounded to the nearest integer, because the charge starts
+on a falling edge and the logic subtracts the synchroniser's latency. A count below 2 means that the
+trip was there when the latch was armed, and a count of 4095 or more means no trip came in time.
+Both read 4095 with OVF. We checked this rule against the RTL in Icarus with a scratch testbench
+that is not kept in the project, sweeping the trip from 0.05 to 4097 periods after the charge start
+in steps of 0.1 period, and ``tests/test_model.py`` holds the cases of the logic's own testbench.
+
+Calibration subtracts the empty pin and trims the gain at one reference:
+C = (N - N_empty) C_ref / (N_ref - N_empty). The smaller of the two counts is taken as the empty
+pin, so the trim does not depend on the order of the readings.
+
+Other benches use the model's design values through this entry point:
+
+.. code-block:: python
+
+   from antalon.model import nominal_parameters, crossing_time, count_of
+   parameters = nominal_parameters()            # 0.25 uA and 2 uA, VCM 0.9 V, VTH 1.2 V, 5 pF pin
+   t = crossing_time(parameters, 22e-12, False)  # 32.4 us
+   count, overflow = count_of(t)                 # 130, False
+
+``nominal_parameters`` holds design values and no simulation. It has no delay, fixed charge, own
+capacitance or settling terms.
+
+Parameters
+----------
+
+The bench ``model`` in ``signoff/antalon.toml`` runs five decks side by side, at most three at a
+time, on the netlists that signoff hands it: the extracted antalon_ota, antalon_isrc and antalon_sw
+with the estimated wiring of antalon_afe, and the schematic of antalon_comp_out. No parameter is
+carried over from an earlier run. The block decks wire the leaves as antalon_afe does, which
+``tests/test_wiring.py`` checks, and hold their controls from bench sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Parameter
+     - Deck
+     - Measurement
+   * - I(V), both ranges
+     - ``tb/isrc.spice``
+     - DC sweep of SENSE from 0.9 V to 1.25 V in 50 mV steps, controls as in an armed charge
+   * - t_d(S), nine slopes from 0.5 V/us to 0.25 mV/us
+     - ``tb/model/comparator.spice``
+     - Static trip point by bisection with the OTA output held at vrep, then ramps through 1 kOhm
+       and the 5 pF pin, low-range charge state, clamp on, latch armed at 0.25 us. The delay runs
+       from SENSE crossing the trip point to the latch output at VDD/2
+   * - Q_kick and C_macro(V), both ranges
+     - ``tb/model/charge.spice``
+     - SENSE held at VCM through the charge start (controls with 2 ns edges, latch armed one period
+       later). The fixed charge is the current's integral over 20 us less its settled value. A
+       triangle of SENSE from 0.88 V to 1.22 V and back at 85 mV/us then gives C_macro(V) as the
+       difference of the falling and rising currents over twice the slope
+   * - R_pre, R_fb small and large, gm, current limits
+     - ``tb/model/switches.spice``
+     - sw_pre at 1 mV across it from 0.9 V to 1.2 V (mean taken), each sw_fb at VCM with the OTA
+       output held 1 mV above SENSE, gm from 1 mV of SENSE around VCM, and the limits at 100 mV
+       either side
+   * - Transistor crossing time
+     - ``tb/model/conversion.spice``
+     - The macro with its logic under d_cosim, 22 pF on the low range, SENSE starting at 1.2 V
+
+Figures
+-------
+
+Every figure below comes from the model with parameters from block simulations of the extracted
+core at that corner, except the transistor crossing, which comes from the 22 pF conversion of the
+same run. The runs were ``signoff sim signoff/antalon.toml model --corner CORNER`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model crossing time, 22 pF, low range
+     - 32.892 us
+     - 32.950 us
+     - 32.833 us
+   * - Transistor crossing time (extracted core)
+     - 32.890 us
+     - 32.960 us
+     - 32.843 us
+   * - ``crossing_error_pct`` (model_agreement, at most 1%)
+     - 0.006%
+     - 0.029%
+     - 0.033%
+   * - ``calibrated_error_pct`` (model_calibration, at most 0.5%)
+     - 0.132%
+     - 0.041%
+     - 0.061%
+   * - Own capacitance on SENSE over the ramp, low and high range
+     - 454 fF, 542 fF
+     - 453 fF, 540 fF
+     - 455 fF, 541 fF
+   * - Fixed charge at the charge start, low and high range
+     - 15.6 fC, 141.1 fC
+     - 15.6 fC, 147.3 fC
+     - 17.0 fC, 135.1 fC
+   * - Comparator delay at the 22 pF slope, model and transistors
+     - 146.6 ns, 142.3 ns
+     - 146.5 ns, 150.4 ns
+     - 146.7 ns, 151.7 ns
+   * - Follower gm
+     - 150 uS
+     - 176 uS
+     - 131 uS
+
+The own capacitance is about 1.7% of the 27 pF at 22 pF, so the model needs it. It is about 400 fF
+on the low range over most of the ramp and rises within about 60 mV of the trip point, where the
+OTA's inverting input device turns on. The fixed charge is larger on the high range, mostly because
+the current settles slowly after the steering (see the failure note on the fixed charge). Up to
+4 nF on the high range the model's residual of precharge and auto-zero stays under 0.2 uV (tt), so
+the calibration error is set by the counts' quantisation and by the delay's growth at slow ramps.
+
+At tt the model's transfer curve stays valid up to 850 pF on the low range and 6.8 nF on the high
+range, and its ratio error with the empty pin subtracted is at most 0.21% from 10 pF to 255 pF
+(against the 10 pF reading) and 0.28% from 100 pF to 4 nF (against the 100 pF reading). Most of it
+is the comparator's delay, which grows as the ramp slows. The curve from the empty pin to 4095
+counts on both ranges at tt is kept in
+``doc/runs/model-transfer.md`` and ``doc/runs/model-transfer.csv`` (``make model-transfer``), and the
+calibration at the three corners in ``doc/runs/model-calibration.md`` and
+``doc/runs/model-calibration.csv`` (``make model-calibration``). Both come from the model with
+parameters from block simulations of the extracted core.
+
+Planted fault
+-------------
+
+``fault_circuit_model`` (``tests/faults/sw_ref_vcm_gate.patch``) drives the gate of sw_ref's
+VCM-side pfet from ref_n instead of ref_p, in the schematic and the layout alike. During the charge
+the reference input then sits between VCM and VTH, and the 22 pF conversion trips early. The model
+takes the step as VTH - VCM, so its crossing time moves by under 2%, through the own capacitance
+that the charge deck reads near the moved trip point. The comparator deck does see the moved trip
+point but uses it only as the start of its delays. We applied the patch to a copy, ran
+``make gds`` there and ran the model bench at each corner (extracted core, LVS matched):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``crossing_error_pct`` (transistors against model)
+     - ``calibrated_error_pct``
+     - Comparator deck's trip point
+   * - tt
+     - 74.0% (19.24 us against 33.47 us)
+     - 0.025%
+     - 1.075 V
+   * - ss_cold
+     - 70.5% (19.68 us against 33.56 us)
+     - 0.051%
+     - 1.079 V
+   * - ff_hot
+     - 59.5% (20.93 us against 33.37 us)
+     - 0.051%
+     - 1.091 V
+
+The slip that the design review named for this fault ties the gate of sw_ref's VTH-side pfet off, so that VTH
+reaches the OTA through the nfet alone. We ran it at tt on the extracted core and rejected it. The
+22 pF crossing moved by only 1.27% (33.308 us against 32.890 us), and the move came from a longer
+comparator delay (570 ns against 142 ns), because the weak nfet no longer holds the OTA's input
+against the tail's swing. The comparator deck sees that too, and at 0.5 V/us its latch did not set
+within the ramp, so the bench stopped instead of moving a figure. We did not run it at ss_cold or
+ff_hot on the extracted core.
