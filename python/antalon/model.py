@@ -336,13 +336,13 @@ def block_parameters(folder, texts, corner):
     for name, value in switches.items():
         if value <= 0:
             raise ModelError(f"switches: {name} is not positive")
-    vth = 1.2
+    vcm, vth = 0.9, 1.2  # the decks' pin sources
     settling = Settling(start_level=vth, precharge_ohm=switches["sw_pre_ohm"],
                         fb_small_ohm=switches["sw_fb_small_ohm"], fb_large_ohm=switches["sw_fb_large_ohm"],
                         gm=switches["follower_gm_us"] * 1e-6, source_limit=switches["slew_source_ua"] * 1e-6,
                         sink_limit=switches["slew_sink_ua"] * 1e-6)
     parameters = Parameters(
-        vcm=0.9, vth=vth, pin_capacitance=PIN_CAPACITANCE,
+        vcm=vcm, vth=vth, pin_capacitance=PIN_CAPACITANCE,
         current={False: current_curve(folder / "isrc_low.txt"), True: current_curve(folder / "isrc_high.txt")},
         macro_capacitance={False: capacitance_curve(folder / "charge_low.txt", grid),
                            True: capacitance_curve(folder / "charge_high.txt", grid)},
