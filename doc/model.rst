@@ -7,7 +7,7 @@ Design
 The model in ``python/antalon/model.py`` predicts a conversion's crossing time and count from a
 handful of block parameters. The crossing time runs from the falling clock edge that starts the
 charge to the latch output through VDD/2, as ``antalon.conversion`` measures it on a transistor
-run. It is the sum of four terms:
+run. It is the sum of three terms:
 
 - the ramp, the integral of C_total(V) dV / I(V) from VCM + e to VTH, where
   C_total = C_sensor + 5 pF + C_macro(V) and e is what precharge and auto-zero leave unsettled. The
@@ -22,8 +22,8 @@ Precharge starts from SENSE at VTH, where the last conversion leaves it. The VCM
 range) or 192 cycles (high range). The gap that follows holds SENSE. Auto-zero then removes the
 error at the follower's current limit until it falls below I_limit / gm, and exponentially after
 that with tau = C_total (1/gm + R_fb). This is the plan's series form. The OTA's output is a
-current, so the true time constant is closer to C_total / gm, and the form errs long by at most
-the ratio R_fb gm. The high range runs 511 cycles with both sw_fb closed and its last cycle on the
+current, so the true time constant is closer to C_total / gm, and the series form overstates it by
+the factor 1 + gm R_fb. The high range runs 511 cycles with both sw_fb closed and its last cycle on the
 small one alone. The charge starts half a cycle into the second gap.
 
 The count is the crossing time in periods rounded to the nearest integer, because the charge starts
@@ -91,9 +91,11 @@ carried over from an earlier run. The block decks wire the leaves as antalon_afe
 Figures
 -------
 
-Every figure below comes from the model with parameters from block simulations of the extracted
-core at that corner, except the transistor crossing, which comes from the 22 pF conversion of the
-same run. The runs were ``signoff sim signoff/antalon.toml model --corner CORNER`` on this revision.
+The crossing and calibration figures below come from the model with parameters from block
+simulations of the extracted core at that corner. The transistor crossing time comes from the
+22 pF conversion of the same run, and the capacitance, fixed charge, delay and gm rows are the
+block simulations' own figures, all on the extracted core. The runs were
+``signoff sim signoff/antalon.toml model --corner CORNER`` on this revision.
 
 .. list-table::
    :header-rows: 1
