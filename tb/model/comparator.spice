@@ -124,7 +124,9 @@ end
 * Each ramp starts 20 us of its own slope below the trip point (at least 10 mV, at most 0.29 V),
 * so that the OTA output sits at its clamp as in a charge, and the delay runs from SENSE crossing
 * the trip point to the latch output at half the supply. Slopes in V/s. The time step is 0.1 mV of
-* ramp, kept within 2 ns to 20 ns.
+* ramp, kept within 2 ns to 20 ns. Against 2 ns steps throughout, that moves the delay by about
+* 1 ns at the 22 pF slope and by at most 9 ns at 0.25 mV/us (schematic, tt), in a third of the time.
+* Twice the head start moves no delay by more than 0.2 ns.
 let index = 0
 foreach ramp 5e5 2e5 8e4 3e4 1.2e4 5e3 2e3 8e2 2.5e2
   let head_v = $ramp * 20e-6
