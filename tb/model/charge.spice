@@ -46,7 +46,8 @@ vrange range_flag 0 {high_range}
 * value is the fixed charge. The hold lasts 20 us because the steering kicks the units' shared
 * gate line, and the current settles with a time constant of microseconds. Then a triangle from
 * 0.88 V to 1.22 V and back at 85 mV/us gives the capacitance: the current into this source is
-* I(V) - C dV/dt rising and I(V) + C dV/dt falling.
+* I(V) - C dV/dt rising and I(V) + C dV/dt falling. Half the slope moves the charge that the
+* macro takes over the ramp by 0.3% on the low range and 1.1% on the high range (schematic, tt).
 vsense sense 0 pwl(0 0.9 21u 0.9 21.235u 0.88 25.235u 1.22 29.235u 0.88)
 
 .control
