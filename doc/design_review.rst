@@ -7,8 +7,7 @@ to 8). The first cut as built was then read by a reviewer who had no part in it,
 cases were checked by simulation on the schematic (findings 9 to 16). Findings 17 and 18 are the
 cases of a second reading of the plan, and 19 and 20 are cases that the first-cut review found
 sound or stated wrongly and that now have their own run. Every finding was fixed, and no limit was
-eased. The last column names the test or run that covers the finding today. Where that test is not
-built yet, the row says so and the item stands in ``signoff/pending``.
+eased. The last column names the test or run that covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +17,6 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Failing case
      - Severity
      - Fix
-     - Test or run
      - Test or run
    * - 1
      - A high-range reading of 1.5 nF or 2.2 nF after a 3.3 nF trim, with SENSE left at 1.2 V.

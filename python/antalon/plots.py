@@ -128,37 +128,41 @@ def plot_current(folder, out):
 # MODEL CURVES
 def read_transfer(path=TRANSFER):
     if not path.is_file():
-        raise PlotError(f"no {path.relative_to(ROOT)}; make model-transfer writes it")
+        raise PlotError(f"no {path}; make model-transfer writes it")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     table = list(csv.DictReader(rows))
     needed = {"range", "capacitance_pf", "count", "ratio_error_pct"}
     if not table or not needed <= set(table[0]):
-        raise PlotError(f"{path.relative_to(ROOT)} lacks the columns {', '.join(sorted(needed))}")
+        raise PlotError(f"{path} lacks the columns {', '.join(sorted(needed))}")
     try:
         return [{**row, **{key: float(row[key]) for key in needed - {"range"}}} for row in table]
     except ValueError as error:
-        raise PlotError(f"{path.relative_to(ROOT)}: unparsed value ({error})") from None
+        raise PlotError(f"{path}: unparsed value ({error})") from None
 
 
 def plot_transfer(out):
     table = read_transfer()
     figure, (counts, errors) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 5.0))
-    for name in ("low", "high"):
-        rows = [row for row in table if row["range"] == name]
+    for name, span, colour in (("low", (10, 250), "tab:blue"), ("high", (95, 3995), "tab:orange")):
+        rows = [row for row in table if row["range"] == name and row["capacitance_pf"] > 0
+                and row.get("overflow", "0") == "0"]
         if not rows:
             raise PlotError(f"{TRANSFER.relative_to(ROOT)} has no {name}-range rows")
-        capacitance = np.array([row["capacitance_pf"] for row in rows])
-        counts.loglog(capacitance, [max(row["count"], 0.5) for row in rows], label=f"{name} range")
-        errors.semilogx(capacitance, [row["ratio_error_pct"] for row in rows], label=f"{name} range")
+        capacitance = [row["capacitance_pf"] for row in rows]
+        counts.loglog(capacitance, [row["count"] for row in rows], color=colour, label=f"{name} range")
+        errors.semilogx(capacitance, [row["ratio_error_pct"] for row in rows], color=colour,
+                        label=f"{name} range")
+        errors.axvspan(*span, color=colour, alpha=0.08)
     counts.set_ylabel("COUNT")
     errors.set_ylabel("ratio error (%)")
-    errors.set_xlabel("sensor capacitance (pF)")
+    errors.set_xlabel("sensor capacitance, pin excluded (pF)")
     for axis in (counts, errors):
         axis.grid(alpha=0.3, which="both")
         axis.legend(fontsize=8)
     counts.set_title("Transfer curve and ratio error, empty pin subtracted, tt")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    caption(figure, f"model with block parameters at tt, {TRANSFER.relative_to(ROOT)} (make model-transfer)")
+    caption(figure, f"model, parameters from the extracted core at tt, {TRANSFER.relative_to(ROOT)}; "
+                    "shaded: accurate spans")
     save(figure, out / "transfer.png")
 
 

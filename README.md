@@ -48,10 +48,16 @@ schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -4
 | follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 67.5 degrees | ss_cold, sample 21 | extracted core |
 | residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold, sample 11 | extracted core |
 | follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
-| model_agreement, model_calibration | 1%, 0.5% | not built | | model |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | RTL and flow |
+| model_agreement: model against transistors, 22 pF crossing time | within 1% | 0.033% | ff_hot | model, against the extracted core |
+| model_calibration: 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim, high range | within 0.5% | 0.132% | tt | model, parameters from the extracted core |
+| logic_bench: failures of the self-checking testbench around the model | 0 | 0 | RTL | RTL in Icarus |
+| logic_reset: unknown outputs after reset and through the first conversion | 0 | 0 | RTL | RTL in Icarus |
+| flow_violations: after detailed routing | 0 | 0 | | the stock OpenROAD flow's routed layout |
+| flow_setup_slack, flow_hold_slack: slow and fast cell corners, 5% derate | at least 0 ns | 72.33 ns setup, 0.16 ns hold | ff_n40C_1v95 for hold | the stock OpenROAD flow's routed layout |
 
-The rows not met and the parts not built yet are listed in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, gives these figures with their conditions, the conversion time,
+the calibration procedure and the main curves. The rows not met and the open items are listed in
+`signoff/pending`.
 
 The comparator decides 143 ns to 148 ns after SENSE crosses at 22 pF on the low range, 287 ns to
 291 ns at 150 pF and 273 ns to 276 ns at 1 nF on the high range (`make slow-ramps`, extracted core,
@@ -79,6 +85,7 @@ drawn (`antalon_afe` carries an estimate of it).
 ## Quick start
 
 On a fresh machine with the EDA tools of this workplace on PATH (ngspice 45, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen,
 signoff), these two commands do all the set-up they need (Debian and Python packages, the cosim
 model, the synthesised logic and the drawn core):
 
@@ -86,6 +93,10 @@ model, the synthesised logic and the drawn core):
 make convert    # one 22 pF conversion on the low range at tt; prints COUNT (about 131)
 make test       # builds everything and runs the project's tests
 ```
+
+Other targets: `make flow` places and routes the logic with the kit's stock OpenROAD flow into
+`build/flow`, `make logic-bench` runs the logic's self-checking testbench and reset test, and
+`make plots` remakes the datasheet's plots.
 
 `.ci/run` is what CI runs: the set-up and `make all` (which also draws the core's GDS), then
 `make test` beside `signoff run` on every configuration in `signoff/`, then it prints
@@ -101,12 +112,15 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts
 | Bench | Rows | Runs in a sign-off | One run at tt |
 |---|---|---|---|
 | power | supply_power | tt | 266 s |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 100 s |
 | conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 392 s |
+| model | model_agreement, model_calibration | 3 corners | 37 s |
 | ripple | ripple_shift | 3 corners, 8 ripple phases each | 396 s |
 | conv_low | function_tt, function, ratio_error_low | 3 corners | 89 s |
 | isrc | current_ratio | 3 corners, 30 samples each | 5 s |
 | offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 24 s |
 | stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
+| logic | logic_bench, logic_reset | once (RTL) | 10 s |
 
 The benches start in this order, longest run first. The times are wall-clock seconds of one run at
 tt on the extracted core inside the clean-clone CI run, with up to eight runs at once on 8 cores.
@@ -144,11 +158,12 @@ comparator already showed a trip when the latch was armed (no IREF, bias not set
 | `layout/` | the gdstk script of the drawn core and the script of its picture |
 | `rtl/` | sequencer, counter and top of the logic, and the d_cosim wrapper |
 | `syn/` | Yosys script and the generator of the logic's transistor netlist |
-| `tb/` | sign-off benches; `tb/core/` holds the benches of the drawn blocks alone, `tb/runs/` the decks and configuration of recorded runs outside CI |
-| `python/antalon/` | measurement and run scripts used by the benches and the records |
+| `tb/` | sign-off benches; `tb/core/` holds the benches of the drawn blocks alone, `tb/model/` the block decks of the model bench, `tb/logic/` the logic's self-checking testbench and reset test, `tb/runs/` the decks and configuration of recorded runs outside CI |
+| `flow/` | the script, configuration and constraints that run the kit's stock OpenROAD flow on the logic |
+| `python/antalon/` | the converter's model, and the measurement, run and plot scripts used by the benches and the records |
 | `gmid/` | gm/ID sweep script and its generated tables |
 | `tests/` | the project's tests; `tests/cases/` holds decks written here, `tests/faults/` the planted faults |
-| `doc/` | block notes, the layout note, the design review, recorded results and notes of design failures |
+| `doc/` | the datasheet and its plots, block notes, the model and layout notes, the design review, recorded results and notes of design failures |
 
 ## Recorded runs
 
@@ -164,6 +179,8 @@ pass or not:
 | `make powerup` | bias settling after VDD ramps up with IREF applied | tt | extracted core |
 | `make settle-low` | precharge and auto-zero of 255 pF on the low range | ss_cold | extracted core |
 | `make settle-high` | precharge and auto-zero of 4 nF on the high range | ss_cold | extracted core |
+| `make model-transfer` | the model's transfer curve and ratio error from the empty pin to 4095 counts on both ranges | tt | model, parameters from the extracted core |
+| `make model-calibration` | the model's 1.5 nF and 2.2 nF readings after the empty-pin and 3.3 nF trim | tt, ss_cold, ff_hot | model, parameters from the extracted core |
 
 At every crossing each row that the four benches print was met (`doc/runs/crossings.md`): the
 follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF), the count error

@@ -1,0 +1,203 @@
+# Antalon capacitance-to-digital converter
+
+Antalon is a capacitance-to-digital converter macro on SKY130 for a microcontroller at 1.8 V. It
+reads one off-chip capacitive sensor (humidity, level or touch) as a 12-bit count of a 4 MHz clock,
+on two ranges selected by a pin, and keeps its reading while the CPU core beside it switches on the
+same supply.
+
+A constant current charges the sensor from VCM (0.9 V) to VTH (1.2 V), and the counter times the
+charge, so C = I t / 0.3 V with I = 0.25 uA on the low range and 2 uA on the high range. Before each
+charge the comparator is wired as a unity-gain follower onto the sensor, so the sensor stores the
+comparator's offset and the offset drops out of the 0.3 V step (sensor-compensated auto-zero).
+
+```
+ IREF --> +--------------+ ibias +-------------+  out  +------------------+  trip
+          | antalon_isrc |------>| antalon_ota |------>| antalon_comp_out |-------+
+ RANGE -->| 8 x 0.25 uA  |       | inp     inn |  vrep | gated inverter,  |       |
+          +------+-------+       +--^------^---+<------| latch, replica   |       |
+                 | out              |      |           +--------^---------+       |
+                 |          +-------+--+   |    sw_fb           | cmp, arm        v
+ VCM, VTH ------------------>  sw_ref  |   +----<---- out       |       +---------------+
+                 |          +----------+   |                    +-------| antalon_logic |<- CLK, RST_N,
+ VCM --- sw_pre -+-------------------------+---- SENSE (pin)            | sequencer,    |   START, RANGE
+                                                 sensor + 5 pF          | counter       |-> COUNT[11:0],
+          antalon_sw holds sw_pre, sw_fb and sw_ref                     +---------------+   DONE, OVF
+```
+
+## Pins
+
+| Pin | Direction | Level | Requirement on the system |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V | may carry the CPU core's ripple (100 mV peak to peak at 13 MHz was applied) |
+| IREF | input | 1 uA, sunk by the system | the pin sits at 0.264 V at ss_cold, 0.429 V at tt and 0.591 V at ff_hot, so the sink must hold its current down to 0.26 V |
+| VCM | input | 0.9 V | source impedance up to 1 kOhm with 10 pF at the pin |
+| VTH | input | 1.2 V | source impedance up to 1 kOhm with 10 pF at the pin |
+| SENSE | analog | 0.9 V to 1.25 V | sensor to ground; 5 pF of pin parasitic is assumed |
+| CLK | input | 4 MHz | 1.8 V swing |
+| RST_N | input | active low | asynchronous assert, synchronous release |
+| START | input | level | a rising edge starts a conversion and is ignored while one runs |
+| RANGE | input | 0 low, 1 high | sampled about 3 clock periods after START rises, so it must be stable by then |
+| COUNT[11:0] | output | | the charge time in clock periods, held until the next START |
+| DONE | output | | rises when COUNT is valid |
+| OVF | output | | set with COUNT = 4095 when no valid trip came |
+
+## Operation
+
+A conversion runs through four phases, each started on a rising clock edge by the sequencer.
+
+1. Precharge. sw_pre ties SENSE to VCM.
+2. Auto-zero. The OTA drives SENSE through sw_fb as a unity-gain follower of VCM, so SENSE settles to
+   VCM plus the OTA's offset.
+3. Charge. sw_fb opens one cycle before the charge. On the falling clock edge half a period into the
+   following gap, the OTA's reference input moves to VTH and the charge current is steered into
+   SENSE. The OTA is now an open-loop comparator, clamped near the output stage's threshold, and trips
+   when SENSE reaches VTH plus the same offset.
+4. Done. The latch sets, the synchroniser carries the trip into the clock domain, the counter stops
+   and DONE rises. The current returns to its dump.
+
+| Phase | Low range (cycles) | High range (cycles) |
+|---|---|---|
+| START synchroniser | about 3 | about 3 |
+| Precharge | 16 | 192 |
+| Gap | 1 | 1 |
+| Auto-zero | 64 (small sw_fb) | 512 (both sw_fb, the large one opens on the last cycle) |
+| Gap | 1 (the charge starts at its middle) | 1 |
+| Charge | COUNT | COUNT |
+| Synchroniser to DONE | 2.5 | 2.5 |
+
+The count is the number of clock periods from the falling edge that starts the charge to the latch's
+trip, less the synchroniser's latency, rounded to the nearest period. The latch is armed one period
+after the charge starts, and a trip already present at arming ends the conversion with OVF (no
+IREF, or a conversion started before the bias settled). A sensor that never trips gives OVF after
+4095 periods.
+
+## Using the converter
+
+Wait for the bias to settle after VDD and IREF are applied before the first conversion (see Power-up).
+Then for each reading, set RANGE, raise START and wait for DONE. Read COUNT and OVF, and lower START
+before the next conversion.
+
+The accurate spans are 5 pF (the empty pin) to 255 pF on the low range and 100 pF to 4 nF on the high
+range, pin included. Past them the counter runs on to 4095 counts (about 850 pF and 6.8 nF), with
+reduced accuracy because precharge and auto-zero no longer settle.
+
+### Calibration
+
+Every fixed charge and fixed time (the pin parasitic, the steering kick, the comparator's delay at a
+given slope, the synchroniser) is removed by subtracting the empty-pin count, and every gain error
+(current, leakage, residual offset) by a one-point gain trim.
+
+1. With no sensor attached, convert and keep the empty-pin count N0 of each range.
+2. With a reference capacitor Cref attached, convert and keep its count Nref.
+3. Each later reading is C = Cref (N - N0) / (Nref - N0).
+
+A low-range trim can be carried to the high range by scaling it by the current ratio of 8: with the
+low range's N0 and Nref, a high-range reading is C = 8 Cref (N - N0,high) / (Nref - N0). The current
+ratio lies within 2% of 8, so a carried trim is good to about 2% plus the counts' quantisation.
+
+## Power-up
+
+After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 17.3 us at tt
+(`make powerup`, extracted core, `doc/runs/powerup.md`). Wait at least that long before the first
+conversion. A conversion started earlier can end with OVF.
+
+## Conversion time
+
+The charge lasts t = C_total 0.3 V / I plus the comparator's delay, where C_total is the sensor, the
+5 pF pin and about 0.45 pF (low range) or 0.54 pF (high range) of the macro's own capacitance on
+SENSE. A whole conversion, from START's rise to DONE, adds the synchroniser and the fixed phases:
+about 21.8 us on the low range and 177.8 us on the high range. The counts and charge times below
+come from the model with block parameters of the extracted core at tt (`make model-transfer`,
+`doc/runs/model-transfer.md`). The whole conversion adds the fixed phases to them.
+
+| Range | Sensor | COUNT | Charge (us) | START to DONE (us) |
+|---|---|---|---|---|
+| low | empty pin | 26 | 6.5 | 28 |
+| low | 10 pF | 74 | 18.5 | 40 |
+| low | 100 pF | 505 | 126.2 | 148 |
+| low | 250 pF | 1222 | 305.5 | 327 |
+| high | empty pin | 3 | 0.8 | 179 |
+| high | 100 pF | 63 | 15.8 | 194 |
+| high | 1 nF | 602 | 150.4 | 328 |
+| high | 3.3 nF | 1976 | 494.1 | 672 |
+| high | 4 nF | 2395 | 598.7 | 777 |
+
+A 22 pF sensor on the low range gave COUNT 132 in the transistor conversion of the model bench at
+tt (`signoff sim signoff/antalon.toml model --corner tt`), and 54.7 us from START to DONE in the
+conversion plotted below (`signoff sim tb/runs/records.toml conv22_wave --corner tt`), both on the
+extracted core.
+
+![22 pF conversion: SENSE, the OTA output and TRIP](plots/conversion_22pf.png)
+
+![Transfer curve and ratio error](plots/transfer.png)
+
+## Electrical characteristics
+
+VDD = 1.71 V to 1.89 V, -40 C to 85 C, IREF = 1 uA, VCM = 0.9 V and VTH = 1.2 V through 1 kOhm,
+5 pF pin parasitic, CLK 4 MHz. Every figure is the worst over the corners tt (tt, 1.8 V, 27 C),
+ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C) and over the values and mismatch samples
+that its row sweeps, unless the Corner column names fewer. The figures come from the sign-off run
+`signoff run signoff/antalon.toml` in the clean-clone CI run of this revision, on the netlists that
+Magic extracts from the drawn antalon_ota, antalon_isrc and antalon_sw with the estimated wiring
+between them, the schematic of antalon_comp_out, and the logic under d_cosim. Model figures come
+from the model with parameters from block simulations of that extracted core at the same corner.
+
+| Characteristic | Condition | Limit | Figure | Corner | Source |
+|---|---|---|---|---|---|
+| Count against crossing time, low range | empty pin, 10 pF, 22 pF | at most 1 period | 0.415 periods | tt | extracted core |
+| Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.430 periods | ss_cold | extracted core |
+| Ratio error, low range | 22 pF over 10 pF, empty pin subtracted, before trim | at most 1.5% | 0.104% | ss_cold | extracted core |
+| Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.065% | tt | extracted core |
+| Ratio error over the spans | 10 pF to 250 pF low, 100 pF to 4 nF high | | 0.21% low, 0.28% high | tt | model (`make model-transfer`) |
+| Carried trim, high range | 100 pF and 220 pF with the low range's trim | within 2% plus quantisation | 0.154 of that allowance | ff_hot | extracted core |
+| Calibrated reading, high range | 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim | within 0.5% | 0.132% | tt | model |
+| Model against transistors | 22 pF crossing time, low range | within 1% | 0.033% | ff_hot | model and extracted core |
+| High-to-low current ratio | 3 sigma of 30 samples | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
+| Residual offset at SENSE after auto-zero | 3 sigma of 30 samples, no trim | -1 mV to 1 mV | -0.101 mV to -0.020 mV | tt | extracted core |
+| Residual offset, every sample | 30 samples at each corner | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold | extracted core |
+| Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.125% | tt | extracted core |
+| Follower phase margin, low range | 5 pF to 225 pF | at least 60 degrees | 68.3 degrees | ss_cold, 5 pF | extracted core |
+| Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 67.5 degrees | ss_cold | extracted core |
+| Follower phase margin, high range | 5 pF to 4 nF, both sw_fb closed | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
+| Supply power | 220 pF high-range conversion | at most 75 uW | 47.3 uW | tt | extracted core, logic part scaled from transistor-level windows |
+| Comparator delay at 22 pF, low range | after SENSE crosses | | 143 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
+| Comparator delay at slow ramps | 150 pF low range, 1 nF high range | | up to 291 ns | three corners | extracted core (`make slow-ramps`) |
+| IREF pin voltage | 1 uA | | 0.264 V | ss_cold | extracted core |
+| Logic testbench failures | 21 sensors from the model, 16 sequence cases | 0 | 0 | RTL | RTL in Icarus |
+| Unknown outputs after reset | through the first conversion | 0 | 0 | RTL | RTL in Icarus |
+| Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.33 ns setup, 0.16 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
+| Routing violations of the logic | | 0 | 0 | | the flow's routed layout |
+
+At slow ramps the count can lie more than one period from the moment SENSE itself crosses VTH
+plus the offset (up to 1.40 periods), while it stays within one period of the latch's decision,
+which is what the empty-pin subtraction and the trim see.
+
+Not characterised: noise (ngspice's devices are silent in transient), antenna and density rules,
+the macro-level wiring between the drawn cells (estimated), and the OTA's own supply current,
+which draws 20.2 uA to 20.6 uA against its 20 uA design budget (schematic, `tb/runs/ota_branch.spice`).
+
+![Follower loop gain and phase at 5 pF and 225 pF](plots/follower_loop.png)
+
+![Charge current against the SENSE voltage](plots/charge_current.png)
+
+## Layout
+
+The analog core is drawn as three cells and the logic is placed and routed by the kit's stock
+OpenROAD flow. No macro-level floorplan joins them yet.
+
+| Block | Size | Area |
+|---|---|---|
+| antalon_sw | 34.9 um x 43.9 um | 1,532 um2 |
+| antalon_isrc | 211.5 um x 125.9 um | 26,628 um2 |
+| antalon_ota | 88.1 um x 164.7 um | 14,510 um2 |
+| antalon_logic (flow die) | 60 um x 60 um | 3,600 um2 |
+| Total of the blocks | | 46,270 um2 |
+
+![Drawn core](layout.png)
+
+## Plots
+
+`make plots` remakes every plot above from the runs that its caption names, through
+`python/antalon/plots.py`: `signoff sim tb/runs/records.toml conv22_wave`, the stability and isrc
+benches of `signoff/antalon.toml` at tt, and the model's transfer record. `make layout-png` draws
+the layout picture from the built GDS.
