@@ -31,6 +31,21 @@ SENSORS = [
     (True, 3.995e-9),
     (True, 6.8e-9),
     (True, 10e-9),
+
+    # the high-range empty pin, 3 periods, the earliest trip that a sensor with the 5 pF pin gives
+    (True, 0.0),
+
+    # trips 0.44 and 0.56 period past a whole period, either side of the half period
+    (False, 15.925e-12),
+    (False, 15.95e-12),
+    (True, 1662.4e-12),
+    (True, 1662.6e-12),
+
+    # trips at 4094.4 and 4094.6 periods, the last count and the first overflow
+    (False, 848.0e-12),
+    (False, 848.0417e-12),
+    (True, 6819.0e-12),
+    (True, 6819.333e-12),
 ]
 
 HEADER = ("# written by antalon.trip_table from antalon.model at its nominal parameters\n"

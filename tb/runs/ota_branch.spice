@@ -70,6 +70,7 @@ foreach point op1 op2
   end
   let tail_vds = {$point}.v(xota.tail)
   let supply_ua = 1e6 * ({$point}.i(vota) + {$point}.i(vibias))
+  let pin_ua = 1e6 * {$point}.i(vota)
   let settled = abs({$point}.v(sense) - {$point}.v(vcm))
   if index = 0
     let branch_p_vcm_ua = branch_p
@@ -78,6 +79,7 @@ foreach point op1 op2
     let mirror_vds_vcm = mirror_vds
     let tail_vds_vcm = tail_vds
     let supply_vcm_ua = supply_ua
+    let pin_vcm_ua = pin_ua
     let settled_vcm = settled
   else
     let branch_p_vth_ua = branch_p
@@ -85,6 +87,7 @@ foreach point op1 op2
     let fold_vsd_vth = fold_vsd
     let mirror_vds_vth = mirror_vds
     let supply_vth_ua = supply_ua
+    let pin_vth_ua = pin_ua
     let settled_vth = settled
   end
   let index = index + 1
@@ -92,6 +95,7 @@ end
 
 * FIGURES
 * The supply current counts the OTA's own supply pin and the 1 uA that antalon_isrc sources into ibias.
+* The pin current is the OTA's supply pin alone, because the plan books the ibias current to antalon_isrc.
 compose branches values branch_p_vcm_ua branch_n_vcm_ua branch_p_vth_ua branch_n_vth_ua
 let branch_min_ua = vecmin(branches)
 if settled_vcm < 0.01 & settled_vth < 0.01
@@ -107,6 +111,8 @@ if settled_vcm < 0.01 & settled_vth < 0.01
   print tail_vds_vcm
   print supply_vcm_ua
   print supply_vth_ua
+  print pin_vcm_ua
+  print pin_vth_ua
 else
   echo "ota_branch: the follower did not settle, no figures"
 end

@@ -1,0 +1,38 @@
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from antalon import model, power  # noqa: E402
+
+PRESET = re.compile(r"localparam\s+logic\s+\[11:0\]\s+(\w+)\s*=\s*12'd(\d+)\s*;")
+
+
+def rtl_phase_lengths():
+    """Cycles of each phase that the sequencer loads, 4096 less its preset."""
+    text = (ROOT / "rtl" / "antalon_seq.sv").read_text()
+    presets = {name: int(value) for name, value in PRESET.findall(text)}
+    names = ("PRECHARGE_LOW", "PRECHARGE_HIGH", "AUTOZERO_LOW", "AUTOZERO_HIGH")
+    missing = [name for name in names if name not in presets]
+    assert not missing, f"rtl/antalon_seq.sv lacks {missing}"
+    return {name: 4096 - presets[name] for name in names}
+
+
+def test_model_phases_are_the_sequencer_phases():
+    cycles = rtl_phase_lengths()
+    assert model.PRECHARGE_CYCLES == {False: cycles["PRECHARGE_LOW"], True: cycles["PRECHARGE_HIGH"]}
+    assert model.AUTOZERO_CYCLES == {False: cycles["AUTOZERO_LOW"], True: cycles["AUTOZERO_HIGH"]}
+
+
+def test_power_phases_are_the_high_range_sequencer_phases():
+    cycles = rtl_phase_lengths()
+    assert power.PRECHARGE_CYCLES == cycles["PRECHARGE_HIGH"]
+    assert power.AUTOZERO_CYCLES == cycles["AUTOZERO_HIGH"]
+
+
+def test_large_feedback_switch_opens_a_cycle_early_in_the_rtl():
+    # the model's high-range auto-zero runs all but its last cycle on both sw_fb
+    text = (ROOT / "rtl" / "antalon_seq.sv").read_text()
+    assert re.search(r"autozero_large\s*<=.*autozero_large\s*&\s*~near_full", text)
