@@ -10,9 +10,9 @@ synchronisers. Every register runs on the 4 MHz clock and is reset asynchronousl
 a two-flop reset synchroniser, so RST_N asserts at once and releases on the second rising edge.
 
 START passes two flops and an edge detector. A rising edge begins a conversion only when none is
-running, and RANGE is sampled on that clock edge and held in ``range_held``. RANGE must therefore
-be stable from START's rising edge until three clock periods later. TRIP passes a two-flop
-synchroniser.
+running, and RANGE is sampled on that clock edge and held in ``range_held``. That edge falls two
+to three periods after START rises, so RANGE must be valid when START rises and held for four
+clock periods. TRIP passes a two-flop synchroniser.
 
 One counter times every phase. A phase of N cycles loads 4096 - N and ends when the counter reaches
 4095, so a single all-ones decode serves precharge, auto-zero and the end of the charge. COUNT is
@@ -179,8 +179,8 @@ Constraints
      - a 2 ns input edge exceeds the fast library's 1.5 ns transition limit
    * - RANGE
      - input delay 50 ns max, 2 ns min
-     - held from START's rise for three periods and sampled on the third edge, so timing it as a
-       synchronous input is the tighter case
+     - valid at START's rise and held for four periods, sampled two to three periods after START,
+       so timing it as a synchronous input is the tighter case
    * - START, TRIP, RST_N
      - false paths from the ports
      - START and TRIP reach only the first flop of their two-flop synchronisers, RST_N only the
@@ -188,6 +188,10 @@ Constraints
    * - Outputs
      - output delay 50 ns max, 0 ns min, 20 fF load
      - each output drives the local inverter of an analog block
+   * - PRE, FB, FBL
+     - output delay 135 ns max
+     - these rising-edge outputs must open their switches before REF, CHG and CMP move on the
+       falling edge half a period later, so they get 115 ns of the period
 
 The reset synchroniser's output is timed as data into the asynchronous resets of every other flop
 (recovery and removal). The falling-edge flops ``drive`` and ``armed`` have half a period from the
@@ -195,7 +199,8 @@ rising-edge phase flops and to the output delay, and the worst setup path is one
 clock tree (0.6 ns latency at the slow corner), because against a 50 ns budget that latency does
 not matter.
 
-In an OpenSTA session of our own on the routed design, ``check_setup`` listed only the D pins of
+In an OpenSTA session of our own on the routed design (made before the PRE, FB and FBL output
+delay was added), ``check_setup`` listed only the D pins of
 the START and TRIP synchronisers' first flops as unconstrained endpoints, as intended. Removing
 the derate in the same session moved the worst setup slack at the slow corner from 72.33 ns to
 72.44 ns, so the flow's figures include it.
@@ -229,7 +234,7 @@ routed layout with its own extraction (not the drawn core).
      - Fast
      - Worst path
    * - Setup slack
-     - 72.33 ns
+     - 72.32 ns
      - 73.91 ns
      - ``drive`` (falling edge) to CHGH
    * - Hold slack
@@ -279,11 +284,11 @@ the RTL.
      - power bench at tt (``signoff sim signoff/antalon.toml power --corner tt``), scaled from the windows below
    * - Slack at 4 MHz, slow and fast corners
      - positive
-     - 72.33 ns setup, 0.16 ns hold, 0 route violations (flow's routed layout, extracted)
+     - 72.32 ns setup, 0.16 ns hold, 0 route violations (flow's routed layout, extracted)
      - ``signoff sim signoff/antalon.toml flow --corner tt``
    * - logic_bench: failures of the self-checking bench
      - 0
-     - 0 (21 sensors and 16 further cases), trip table from a stand-in of the model
+     - 0 (30 sensors and 16 further cases), trip table from the model's nominal parameters
      - ``signoff sim signoff/antalon.toml logic --corner tt``, RTL in Icarus
    * - logic_reset: unknown output samples
      - 0
@@ -328,8 +333,12 @@ model at its nominal parameters, with one line a sensor:
 
 The sensors are 0 (the empty pin), 10, 22, 47, 100, 150, 220 and 250 pF on the low range, with
 470 pF, 820 pF and 1 nF past its span, and 95 pF, 100 pF, 220 pF, 470 pF, 1 nF, 2.2 nF, 3.3 nF and
-3.995 nF on the high range, with 6.8 nF and 10 nF past its span. Every sensor of the table is
-converted, followed by these cases:
+3.995 nF on the high range, with 6.8 nF and 10 nF past its span. Nine more place the trip at
+the edges of the count: the high-range empty pin (3 periods, the earliest trip that a sensor with
+the 5 pF pin can give), trips 0.44 and 0.56 period past 100 and 1000 periods, and trips at
+4094.4 periods (COUNT 4094) and 4094.6 periods (OVF) on each range. Trips between arming and the
+third period can't come from a sensor, so the directed testbench covers them (1.2 and 1.6
+periods). Every sensor of the table is converted, followed by these cases:
 
 - a latch already set when it is armed, on each range (COUNT 4095, OVF, DONE 3.5 periods after
   the charge start);

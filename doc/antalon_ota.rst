@@ -127,6 +127,11 @@ are:
      - 20.19
      - 20.63
      - branch
+   * - Supply pin alone, uA
+     - 19.42
+     - 19.19
+     - 19.62
+     - branch
    * - Cascode branch current, inputs at VCM / VTH, uA
      - 2.49 / 2.44
      - 2.43 / 2.37
@@ -360,10 +365,10 @@ Budgets
      - Limit
      - Figure
      - Run and corner
-   * - Supply current with its bias
+   * - Supply pin current
      - 20 uA
-     - 20.63 uA, over by 0.63 uA
-     - branch, ff_hot
+     - 19.62 uA with no mismatch, 20.05 uA in the worst of 30 samples (2 of 90 over)
+     - branch, ff_hot; samples at tt, ss_cold and ff_hot
    * - Cascode branch current
      - 2 uA, 3-sigma spread well under that
      - 2.37 uA, 3 sigma 0.43 uA, lowest sample 2.06 uA
@@ -389,10 +394,17 @@ Budgets
      - 0.971 nA at ff_hot, 1.76 nA over 30 samples at tt
      - offset
 
-The supply current is 0.2 uA to 0.6 uA over the block's 20 uA budget, because each branch now
-carries 2.5 uA instead of 1 uA. That adds about 4 uW to the macro's supply power, which was
-43.0 uW in the last recorded sign-off run against the specification's 75 uW. The power bench was
-not run on this circuit.
+The plan books the 1 uA that antalon_isrc sources into ibias to the current source, so the OTA's
+budget is judged on its own supply pin. With no mismatch that pin draws 19.19 uA to 19.62 uA. Over
+30 mismatch samples at each corner it spreads from 18.28 uA to 20.05 uA, and two of the 90 samples
+are over 20 uA, the worst at ff_hot (sample 27). Those samples came from ``signoff sim`` with
+``--schematic`` on a scratch configuration (not kept) that includes ``signoff/antalon.toml`` and
+adds ``tb/runs/ota_branch.spice`` as a bench with a 30-sample row on ``pin_vcm_ua``. The spread
+comes from the two-unit reference diodes that every mirror copies. Cutting one tail unit (0.5 uA)
+would leave about 126 uS of follower gm at ff_hot against the 120 uS budget, but it splits a
+two-finger drain column of the drawn tail, and it was not attempted, so the item stays in
+``signoff/pending``. The macro's supply_power row is met at 47.3 uW against the specification's
+75 uW (clean-clone CI run, extracted core).
 
 Not run
 -------

@@ -144,6 +144,13 @@ the current settles slowly after the steering (see the failure note on the fixed
 4 nF on the high range the model's residual of precharge and auto-zero stays under 0.2 uV (tt), so
 the calibration error is set by the counts' quantisation and by the delay's growth at slow ramps.
 
+The fixed charge is taken as delivered at the charge start, while on the transistors it arrives
+over the first microseconds of the charge. A charge that ends before then reads short in the model.
+In a scratch deck (not kept) that converted the high-range empty pin on the extracted core, the
+transistors took 0.857 us at tt and 0.853 us to 0.857 us at the other corners, against 0.82 us in
+the model, about 4% short, with the same COUNT of 3. The empty pin's count enters every trim, but
+at 1.5 nF this moves the reading by about 0.01%.
+
 At tt the model's transfer curve stays valid up to 850 pF on the low range and 6.8 nF on the high
 range, and its ratio error with the empty pin subtracted is at most 0.21% from 10 pF to 255 pF
 (against the 10 pF reading) and 0.28% from 100 pF to 4 nF (against the 100 pF reading). Most of it

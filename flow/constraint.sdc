@@ -22,11 +22,15 @@ set_input_delay -clock clk -min 2 $inputs
 # release is resynchronised. None of these paths is timed.
 set_false_path -from [get_ports {start trip rst_n}]
 
-# RANGE is held stable from START's rise until three periods later, so it is sampled well inside
-# that window. It is timed as a synchronous input, which is the tighter case.
+# RANGE must be valid when START rises and held for four periods, and the sequencer samples it two
+# to three periods after START. It is timed as a synchronous input, which is the tighter case.
 
 # OUTPUTS
 # Each output drives the local inverter of an analog block.
 set_output_delay -clock clk -max 50 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# PRE, FB and FBL come from rising-edge flops and must open their switches before REF, CHG and CMP
+# move on the falling edge half a period later, so they get 115 ns of the period.
+set_output_delay -clock clk -max 135 [get_ports {pre fb fbl}]
 set_load 0.02 [all_outputs]

@@ -23,13 +23,13 @@ its offset and the offset drops out of the 0.3 V step (sensor-compensated auto-z
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made on
-a clean clone of this revision. antalon_ota, antalon_isrc and antalon_sw are simulated as the
-netlists that Magic extracts from the drawn core, with the estimated wiring between them;
-antalon_comp_out is its schematic with junction areas and estimated wire loads, and the logic runs
-under d_cosim. signoff's table marks every row "met on the schematic" because one cell is still a
-schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -40 C) and ff_hot
-(ff, 1.89 V, 85 C) and over the parameters and samples that the row sweeps.
+The figures below come from the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made
+on a clean clone of this revision, which ended SIGNOFF PASS. antalon_ota, antalon_isrc and
+antalon_sw are simulated as the netlists that Magic extracts from the drawn core, with the estimated
+wiring between them; antalon_comp_out is its schematic with junction areas and estimated wire loads,
+and the logic runs under d_cosim. signoff's table marks every row "met on the schematic" because one
+cell is still a schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -40 C)
+and ff_hot (ff, 1.89 V, 85 C) and over the parameters and samples that the row sweeps.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -4
 | logic_bench: failures of the self-checking testbench around the model | 0 | 0 | RTL | RTL in Icarus |
 | logic_reset: unknown outputs after reset and through the first conversion | 0 | 0 | RTL | RTL in Icarus |
 | flow_violations: after detailed routing | 0 | 0 | | the stock OpenROAD flow's routed layout |
-| flow_setup_slack, flow_hold_slack: slow and fast cell corners, 5% derate | at least 0 ns | 72.33 ns setup, 0.16 ns hold | ff_n40C_1v95 for hold | the stock OpenROAD flow's routed layout |
+| flow_setup_slack, flow_hold_slack: slow and fast cell corners, 5% derate | at least 0 ns | 72.32 ns setup, 0.16 ns hold | ff_n40C_1v95 for hold | the stock OpenROAD flow's routed layout |
 
 The datasheet, `doc/datasheet.md`, gives these figures with their conditions, the conversion time,
 the calibration procedure and the main curves. The rows not met and the open items are listed in
@@ -106,28 +106,30 @@ Other targets: `make flow` places and routes the logic with the kit's stock Open
 
 The project needs the `signoff` command of this workplace (`signoff help`). Its benches, corners and
 rows are in `signoff/antalon.toml`, which includes the locked limits in `signoff/antalon.limits.toml`.
-Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in
-`signoff/pending`, the run ends SIGNOFF OPEN.
+Only a run whose last line reads SIGNOFF PASS is signed off. A failing row listed in
+`signoff/pending` makes the run end SIGNOFF OPEN instead. The project's own open items, under keys
+without a colon, are printed there too but judged by no check.
 
 | Bench | Rows | Runs in a sign-off | One run at tt |
 |---|---|---|---|
-| power | supply_power | tt | 266 s |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 100 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 392 s |
-| model | model_agreement, model_calibration | 3 corners | 37 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 396 s |
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 89 s |
+| power | supply_power | tt | 262 s |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 129 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 318 s |
+| model | model_agreement, model_calibration | 3 corners | 75 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | 104 s |
+| conv_low | function_tt, function, ratio_error_low | 3 corners | 72 s |
 | isrc | current_ratio | 3 corners, 30 samples each | 5 s |
-| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 24 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 36 s |
 | stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
-| logic | logic_bench, logic_reset | once (RTL) | 10 s |
+| logic | logic_bench, logic_reset | once (RTL) | 1 s |
 
-The benches start in this order, longest run first. The times are wall-clock seconds of one run at
-tt on the extracted core inside the clean-clone CI run, with up to eight runs at once on 8 cores.
-The power bench runs its analog deck and its four logic windows as five ngspice processes side by
-side. The sign-off of `signoff/antalon.toml` took 14.6 minutes of spec runs and 80 s of
-planted-fault runs, and all of `.ci/run` took 16.4 minutes on a clean clone, with the project's
-tests (46 passed, 6.6 minutes) running beside the sign-off.
+The benches start in this order, longest single runs first. The times are the wall-clock seconds of
+one run at tt on the extracted core inside the clean-clone CI run (from its deck to its last output
+file), with up to eight runs at once on 8 cores. The power bench runs its analog deck and its four
+logic windows as five ngspice processes side by side, the model bench up to three decks at once,
+and the flow two threads. The sign-off of `signoff/antalon.toml` took 14.1 minutes of spec runs and
+4.4 minutes of planted-fault runs and ended SIGNOFF PASS. All of `.ci/run` took 18.8 minutes on a
+clean clone, with the project's tests (127 passed, 6.1 minutes) running beside the sign-off.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
@@ -144,7 +146,7 @@ block from a bench under `tb/core/` that holds only that block, plus the planted
 | CLK | input | 4 MHz | |
 | RST_N | input | | asynchronous assert, synchronous release |
 | START | input | | a rising edge starts a conversion, ignored while one runs |
-| RANGE | input | 0 low, 1 high | sampled about 3 clock periods after START rises, so it must be stable by then |
+| RANGE | input | 0 low, 1 high | must be valid when START rises and held for 4 clock periods, because the sequencer samples it 2 to 3 periods after START |
 | COUNT[11:0], DONE, OVF | output | | held until the next START |
 
 A count of 4095 with OVF set means that no valid trip came, either because none came or because the

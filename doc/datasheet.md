@@ -36,7 +36,7 @@ comparator's offset and the offset drops out of the 0.3 V step (sensor-compensat
 | CLK | input | 4 MHz | 1.8 V swing |
 | RST_N | input | active low | asynchronous assert, synchronous release |
 | START | input | level | a rising edge starts a conversion and is ignored while one runs |
-| RANGE | input | 0 low, 1 high | sampled about 3 clock periods after START rises, so it must be stable by then |
+| RANGE | input | 0 low, 1 high | must be valid when START rises and held for 4 clock periods, because the sequencer samples it 2 to 3 periods after START |
 | COUNT[11:0] | output | | the charge time in clock periods, held until the next START |
 | DONE | output | | rises when COUNT is valid |
 | OVF | output | | set with COUNT = 4095 when no valid trip came |
@@ -122,7 +122,9 @@ come from the model with block parameters of the extracted core at tt (`make mod
 | high | 3.3 nF | 1976 | 494.1 | 672 |
 | high | 4 nF | 2395 | 598.7 | 777 |
 
-A 22 pF sensor on the low range gave COUNT 132 in the transistor conversion of the model bench at
+The model counts the fixed charge at the charge start as delivered at once, so it reads short for
+a charge that ends before that charge has settled (the high-range empty pin, see the model note),
+with the same COUNT. A 22 pF sensor on the low range gave COUNT 132 in the transistor conversion of the model bench at
 tt (`signoff sim signoff/antalon.toml model --corner tt`), and 54.7 us from START to DONE in the
 conversion plotted below (`signoff sim tb/runs/records.toml conv22_wave --corner tt`), both on the
 extracted core.
@@ -163,9 +165,9 @@ from the model with parameters from block simulations of that extracted core at 
 | Comparator delay at 22 pF, low range | after SENSE crosses | | 143 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
 | Comparator delay at slow ramps | 150 pF low range, 1 nF high range | | up to 291 ns | three corners | extracted core (`make slow-ramps`) |
 | IREF pin voltage | 1 uA | | 0.264 V | ss_cold | extracted core |
-| Logic testbench failures | 21 sensors from the model, 16 sequence cases | 0 | 0 | RTL | RTL in Icarus |
+| Logic testbench failures | 30 sensors from the model, 16 sequence cases | 0 | 0 | RTL | RTL in Icarus |
 | Unknown outputs after reset | through the first conversion | 0 | 0 | RTL | RTL in Icarus |
-| Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.33 ns setup, 0.16 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
+| Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.32 ns setup, 0.16 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
 | Routing violations of the logic | | 0 | 0 | | the flow's routed layout |
 
 At slow ramps the count can lie more than one period from the moment SENSE itself crosses VTH
@@ -173,8 +175,7 @@ plus the offset (up to 1.40 periods), while it stays within one period of the la
 which is what the empty-pin subtraction and the trim see.
 
 Not characterised: noise (ngspice's devices are silent in transient), antenna and density rules,
-the macro-level wiring between the drawn cells (estimated), and the OTA's own supply current,
-which draws 20.2 uA to 20.6 uA against its 20 uA design budget (schematic, `tb/runs/ota_branch.spice`).
+and the macro-level wiring between the drawn cells, which is estimated.
 
 ![Follower loop gain and phase at 5 pF and 225 pF](plots/follower_loop.png)
 
