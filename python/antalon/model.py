@@ -176,17 +176,19 @@ def ramp_time(parameters, capacitance, high_range, start, stop, points=601):
     return float(np.trapezoid(total / current, levels))
 
 
+def trip_slope(parameters, capacitance, high_range):
+    """Ramp slope at the trip point, I(VTH) / C_total(VTH)."""
+    total = capacitance + parameters.pin_capacitance + float(parameters.macro_capacitance[high_range].at(parameters.vth))
+    return float(parameters.current[high_range].at(parameters.vth)) / total
+
+
 def crossing_time(parameters, capacitance, high_range):
     """Seconds from the charge start to the latch output, for a sensor capacitance without the pin."""
     high_range = bool(high_range)
     start = parameters.vcm + residue(parameters, capacitance, high_range)
-    stop = parameters.vth
-    current = parameters.current[high_range]
-    ramp = ramp_time(parameters, capacitance, high_range, start, stop)
-    kick = -parameters.kick_charge[high_range] / float(current.at(start))
-    total = capacitance + parameters.pin_capacitance + float(parameters.macro_capacitance[high_range].at(stop))
-    slope = float(current.at(stop)) / total
-    return ramp + kick + comparator_delay(parameters, slope)
+    ramp = ramp_time(parameters, capacitance, high_range, start, parameters.vth)
+    kick = -parameters.kick_charge[high_range] / float(parameters.current[high_range].at(start))
+    return ramp + kick + comparator_delay(parameters, trip_slope(parameters, capacitance, high_range))
 
 
 def count_of(crossing):
@@ -436,8 +438,6 @@ def parameter_lines(parameters, trip_point):
 def bench_lines(parameters, trip_point, measured, corner):
     model = crossing_time(parameters, AGREEMENT_SENSOR, False)
     model_count, _ = count_of(model)
-    total = AGREEMENT_SENSOR + parameters.pin_capacitance + float(parameters.macro_capacitance[False].at(parameters.vth))
-    slope = float(parameters.current[False].at(parameters.vth)) / total
     counts, rows = calibration(parameters)
     worst = max(abs(error) for _, _, _, error in rows)
     lines = [f"crossing_error_pct = {100.0 * abs(model / measured.crossing - 1.0):.4f}",
@@ -446,7 +446,7 @@ def bench_lines(parameters, trip_point, measured, corner):
              f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
              f"model_count = {model_count}",
              f"transistor_count = {measured.count}",
-             f"model_delay_ns = {comparator_delay(parameters, slope) * 1e9:.1f}"]
+             f"model_delay_ns = {comparator_delay(parameters, trip_slope(parameters, AGREEMENT_SENSOR, False)) * 1e9:.1f}"]
     if math.isfinite(measured.sense_crossing):
         lines.append(f"transistor_delay_ns = {(measured.crossing - measured.sense_crossing) * 1e9:.1f}")
     for capacitance, count, reading, error in rows:
