@@ -111,12 +111,11 @@ def main(argv=None):
     parser.add_argument("name", choices=sorted(RECORDS))
     parser.add_argument("-j", "--cores", type=int, default=4)
     args = parser.parse_args(argv)
-    # A model run already runs its block decks three at a time, so its corners go one after another.
-    if args.name in MODEL_FILES:
-        text, status = record(args.name, 1, decks_at_once=model.CORES)
-    else:
+    if args.name not in MODEL_FILES:
         text, status = record(args.name, args.cores)
-    if args.name in MODEL_FILES:
+    else:
+        # A model run already runs its block decks three at a time, so its corners go one after another.
+        text, status = record(args.name, 1, decks_at_once=model.CORES)
         folders = [ROOT / "build" / "records" / f"{args.name}-{number}" for number in range(1, len(RECORDS[args.name]) + 1)]
         header, rows = model_csv(args.name, folders)
         csv = ROOT / "doc" / "runs" / f"{args.name}.csv"
