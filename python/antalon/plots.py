@@ -22,7 +22,7 @@ DPI = 90
 # Each plot's data come from one signoff sim call, schematic unless a cell has a layout key (then
 # its extracted netlist). The model's curves come from the committed model records.
 SIMULATIONS = {
-    "conv22": ["tb/runs/records.toml", "conv22_wave", "--corner", "tt"],
+    "conv22": ["signoff/antalon.toml", "model", "--corner", "tt"],
     "loop": ["signoff/antalon.toml", "stability", "--corner", "tt", "--samples", "0",
              "--at", "csense=5e-12,225e-12"],
     "isrc": ["signoff/antalon.toml", "isrc", "--corner", "tt", "--samples", "0"],
@@ -66,7 +66,7 @@ def save(figure, path):
 
 # ONE CONVERSION
 def plot_conversion(folder, out):
-    wave = read_wrdata(one_file(folder, "conv22_wave/*/conv22_wave.txt"))
+    wave = read_wrdata(one_file(folder, "model/tt/conversion.txt"))
     time = wave["time"] * 1e6
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(SIZE[0], 5.0))
     axes[0].plot(time, wave["sense"], color="tab:blue")
@@ -80,9 +80,9 @@ def plot_conversion(folder, out):
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    axes[0].set_title("22 pF sensor with 5 pF pin, low range, tt")
+    axes[0].set_title("22 pF sensor with 5 pF pin, low range, SENSE from VTH, tt")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    caption(figure, f"{source('conv22')}, extracted core, comparator output stage schematic")
+    caption(figure, f"{source('conv22')}, its transistor conversion, extracted core, output stage schematic")
     save(figure, out / "conversion_22pf.png")
 
 

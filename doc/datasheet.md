@@ -122,12 +122,11 @@ come from the model with block parameters of the extracted core at tt (`make mod
 | high | 3.3 nF | 1976 | 494.1 | 672 |
 | high | 4 nF | 2395 | 598.7 | 777 |
 
-The model counts the fixed charge at the charge start as delivered at once, so it reads short for
-a charge that ends before that charge has settled (the high-range empty pin, see the model note),
-with the same COUNT. A 22 pF sensor on the low range gave COUNT 132 in the transistor conversion of the model bench at
-tt (`signoff sim signoff/antalon.toml model --corner tt`), and 54.7 us from START to DONE in the
-conversion plotted below (`signoff sim tb/runs/records.toml conv22_wave --corner tt`), both on the
-extracted core.
+The model counts the fixed charge at the charge start as delivered at once, so it reads short for a
+charge that ends before that charge has settled (the high-range empty pin, see the model note), with
+the same COUNT. A 22 pF sensor on the low range, with SENSE left at VTH by a previous conversion,
+gave COUNT 132 and 54.7 us from START to DONE in the transistor conversion of the model bench at tt
+(`signoff sim signoff/antalon.toml model --corner tt`, extracted core), which is plotted below.
 
 ![22 pF conversion: SENSE, the OTA output and TRIP](plots/conversion_22pf.png)
 
@@ -199,6 +198,6 @@ OpenROAD flow. No macro-level floorplan joins them yet.
 ## Plots
 
 `make plots` remakes every plot above from the runs that its caption names, through
-`python/antalon/plots.py`: `signoff sim tb/runs/records.toml conv22_wave`, the stability and isrc
+`python/antalon/plots.py`: the transistor conversion of the model bench, the stability and isrc
 benches of `signoff/antalon.toml` at tt, and the model's transfer record. `make layout-png` draws
 the layout picture from the built GDS.
