@@ -112,24 +112,26 @@ without a colon, are printed there too but judged by no check.
 
 | Bench | Rows | Runs in a sign-off | One run at tt |
 |---|---|---|---|
-| power | supply_power | tt | 217 s |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 133 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 304 s |
-| model | model_agreement, model_calibration | 3 corners | 64 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 99 s |
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 69 s |
-| isrc | current_ratio | 3 corners, 30 samples each | 4 s |
-| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 25 s |
-| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 3 s |
-| logic | logic_bench, logic_reset | once (RTL) | 1 s |
+| power | supply_power | tt | 259 s |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 138 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 420 s |
+| model | model_agreement, model_calibration | 3 corners | 77 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | 148 s |
+| conv_low | function_tt, function, ratio_error_low | 3 corners | 78 s |
+| isrc | current_ratio | 3 corners, 30 samples each | 3 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 31 s |
+| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
+| logic | logic_bench, logic_reset | once (RTL) | 2 s |
 
 The benches start in this order, longest single runs first. The times are the wall-clock seconds of
 one run at tt on the extracted core inside the clean-clone CI run (from its deck to its last output
 file), with up to eight runs at once on 8 cores. The power bench runs its analog deck and its four
 logic windows as five ngspice processes side by side, the model bench up to three decks at once,
-and the flow two threads. The sign-off of `signoff/antalon.toml` took 13.3 minutes of spec runs and
-4.3 minutes of planted-fault runs and ended SIGNOFF PASS. All of `.ci/run` took 17.9 minutes on a
-clean clone, with the project's tests (130 passed, 6.0 minutes) running beside the sign-off.
+and the flow two threads. The sign-off of `signoff/antalon.toml` took 16.9 minutes of spec runs and
+4.7 minutes of planted-fault runs and ended SIGNOFF PASS. All of `.ci/run` took 22.0 minutes on a
+clean clone, with the project's tests (130 passed, 7.9 minutes) running beside the sign-off. The
+run before it, on the previous revision with the same benches, took 17.9 minutes, so the machine's
+speed moves these times by about a fifth.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
