@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from antalon import model
+from antalon.record import RunError
 from antalon.model import (PERIOD, Curve, ModelError, Settling, count_of, crossing_time, nominal_parameters,
                            trim)
 
@@ -148,19 +149,6 @@ def test_calibration_catches_a_gain_that_moves_with_capacitance():
 
 # BLOCK DECK OUTPUTS
 
-def test_figures_read_and_missing_or_garbled_fail():
-    text = "x = 1\nsw_pre_ohm = 4.2e2\nslope_1_v_per_s = 5e3\n"
-    assert model.figures(text, ("sw_pre_ohm", "slope_"), "deck") == {"sw_pre_ohm": 420.0, "slope_1_v_per_s": 5000.0}
-    with pytest.raises(ModelError):
-        model.figures(text, ("sw_pre_ohm", "follower_gm_us"), "deck")
-    with pytest.raises(ModelError):
-        model.figures("sw_pre_ohm = 4.2.1\n", ("sw_pre_ohm",), "deck")
-    with pytest.raises(ModelError):
-        model.figures("sw_pre_ohm = nan\n", ("sw_pre_ohm",), "deck")
-    with pytest.raises(ModelError):
-        model.figures("sw_pre_ohm = 1\nsw_pre_ohm = 2\n", ("sw_pre_ohm",), "deck")
-
-
 def test_delay_table_needs_two_positive_points():
     found = {"slope_1_v_per_s": 5e3, "delay_1_ns": 150.0, "slope_2_v_per_s": 5e2, "delay_2_ns": 400.0}
     slopes, delays = model.delay_table(found)
@@ -236,10 +224,10 @@ def test_block_parameters_fail_on_a_missing_file(tmp_path):
     parameters, trip_point = model.block_parameters(tmp_path, texts, "tt")
     assert trip_point == 1.2 and parameters.kick_charge[True] == pytest.approx(100e-15)
     garbled = dict(texts, switches=texts["switches"].replace("follower_gm_us = 120", "follower_gm_us = x"))
-    with pytest.raises(ModelError):
+    with pytest.raises(RunError):
         model.block_parameters(tmp_path, garbled, "tt")
     missing = dict(texts, charge="kick_low_fc = 10\n")
-    with pytest.raises(ModelError):
+    with pytest.raises(RunError):
         model.block_parameters(tmp_path, missing, "tt")
 
 

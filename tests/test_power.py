@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from antalon import power
+from antalon import power, record
 from antalon.power import PERIOD, PowerError
 
 VDD = 1.8
@@ -55,18 +55,6 @@ def test_conversion_that_does_not_fit_the_count_fails():
         power.logic_current(CURRENTS, 135, conversion_time(135, other_cycles=40))
     with pytest.raises(PowerError):
         power.logic_current(CURRENTS, 4095, conversion_time(4095))
-
-
-def test_missing_and_garbled_figures_fail():
-    text = "analog_current_ua = 25.1\nconversion_us = 211.4\n"
-    with pytest.raises(PowerError, match="missing count"):
-        power.figures(text, ("analog_current_ua", "conversion_us", "count"), "deck")
-    with pytest.raises(PowerError, match="unparsed"):
-        power.figures(text + "count = 1.3.5\n", ("analog_current_ua", "conversion_us", "count"), "deck")
-    with pytest.raises(PowerError, match="not a number"):
-        power.figures(text + "count = nan\n", ("analog_current_ua", "conversion_us", "count"), "deck")
-    found = power.figures(text + "count                =  1.350000e+02 from= 0\n", ("count",), "deck")
-    assert found["count"] == 135
 
 
 def test_copy_that_lost_its_state_fails():
@@ -162,7 +150,7 @@ def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
     stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
                      good_logic_figures("charge"))
     events = []
-    real_popen = power.subprocess.Popen
+    real_popen = record.subprocess.Popen
 
     class Recorded(real_popen):
         def __init__(self, command, **options):
@@ -173,7 +161,7 @@ def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
             events.append(("wait", self.args[-1]))
             return super().wait(timeout)
 
-    monkeypatch.setattr(power.subprocess, "Popen", Recorded)
+    monkeypatch.setattr(record.subprocess, "Popen", Recorded)
     assert power.main() == 0
     starts = [name for kind, name in events if kind == "start"]
     assert len(starts) == 1 + len(power.PHASES)
@@ -186,14 +174,14 @@ def test_a_failed_window_ends_the_other_runs(tmp_path, monkeypatch):
     (tmp_path / "tb" / "power_logic.spice").write_text(
         "* stand-in logic deck that fails\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
     started = []
-    real_popen = power.subprocess.Popen
+    real_popen = record.subprocess.Popen
 
     class Recorded(real_popen):
         def __init__(self, command, **options):
             super().__init__(command, **options)
             started.append(self)
 
-    monkeypatch.setattr(power.subprocess, "Popen", Recorded)
+    monkeypatch.setattr(record.subprocess, "Popen", Recorded)
     assert power.main() != 0
     assert len(started) == 1 + len(power.PHASES)
     assert all(process.poll() is not None for process in started)
@@ -225,7 +213,7 @@ def test_deck_inlines_nested_includes_and_drops_netlist_cells(tmp_path):
     (tmp_path / "spice" / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends leaf\n")
     (tmp_path / "spice" / "top.spice").write_text(".include $ROOT/spice/leaf.spice\n.subckt top a\nx1 a 0 leaf\n.ends top\n")
     (tmp_path / "tb" / "bench.spice").write_text("* bench\n.include $ROOT/spice/top.spice\nv1 model $ROOT/build/m.vvp\n")
-    text = power.deck(tmp_path / "tb" / "bench.spice", tmp_path, "* header\n", ".subckt leaf a b\nr9 a b 2k\n.ends leaf\n")
+    text = record.signoff_deck(tmp_path / "tb" / "bench.spice", tmp_path, "* header\n", ".subckt leaf a b\nr9 a b 2k\n.ends leaf\n")
     lines = text.splitlines()
     assert lines[0] == "* bench"
     assert "$ROOT" not in text

@@ -46,3 +46,27 @@ def test_includes_are_inlined_and_a_title_is_required(tmp_path):
     untitled.write_text("vvdd vdd 0 1\n")
     with pytest.raises(RunError):
         record.compose(untitled, "tt")
+
+
+def test_figures_read_and_missing_or_garbled_fail():
+    text = "x = 1\nsw_pre_ohm = 4.2e2\nslope_1_v_per_s = 5e3\ncount                =  1.350000e+02 from= 0\n"
+    assert record.figures(text, ("sw_pre_ohm", "slope_", "count"), "deck") == {
+        "sw_pre_ohm": 420.0, "slope_1_v_per_s": 5000.0, "count": 135.0}
+    with pytest.raises(RunError, match="missing follower_gm_us"):
+        record.figures(text, ("sw_pre_ohm", "follower_gm_us"), "deck")
+    with pytest.raises(RunError, match="unparsed"):
+        record.figures("sw_pre_ohm = 4.2.1\n", ("sw_pre_ohm",), "deck")
+    with pytest.raises(RunError, match="not a number"):
+        record.figures("sw_pre_ohm = nan\n", ("sw_pre_ohm",), "deck")
+    with pytest.raises(RunError, match="twice"):
+        record.figures("sw_pre_ohm = 1\nsw_pre_ohm = 2\n", ("sw_pre_ohm",), "deck")
+
+
+def test_decks_run_side_by_side_and_a_failed_deck_fails(tmp_path):
+    decks = {name: DIVIDER.replace("vvdd vdd 0 {vdd}", f"vvdd vdd 0 {level}") for name, level in (("one", 1), ("two", 2))}
+    texts = record.run_decks(decks, tmp_path, cores=1)
+    assert record.figures(texts["one"], ("middle_v",), "one")["middle_v"] == pytest.approx(0.75)
+    assert record.figures(texts["two"], ("middle_v",), "two")["middle_v"] == pytest.approx(1.5)
+    broken = {"broken": DIVIDER.replace("vvdd vdd 0 {vdd}", "vvdd vdd 0 1\nx1 middle 0 no_such_cell")}
+    with pytest.raises(RunError):
+        record.run_decks(broken, tmp_path)

@@ -1,18 +1,14 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from antalon.conversion import conversions
-from antalon.power import deck
-from antalon.record import log_failures
+from antalon.record import RunError, figures, run_decks, signoff_deck
 from antalon.waveform import MeasureError, read_wrdata
 
 PERIOD = 250e-9
@@ -27,11 +23,10 @@ CALIBRATION_REFERENCE = 3.3e-9
 CALIBRATION_SENSORS = (1.5e-9, 2.2e-9)
 CORES = 3
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 RANGES = {False: "low", True: "high"}
 
 
-class ModelError(RuntimeError):
+class ModelError(RunError):
     pass
 
 
@@ -240,31 +235,6 @@ def calibration(parameters):
 
 # BLOCK DECK OUTPUTS
 
-def figures(text, names, source):
-    """The named figures of an ngspice log, each present as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name not in names and not any(name.startswith(prefix) for prefix in names if prefix.endswith("_")):
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{source}: unparsed figure line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{source}: {name} is not a number")
-        if name in found and found[name] != value:
-            raise ModelError(f"{source}: {name} printed twice with different values")
-        found[name] = value
-    missing = [name for name in names if not name.endswith("_") and name not in found]
-    if missing:
-        raise ModelError(f"{source}: missing {', '.join(missing)}")
-    return found
-
-
 def current_curve(path):
     """Charge current against SENSE from a DC sweep written by the isrc bench."""
     try:
@@ -363,42 +333,6 @@ BLOCK_DECKS = {
     "switches": "tb/model/switches.spice",
 }
 CONVERSION_DECK = "tb/model/conversion.spice"
-
-
-def run_decks(decks, root, folder, header, netlist, cores=CORES):
-    """Each deck its own ngspice run in folder, at most cores at once, in the order given."""
-    waiting = list(decks.items())
-    running, texts = [], {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < cores:
-                name, path = waiting.pop(0)
-                (folder / f"{name}.spice").write_text(deck(root / path, root, header, netlist))
-                log = open(folder / f"{name}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT)
-                running.append((name, log, process))
-            time.sleep(0.2)
-            for job in list(running):
-                name, log, process = job
-                if process.poll() is None:
-                    continue
-                running.remove(job)
-                log.close()
-                text = (folder / f"{name}.log").read_text(errors="replace")
-                if process.returncode != 0:
-                    raise ModelError(f"{name}: ngspice exited with {process.returncode}")
-                failed = log_failures(text)
-                if failed:
-                    raise ModelError(f"{name}: ngspice reported {failed[0].strip()!r}")
-                texts[name] = text
-    finally:
-        for name, log, process in running:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
-    return texts
 
 
 def transistor_crossing(folder):
@@ -543,7 +477,8 @@ def main(argv=None):
     if args.task == "bench":
         decks = {"conversion": CONVERSION_DECK, **decks}
     try:
-        texts = run_decks(decks, root, folder, header, netlist)
+        texts = run_decks({name: signoff_deck(root / path, root, header, netlist) for name, path in decks.items()},
+                          folder, CORES)
         parameters, trip_point = block_parameters(folder, texts, corner)
         if args.task == "bench":
             lines = bench_lines(parameters, trip_point, transistor_crossing(folder), corner)
@@ -551,7 +486,7 @@ def main(argv=None):
             lines = write_transfer(parameters, folder / "transfer.csv", corner)
         else:
             lines = write_calibration(parameters, folder / "calibration.csv", corner)
-    except (ModelError, OSError) as error:
+    except (RunError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

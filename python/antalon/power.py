@@ -1,10 +1,8 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from antalon.record import inline, log_failures
+from antalon.record import RunError, figures, run_decks, signoff_deck
 
 PERIOD = 250e-9
 PRECHARGE_CYCLES = 192
@@ -38,34 +36,8 @@ STORAGE = {
     "sky130_fd_sc_hd__dfrtn_1": (("a_761_289#", 1), ("a_543_47#", 0), ("a_1108_47#", 1), ("a_1283_21#", 0)),
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-
-
-class PowerError(RuntimeError):
+class PowerError(RunError):
     pass
-
-
-def figures(text, names, source):
-    """The named figures of an ngspice log; each must be present once as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise PowerError(f"{source}: unparsed figure line {line.strip()!r}") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise PowerError(f"{source}: {name} is not a number")
-        if name in found and found[name] != value:
-            raise PowerError(f"{source}: {name} printed twice with different values")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PowerError(f"{source}: missing {', '.join(missing)}")
-    return found
 
 
 def flops(netlist_text):
@@ -133,32 +105,6 @@ def logic_current(currents, count, conversion):
     return sum(currents[phase] * times[phase] for phase in PHASES) / conversion
 
 
-def deck(path, root, header, netlist_text=""):
-    """Header, netlist and deck with its includes inlined; the deck's own copies of netlist cells are dropped."""
-    cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE))
-    title, *body = inline(path, root, cells)
-    return "\n".join([title, header.rstrip(), netlist_text.rstrip(), *body]) + "\n"
-
-
-def start_deck(name, text, folder):
-    (folder / f"{name}.spice").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return name, log, process
-
-
-def finish_deck(name, log, process, folder):
-    code = process.wait()
-    log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise PowerError(f"{name}: ngspice exited with {code}")
-    failed = log_failures(text)
-    if failed:
-        raise PowerError(f"{name}: ngspice reported {failed[0].strip()!r}")
-    return text
-
-
 def run(root, folder, header, netlist, vdd):
     """The analog deck and the four logic windows, each its own ngspice run, all side by side."""
     cells = root / "build" / "antalon_logic_cells.spice"
@@ -168,22 +114,12 @@ def run(root, folder, header, netlist, vdd):
 
     # One logic copy a run, because ngspice sets up four copies of the kit's cells many times slower
     # than one. Each window's flop states go into its own deck as .ic lines.
-    decks = {"power_analog": deck(root / "tb" / "power_analog.spice", root, header, netlist)}
+    decks = {"power_analog": signoff_deck(root / "tb" / "power_analog.spice", root, header, netlist)}
     for phase in PHASES:
         states = state_lines(flop_types, vdd, phase)
-        decks[f"power_logic_{phase}"] = deck(root / "tb" / "power_logic.spice", root, header.rstrip() + "\n" + states)
+        decks[f"power_logic_{phase}"] = signoff_deck(root / "tb" / "power_logic.spice", root, header.rstrip() + "\n" + states)
 
-    jobs = []
-    try:
-        for name, text in decks.items():
-            jobs.append(start_deck(name, text, folder))
-        texts = {name: finish_deck(name, log, process, folder) for name, log, process in jobs}
-    finally:
-        for name, log, process in jobs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+    texts = run_decks(decks, folder)
 
     logic = {}
     for phase in PHASES:
@@ -231,7 +167,7 @@ def main():
     try:
         analog, logic = run(Path.cwd(), folder, header, netlist, vdd)
         lines = report(analog, logic, vdd)
-    except (PowerError, OSError) as error:
+    except (RunError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -1,13 +1,16 @@
 import argparse
+import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from antalon.kit import header
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+NAMED_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 # ngspice can report these and still exit 0, the last two when d_cosim lost its model
 FAILURE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
                      r"unable to open|mismatched xspice", re.IGNORECASE)
@@ -40,6 +43,80 @@ def inline(path, root=ROOT, skip=()):
 def log_failures(text):
     """Lines of an ngspice log that show a failed run."""
     return [line for line in text.splitlines() if FAILURE.search(line)]
+
+
+def figures(text, names, source):
+    """The named figures of an ngspice log, each present once as a finite number.
+
+    A name ending in an underscore takes every figure that starts with it, and none need be present.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = NAMED_FIGURE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in names and not any(name.startswith(prefix) for prefix in names if prefix.endswith("_")):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RunError(f"{source}: unparsed figure line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise RunError(f"{source}: {name} is not a number")
+        if name in found and found[name] != value:
+            raise RunError(f"{source}: {name} printed twice with different values")
+        found[name] = value
+    missing = [name for name in names if not name.endswith("_") and name not in found]
+    if missing:
+        raise RunError(f"{source}: missing {', '.join(missing)}")
+    return found
+
+
+def signoff_deck(path, root, header, netlist_text=""):
+    """Header, netlist and deck with its includes inlined; the deck's own copies of netlist cells are dropped."""
+    cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE))
+    title, *body = inline(path, root, cells)
+    return "\n".join([title, header.rstrip(), netlist_text.rstrip(), *body]) + "\n"
+
+
+def run_decks(decks, folder, cores=None):
+    """Each deck text its own ngspice run in folder, at most cores at once (all if None), in the order
+    given. Returns each run's log, and fails on the first run that exits badly or logs a failure."""
+    folder = Path(folder)
+    waiting = list(decks.items())
+    limit = cores or len(waiting)
+    running, texts = [], {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < limit:
+                name, text = waiting.pop(0)
+                (folder / f"{name}.spice").write_text(text)
+                log = open(folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running.append((name, log, process))
+            time.sleep(0.2)
+            for job in list(running):
+                name, log, process = job
+                if process.poll() is None:
+                    continue
+                running.remove(job)
+                log.close()
+                text = (folder / f"{name}.log").read_text(errors="replace")
+                if process.returncode != 0:
+                    raise RunError(f"{name}: ngspice exited with {process.returncode}")
+                failed = log_failures(text)
+                if failed:
+                    raise RunError(f"{name}: ngspice reported {failed[0].strip()!r}")
+                texts[name] = text
+    finally:
+        for name, log, process in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return texts
 
 
 def compose(deck, corner, mismatch=False, seed=None):
