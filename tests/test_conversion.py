@@ -216,3 +216,86 @@ def test_comparator_delay_known_answer_and_sign():
     early = [(20, 1.8e-6, 2.0e-6, 7, 0.0), (80, 4.0e-6, 4.0e-6, 16, 0.0)]
     lines = dict(line.split(" = ") for line in conversion.report(conversion.conversions(synthetic(early)), plan))
     assert float(lines["comparator_delay_1_ns"]) == pytest.approx(-200.0, abs=3)
+
+
+# CANCEL MODE
+
+def made(crossing_us, count=None, sense_lead_us=0.15):
+    crossing = crossing_us * 1e-6
+    count = round(crossing / PERIOD) if count is None else count
+    return conversion.Conversion(0.0, crossing, crossing - sense_lead_us * 1e-6, 0.0, count, False)
+
+
+# 0.25 uA into 10 pF and 22 pF plus 5.3 pF of floor and own capacitance, 1.2 us per pF
+PLAN = "L0g50m,L0g50,L22g50m,L22g50,L10g50,L10g0,L22g0,L0g5,L10g5,L22g5"
+
+
+def cancel_conversions(residual_50=0.02, residual_5=0.04, ratio_shift_us=0.0, change_us=0.0):
+    us_per_pf = 1.2
+    own = 5.3
+    def at(sensor, guard, residual):
+        return (sensor + own + residual * guard) * us_per_pf
+    return [made(at(0, 50, residual_50) + change_us), made(at(0, 50, residual_50)),
+            made(at(22, 50, residual_50) + change_us), made(at(22, 50, residual_50)),
+            made(at(10, 50, residual_50)), made(at(10, 0, 0)), made(at(22, 0, 0)),
+            made(at(0, 5, residual_5)), made(at(10, 5, residual_5)), made(at(22, 5, residual_5) + ratio_shift_us)]
+
+
+def figures_of(lines):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
+
+
+def test_cancel_residual_known_answer_and_worst():
+    found = figures_of(conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN)))
+    assert found["residual_L10_g50_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert found["residual_L22_g5_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert found["cancel_residual_pct"] == pytest.approx(4.0, rel=1e-6)
+    swapped = figures_of(conversion.cancel_report(cancel_conversions(residual_50=0.04, residual_5=0.02),
+                                                  conversion.parse_cancel_plan(PLAN)))
+    assert swapped["cancel_residual_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert swapped["residual_L22_g50_pct"] == pytest.approx(4.0, rel=1e-6)
+    negative = figures_of(conversion.cancel_report(cancel_conversions(residual_50=-0.03, residual_5=0.01),
+                                                   conversion.parse_cancel_plan(PLAN)))
+    assert negative["residual_L10_g50_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert negative["cancel_residual_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_cancel_ratio_error_uses_the_guarded_empty_pin():
+    exact = figures_of(conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN)))
+    assert exact["ratio_error_g5_pct"] == pytest.approx(0.0, abs=1e-9)
+    # 22 pF reads 0.12 us long: 0.1 pF over 22 pF
+    shifted = figures_of(conversion.cancel_report(cancel_conversions(ratio_shift_us=0.12),
+                                                  conversion.parse_cancel_plan(PLAN)))
+    assert shifted["ratio_error_g5_pct"] == pytest.approx(100 * 0.1 / 22, abs=1e-4)
+
+
+def test_mode_change_counts_against_the_held_conversion():
+    found = figures_of(conversion.cancel_report(cancel_conversions(change_us=0.6), conversion.parse_cancel_plan(PLAN)))
+    assert found["mode_change_periods"] in (2, 3)
+    assert found["mode_change_1_crossing_periods"] == pytest.approx(2.4, rel=1e-6)
+    held = figures_of(conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN)))
+    assert held["mode_change_periods"] == 0
+
+
+def test_cancel_plan_faults_fail():
+    with pytest.raises(MeasureError):
+        conversion.parse_cancel_plan("L22g50,L22")
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(cancel_conversions()[:-1], conversion.parse_cancel_plan(PLAN))
+    # a mode change must be followed by the same conversion held
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN.replace("L0g50m,L0g50", "L0g50m,L0g5")))
+    # a guarded sensor needs its unguarded twin
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN.replace("L10g0", "L15g0")))
+    overflowed = cancel_conversions()
+    overflowed[4] = conversion.Conversion(0.0, np.nan, np.nan, 0.0, 4095, True)
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(overflowed, conversion.parse_cancel_plan(PLAN))
+
+
+def test_single_sensor_scale_takes_the_floor():
+    found = [made(225.3e-12 * 0.3 / 2e-6 * 1e6), made((225.3e-12 + 0.03 * 50e-12) * 0.3 / 2e-6 * 1e6)]
+    lines = figures_of(conversion.cancel_report(found, conversion.parse_cancel_plan("H220g0,H220g50")))
+    # the floor's design value 4.7 pF against 5.3 pF of own capacitance errs by 0.6 pF in 225 pF
+    assert lines["residual_H220_g50_pct"] == pytest.approx(3.0 * 224.7 / 225.3, abs=1e-4)

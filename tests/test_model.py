@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -235,3 +236,71 @@ def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["bench"]) == 1
+
+
+# CANCEL MODE
+
+def guarded(capacitance=50e-12, load=33e-12, gm=100e-6, gain=1.0, limit=10e-6):
+    guard = model.Guard(capacitance=capacitance, load=load, gm=gm, gain=gain, source_limit=limit, sink_limit=limit)
+    return dataclasses.replace(plain(), pin_capacitance=0.0, guard=guard)
+
+
+def test_a_perfect_buffer_takes_the_guard_out():
+    # SHIELD follows SENSE exactly, so Cg carries no charge and the sensor alone is timed
+    parameters = guarded(gm=1.0)
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(22e-12 * 0.3 / 0.25e-6, rel=1e-5)
+
+
+def test_gain_error_adds_a_fixed_share_of_the_guard():
+    parameters = guarded(gm=1.0, gain=0.98)
+    expected = (22e-12 + 50e-12 * 0.02) * 0.3 / 0.25e-6
+    assert crossing_time(parameters, 22e-12, False) == pytest.approx(expected, rel=1e-5)
+
+
+def test_the_lag_charges_the_guard_by_c_l_over_gm_times_the_slope():
+    # a steady ramp S = I / C leaves SHIELD C_L S / gm behind SENSE, and Cg holds Cg times that
+    slow = guarded(gm=100e-6)
+    slope = 0.25e-6 / 220e-12
+    expected = (220e-12 * 0.3 + 50e-12 * 33e-12 * slope / 100e-6) / 0.25e-6
+    assert crossing_time(slow, 220e-12, False) == pytest.approx(expected, rel=2e-4)
+    halved = guarded(gm=50e-6)
+    extra = crossing_time(halved, 220e-12, False) - 220e-12 * 0.3 / 0.25e-6
+    assert extra == pytest.approx(2 * (expected - 220e-12 * 0.3 / 0.25e-6), rel=1e-3)
+
+
+def test_a_slew_limited_buffer_leaves_the_guard_behind():
+    stuck = guarded(gm=1.0, limit=1e-15)
+    assert crossing_time(stuck, 22e-12, False) == pytest.approx(
+        (22e-12 + 50e-12 * 33e-12 / 83e-12) * 0.3 / 0.25e-6, rel=1e-3)
+
+
+def test_a_guard_without_gm_or_load_fails():
+    with pytest.raises(ModelError):
+        model.Guard(capacitance=5e-12, load=33e-12, gm=0.0, gain=1.0, source_limit=1e-6, sink_limit=1e-6)
+    with pytest.raises(ModelError):
+        model.Guard(capacitance=5e-12, load=math.nan, gm=1e-4, gain=1.0, source_limit=1e-6, sink_limit=1e-6)
+
+
+def test_guard_parameters_from_the_shield_deck():
+    text = "shield_gm_us = 120\nshield_gain = 0.995\nshield_source_ua = 8\nshield_sink_ua = 7.5\n"
+    guard = model.guard_parameters(text)
+    assert (guard.gm, guard.gain, guard.source_limit, guard.sink_limit) == pytest.approx((120e-6, 0.995, 8e-6, 7.5e-6))
+    assert (guard.capacitance, guard.load) == (model.CANCEL_GUARD, model.CANCEL_LOAD)
+    with pytest.raises(RunError):
+        model.guard_parameters(text.replace("shield_gain = 0.995\n", ""))
+    with pytest.raises(ModelError):
+        model.guard_parameters(text.replace("shield_gm_us = 120", "shield_gm_us = -120"))
+
+
+def test_cancel_mode_sets_the_declared_parameter_only():
+    text = "* deck\n.param cancel=0\nvon on 0 {cancel*vdd}\n"
+    assert ".param cancel=1" in model.cancel_mode(text, True)
+    assert model.cancel_mode(text, False) == text
+    with pytest.raises(ModelError):
+        model.cancel_mode("* deck\nvon on 0 0\n", True)
+
+
+def test_cancel_decks_carry_the_guard_the_model_assumes():
+    deck = (Path(__file__).resolve().parents[1] / "tb/model/cancel_conversion.spice").read_text()
+    assert f"cguard sense shield {model.CANCEL_GUARD * 1e12:g}p" in deck
+    assert f"cload shield 0 {model.CANCEL_LOAD * 1e12:g}p" in deck

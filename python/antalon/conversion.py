@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,8 @@ PERIOD = 250e-9
 RIPPLE_PERIOD = 1 / 13e6
 STEP = 0.3
 RATIO_HIGH = 8.0
+FLOOR = 4.7e-12       # design value of the floor capacitor in cancel mode
+CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)g(\d+(?:\.\d+)?)(m?)")
 VECTORS = ("clk", "fb", "chg", "trip", "done", "ovf", "sense", "vcm", "vth", "count")
 
 
@@ -178,17 +181,102 @@ def report(found, plan):
     return lines
 
 
+# CANCEL MODE
+
+def parse_cancel_plan(text):
+    """Items R<pF>g<pF>[m]: range, sensor, guard, and m for the first conversion after a mode change."""
+    plan = []
+    for item in text.split(","):
+        match = CANCEL_ITEM.fullmatch(item.strip())
+        if not match:
+            raise MeasureError(f"plan item {item!r} is not L<pF>g<pF> or H<pF>g<pF>, with m after a mode change")
+        range_name, sensor, guard, changed = match.groups()
+        plan.append((range_name, float(sensor), float(guard), changed == "m"))
+    return plan
+
+
+def farads_per_second(range_name, held):
+    """Capacitance per second of crossing time on one range, from unguarded conversions.
+
+    Two sensors give it without the macro's own capacitance; a single one is taken with the floor's
+    design value and no other own capacitance, which errs by their share of the sensor.
+    """
+    plain = sorted((sensor, one.crossing) for (r, sensor, guard), one in held.items() if r == range_name and guard == 0)
+    if len(plain) >= 2:
+        (small, t_small), (large, t_large) = plain[0], plain[-1]
+        return (large - small) * 1e-12 / (t_large - t_small)
+    if len(plain) == 1 and plain[0][0] > 0:
+        sensor, crossing = plain[0]
+        return (sensor * 1e-12 + FLOOR) / crossing
+    raise MeasureError(f"no unguarded sensor on the {range_name} range to scale the residual")
+
+
+def cancel_report(found, plan):
+    """Residual of each guard as a share of it, the ratio error at the small guard, and the count after
+    each mode change against the same conversion held."""
+    if len(found) != len(plan):
+        raise MeasureError(f"{len(found)} conversions ran, the plan has {len(plan)}")
+    lines, held = [], {}
+    for k, ((range_name, sensor, guard, changed), one) in enumerate(zip(plan, found), 1):
+        if one.overflow:
+            raise MeasureError(f"conversion {k} ({range_name}, {sensor:g} pF, guard {guard:g} pF) overflowed")
+        lines += [f"count_{k} = {one.count}", f"crossing_{k}_us = {one.crossing * 1e6:.5f}",
+                  f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}"]
+        if not changed:
+            held.setdefault((range_name, sensor, guard), one)
+    lines.append(f"count_error_periods = {max(abs(one.count_error) for one in found):.4f}")
+    lines.append(f"count_error_sense_periods = {max(abs(one.sense_error) for one in found):.4f}")
+
+    residuals = []
+    for (range_name, sensor, guard), one in held.items():
+        if guard == 0 or sensor == 0:
+            continue
+        reference = held.get((range_name, sensor, 0.0))
+        if reference is None:
+            raise MeasureError(f"{range_name} {sensor:g} pF with a {guard:g} pF guard has no unguarded conversion")
+        extra = (one.crossing - reference.crossing) * farads_per_second(range_name, held)
+        residual = 100.0 * extra / (guard * 1e-12)
+        residuals.append(abs(residual))
+        lines.append(f"residual_{range_name}{sensor:g}_g{guard:g}_pct = {residual:.4f}")
+    if residuals:
+        lines.append(f"cancel_residual_pct = {max(residuals):.4f}")
+
+    for guard in sorted({guard for (_, _, guard) in held if guard > 0}):
+        trio = [held.get(("L", sensor, guard)) for sensor in (0.0, 10.0, 22.0)]
+        if all(trio):
+            empty, small, large = (one.crossing for one in trio)
+            lines.append(f"ratio_error_g{guard:g}_pct = {ratio_error_pct(empty, small, large, 10.0, 22.0):.4f}")
+
+    changes = []
+    for k, (item, one) in enumerate(zip(plan, found)):
+        if not item[3]:
+            continue
+        if k + 1 == len(plan) or plan[k + 1] != (*item[:3], False):
+            raise MeasureError(f"conversion {k + 1} after a mode change is not followed by the same conversion held")
+        again = found[k + 1]
+        changes.append(abs(one.count - again.count))
+        lines.append(f"mode_change_{k + 1}_crossing_periods = {(one.crossing - again.crossing) / PERIOD:.4f}")
+    if changes:
+        lines.append(f"mode_change_periods = {max(changes)}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="count and crossing-time figures of a conversion bench")
     parser.add_argument("plan", help="conversions in order, for example L0,L10,L22")
     parser.add_argument("--file", default="conversion.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--shift", action="store_true", help="second conversion against the first, under ripple")
+    parser.add_argument("--cancel", action="store_true", help="a cancel-mode plan of R<pF>g<pF>[m] items")
     args = parser.parse_args(argv)
     try:
         wave = read_wrdata(Path(args.dir) / args.file)
         found = conversions(wave)
-        lines = report(found, parse_plan(args.plan))
+        if args.cancel:
+            plan = parse_cancel_plan(args.plan)
+            lines = cancel_report(found, plan)
+        else:
+            lines = report(found, parse_plan(args.plan))
         if args.shift:
             shift, phase = ripple_shift(found, wave)
             lines += [f"shift_pct = {abs(shift):.4f}", f"signed_shift_pct = {shift:.4f}",

@@ -1,8 +1,9 @@
 import argparse
 import math
 import os
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,8 @@ VCM_PIN_CAPACITANCE = 10e-12
 PRECHARGE_CYCLES = {False: 16, True: 192}
 AUTOZERO_CYCLES = {False: 64, True: 512}
 AGREEMENT_SENSOR = 22e-12
+CANCEL_GUARD = 50e-12      # Cg and C_L of tb/model/cancel_conversion.spice
+CANCEL_LOAD = 33e-12
 CALIBRATION_REFERENCE = 3.3e-9
 CALIBRATION_SENSORS = (1.5e-9, 2.2e-9)
 CORES = 3
@@ -68,6 +71,24 @@ class Settling:
 
 
 @dataclass(frozen=True)
+class Guard:
+    """The driven shield of the cancel mode and the guard that it drives."""
+    capacitance: float        # Cg, SENSE to SHIELD
+    load: float               # C_L, SHIELD to ground
+    gm: float                 # buffer transconductance
+    gain: float               # SHIELD over SENSE at DC
+    source_limit: float       # buffer output current limits, A
+    sink_limit: float
+
+    def __post_init__(self):
+        values = (self.capacitance, self.load, self.gm, self.gain, self.source_limit, self.sink_limit)
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError("a guard parameter is not a number")
+        if self.capacitance < 0 or min(self.load, self.gm, self.gain, self.source_limit, self.sink_limit) <= 0:
+            raise ModelError("the guard needs Cg of at least 0 and a positive load, gm, gain and current limits")
+
+
+@dataclass(frozen=True)
 class Parameters:
     vcm: float
     vth: float
@@ -78,6 +99,7 @@ class Parameters:
     delay_slopes: tuple = ()  # V/s
     delays: tuple = ()        # s, comparator delay at each slope
     settling: Settling = None
+    guard: Guard = None       # cancel mode when set
     source: str = ""
 
 
@@ -137,6 +159,8 @@ def residue(parameters, capacitance, high_range):
     if settling is None:
         return 0.0
     total = capacitance + parameters.pin_capacitance + float(parameters.macro_capacitance[high_range].at(parameters.vcm))
+    if parameters.guard is not None:
+        total += parameters.guard.capacitance * (1 - parameters.guard.gain)
     error = precharge_residue(settling, parameters.vcm, total, PRECHARGE_CYCLES[high_range])
     return autozero_residue(settling, total, error, high_range)
 
@@ -177,13 +201,59 @@ def trip_slope(parameters, capacitance, high_range):
     return float(parameters.current[high_range].at(parameters.vth)) / total
 
 
+def guarded_ramp(parameters, capacitance, high_range, start, stop, steps=20000):
+    """Ramp time and slope at its end with the guard driven by the buffer.
+
+    SENSE takes the charge current into its own capacitance Cs and into Cg, and SHIELD takes the
+    buffer's current gm (A Vs - Vh), within its limits, into C_L and Cg:
+
+        (Cs + Cg) dVs/dt - Cg dVh/dt = I(Vs)
+        -Cg dVs/dt + (C_L + Cg) dVh/dt = i_buffer
+
+    SHIELD starts settled at A times SENSE. Backward Euler, because a fast buffer makes the pair stiff,
+    with I(Vs) and Cs(Vs) taken at the start of each step; it keeps the steady lag C_L S / gm exact.
+    """
+    guard = parameters.guard
+    current = parameters.current[high_range]
+    macro = parameters.macro_capacitance[high_range]
+    fixed = capacitance + parameters.pin_capacitance
+    cg, load, gm, gain = guard.capacitance, guard.load, guard.gm, guard.gain
+    estimate = (fixed + float(macro.at(start)) + cg) * (stop - start) / float(current.at(start))
+    step = estimate / steps
+    sense, shield, elapsed = start, gain * start, 0.0
+    for _ in range(50 * steps):
+        own = fixed + float(macro.at(sense))
+        charge = step * float(current.at(sense))
+        # unclipped: the buffer's current at the step's end
+        a11, a12 = own + cg, -cg
+        a21, a22 = -cg - step * gm * gain, load + cg + step * gm
+        b2 = step * gm * (gain * sense - shield)
+        determinant = a11 * a22 - a12 * a21
+        rise = (charge * a22 - a12 * b2) / determinant
+        lift = (a11 * b2 - a21 * charge) / determinant
+        drive = gm * (gain * (sense + rise) - (shield + lift))
+        if not -guard.sink_limit <= drive <= guard.source_limit:
+            drive = min(max(drive, -guard.sink_limit), guard.source_limit)
+            determinant = (own + cg) * (load + cg) - cg * cg
+            rise = (charge * (load + cg) + cg * step * drive) / determinant
+            lift = ((own + cg) * step * drive + cg * charge) / determinant
+        if sense + rise >= stop:
+            return elapsed + step * (stop - sense) / rise, rise / step
+        sense, shield, elapsed = sense + rise, shield + lift, elapsed + step
+    raise ModelError("SENSE does not reach the threshold with the guard driven")
+
+
 def crossing_time(parameters, capacitance, high_range):
     """Seconds from the charge start to the latch output, for a sensor capacitance without the pin."""
     high_range = bool(high_range)
     start = parameters.vcm + residue(parameters, capacitance, high_range)
-    ramp = ramp_time(parameters, capacitance, high_range, start, parameters.vth)
+    if parameters.guard is None:
+        ramp = ramp_time(parameters, capacitance, high_range, start, parameters.vth)
+        slope = trip_slope(parameters, capacitance, high_range)
+    else:
+        ramp, slope = guarded_ramp(parameters, capacitance, high_range, start, parameters.vth)
     kick = -parameters.kick_charge[high_range] / float(parameters.current[high_range].at(start))
-    return ramp + kick + comparator_delay(parameters, trip_slope(parameters, capacitance, high_range))
+    return ramp + kick + comparator_delay(parameters, slope)
 
 
 def count_of(crossing):
@@ -249,7 +319,7 @@ def current_curve(path):
     return Curve(tuple(voltages), tuple(currents))
 
 
-def capacitance_curve(path, grid):
+def capacitance_curve(path, grid, largest=5e-12):
     """Capacitance on SENSE from a triangle: the current rising is I(V) - C dV/dt into the source,
     falling I(V) + C dV/dt, so C is their difference over twice the slope."""
     try:
@@ -273,9 +343,9 @@ def capacitance_curve(path, grid):
         raise ModelError(f"{path}: SENSE does not move steadily along the triangle")
     falling = np.interp(grid, falling_sense, falling_current)
     capacitance = (falling - rising) / (2 * slope)
-    if np.any(capacitance <= 0) or np.any(capacitance > 5e-12):
+    if np.any(capacitance <= 0) or np.any(capacitance > largest):
         raise ModelError(f"{path}: the capacitance on SENSE reads {capacitance.min() * 1e15:.0f} fF to "
-                         f"{capacitance.max() * 1e15:.0f} fF, outside 0 to 5 pF")
+                         f"{capacitance.max() * 1e15:.0f} fF, outside 0 to {largest * 1e12:g} pF")
     return Curve(tuple(grid), tuple(capacitance))
 
 
@@ -295,8 +365,19 @@ def delay_table(found):
     return tuple(slopes), tuple(delays)
 
 
-def block_parameters(folder, texts, corner):
-    """The model's parameters from the block decks' logs and files in folder."""
+def guard_parameters(text, capacitance=CANCEL_GUARD, load=CANCEL_LOAD):
+    """The driven shield from the shield deck's log, with the guard and load that a bench puts on it."""
+    found = figures(text, ("shield_gm_us", "shield_gain", "shield_source_ua", "shield_sink_ua"), "shield")
+    return Guard(capacitance=capacitance, load=load, gm=found["shield_gm_us"] * 1e-6, gain=found["shield_gain"],
+                 source_limit=found["shield_source_ua"] * 1e-6, sink_limit=found["shield_sink_ua"] * 1e-6)
+
+
+def block_parameters(folder, texts, corner, cancel=False):
+    """The model's parameters from the block decks' logs and files in folder.
+
+    In cancel mode the charge deck ran with the floor capacitor switched on and the buffer driving its
+    load, the pin's parasitic is all on the guard, and the shield deck gives the buffer's figures.
+    """
     folder = Path(folder)
     grid = np.linspace(0.9, 1.2, 61)
     comparator = figures(texts["comparator"], ("trip_point_v", "slope_", "delay_"), "comparator")
@@ -305,6 +386,7 @@ def block_parameters(folder, texts, corner):
     charge = figures(texts["charge"], ("kick_low_fc", "kick_high_fc"), "charge")
     figures(texts["isrc"], ("current_ratio",), "isrc")
     slopes, delays = delay_table(comparator)
+    largest = 10e-12 if cancel else 5e-12
     for name, value in switches.items():
         if value <= 0:
             raise ModelError(f"switches: {name} is not positive")
@@ -316,11 +398,13 @@ def block_parameters(folder, texts, corner):
     parameters = Parameters(
         vcm=vcm, vth=vth, pin_capacitance=PIN_CAPACITANCE,
         current={False: current_curve(folder / "isrc_low.txt"), True: current_curve(folder / "isrc_high.txt")},
-        macro_capacitance={False: capacitance_curve(folder / "charge_low.txt", grid),
-                           True: capacitance_curve(folder / "charge_high.txt", grid)},
+        macro_capacitance={False: capacitance_curve(folder / "charge_low.txt", grid, largest),
+                           True: capacitance_curve(folder / "charge_high.txt", grid, largest)},
         kick_charge={False: charge["kick_low_fc"] * 1e-15, True: charge["kick_high_fc"] * 1e-15},
         delay_slopes=slopes, delays=delays, settling=settling,
         source=f"block simulations at {corner}")
+    if cancel:
+        parameters = replace(parameters, pin_capacitance=0.0, guard=guard_parameters(texts["shield"]))
     return parameters, comparator["trip_point_v"]
 
 
@@ -333,11 +417,22 @@ BLOCK_DECKS = {
     "switches": "tb/model/switches.spice",
 }
 CONVERSION_DECK = "tb/model/conversion.spice"
+CANCEL_DECKS = {"cancel_conversion": "tb/model/cancel_conversion.spice", "shield": "tb/shield.spice"}
 
 
-def transistor_crossing(folder):
+def cancel_mode(text, cancel):
+    """A block deck's text with its cancel parameter set; the deck must declare it."""
+    if not cancel:
+        return text
+    line = re.compile(r"^\.param\s+cancel\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+    if not line.search(text):
+        raise ModelError("a block deck run in cancel mode declares no .param cancel=0")
+    return line.sub(".param cancel=1", text)
+
+
+def transistor_crossing(folder, name="conversion"):
     try:
-        found = conversions(read_wrdata(folder / "conversion.txt"), require_sense=False)
+        found = conversions(read_wrdata(folder / f"{name}.txt"), require_sense=False)
     except MeasureError as error:
         raise ModelError(f"conversion: {error}") from None
     if len(found) != 1:
@@ -395,6 +490,29 @@ def bench_lines(parameters, trip_point, measured, corner):
         lines.append("note: the transistor conversion tripped before SENSE reached VTH plus its stored offset, "
                      "so it has no comparator delay")
     return lines
+
+
+def cancel_bench_lines(parameters, measured, corner):
+    """The 22 pF crossing time in cancel mode against the transistors, with the guard's parameters."""
+    model = crossing_time(parameters, AGREEMENT_SENSOR, False)
+    unguarded = crossing_time(replace(parameters, guard=replace(parameters.guard, capacitance=0.0)), AGREEMENT_SENSOR, False)
+    guard = parameters.guard
+    levels = np.linspace(parameters.vcm, parameters.vth, 61)
+    return [f"crossing_error_pct = {100.0 * abs(model / measured.crossing - 1.0):.4f}",
+            f"model_crossing_us = {model * 1e6:.5f}",
+            f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
+            f"model_count = {count_of(model)[0]}",
+            f"transistor_count = {measured.count}",
+            f"model_residual_pct = {100.0 * (model - unguarded) * float(parameters.current[False].at(parameters.vth)) / (parameters.vth - parameters.vcm) / guard.capacitance:.4f}",
+            f"shield_gm_us = {guard.gm * 1e6:.2f}",
+            f"shield_gain = {guard.gain:.5f}",
+            f"shield_source_ua = {guard.source_limit * 1e6:.3f}",
+            f"shield_sink_ua = {guard.sink_limit * 1e6:.3f}",
+            f"macro_capacitance_cancel_ff = {1e15 * float(np.mean(parameters.macro_capacitance[False].at(levels))):.2f}",
+            f"kick_cancel_fc = {1e15 * parameters.kick_charge[False]:.2f}",
+            f"note: the model with parameters from block simulations at {corner} in cancel mode, "
+            f"{guard.capacitance * 1e12:g} pF guard and {guard.load * 1e12:g} pF load, against the transistor "
+            "conversion of 22 pF on the low range in the same run"]
 
 
 def transfer_rows(parameters):
@@ -472,15 +590,24 @@ def main(argv=None):
     except OSError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    cancel = os.environ.get("SIGNOFF_CANCEL", "0")
+    if cancel not in ("0", "1"):
+        print(f"model: SIGNOFF_CANCEL is {cancel!r}, not 0 or 1", file=sys.stderr)
+        return 1
+    cancel = cancel == "1" and args.task == "bench"
     root = Path.cwd()
     decks = dict(BLOCK_DECKS)
-    if args.task == "bench":
+    if cancel:
+        decks = {**CANCEL_DECKS, **decks}
+    elif args.task == "bench":
         decks = {"conversion": CONVERSION_DECK, **decks}
     try:
-        texts = run_decks({name: signoff_deck(root / path, root, header, netlist) for name, path in decks.items()},
-                          folder, CORES)
-        parameters, trip_point = block_parameters(folder, texts, corner)
-        if args.task == "bench":
+        texts = run_decks({name: cancel_mode(signoff_deck(root / path, root, header, netlist), cancel and name == "charge")
+                           for name, path in decks.items()}, folder, CORES)
+        parameters, trip_point = block_parameters(folder, texts, corner, cancel)
+        if cancel:
+            lines = cancel_bench_lines(parameters, transistor_crossing(folder, "cancel_conversion"), corner)
+        elif args.task == "bench":
             lines = bench_lines(parameters, trip_point, transistor_crossing(folder), corner)
         elif args.task == "transfer":
             lines = write_transfer(parameters, folder / "transfer.csv", corner)
