@@ -12,7 +12,23 @@ a two-flop reset synchroniser, so RST_N asserts at once and releases on the seco
 START passes two flops and an edge detector. A rising edge begins a conversion only when none is
 running, and RANGE is sampled on that clock edge and held in ``range_held``. That edge falls two
 to three periods after START rises, so RANGE must be valid when START rises and held for four
-clock periods. TRIP passes a two-flop synchroniser.
+clock periods. CANCEL and TRIP pass two-flop synchronisers.
+
+SHIELD_ON enables the shield buffer and closes the floor capacitor's switch. It follows the
+synchronised CANCEL while no conversion runs, so the buffer stays on between conversions while
+CANCEL is high, and it is cleared by reset. On the clock edge that begins a conversion it takes
+the synchronised CANCEL, which is valid by then because CANCEL passes as many flops as START, and
+it holds that value until the conversion has ended. A change of CANCEL during a conversion
+therefore cannot move the buffer or the floor in mid-charge. CANCEL is timed like RANGE: it must be
+valid when START rises and held for four clock periods.
+
+A conversion gets the high range's 192-cycle precharge on either range when the mode has changed
+since the last conversion began, so that SHIELD can slew from VSS to VCM into its load before
+auto-zero. ``mode_moved`` is set whenever SHIELD_ON changes between conversions (CANCEL turned on,
+turned off, or off and on again, and CANCEL high after a reset) and cleared as a conversion begins.
+A CANCEL that differs from SHIELD_ON on the beginning edge itself also gives the long precharge.
+Auto-zero keeps its range's length. Reset clears SHIELD_ON and ``mode_moved`` together, so the
+first conversion after a reset with CANCEL low is a normal one.
 
 One counter times every phase. A phase of N cycles loads 4096 - N and ends when the counter reaches
 4095, so a single all-ones decode serves precharge, auto-zero and the end of the charge. COUNT is
@@ -40,7 +56,7 @@ Phases
      - Outputs asserted
      - Counter
    * - Precharge
-     - 16 cycles
+     - 16 cycles, 192 after a change of mode
      - 192 cycles
      - PRE
      - loads 4080 or 3904
@@ -104,12 +120,19 @@ Ports
    * - range
      - input
      - 0 low, 1 high, sampled about three periods after START rises
+   * - cancel
+     - input
+     - 0 normal, 1 parasitic-cancel mode, through a two-flop synchroniser, valid at START and held
+       for four periods
    * - trip
      - input
      - latch output of antalon_comp_out, asynchronous
    * - pre, fb, fbl, ref, chg, chgh, cmp, arm
      - output
      - switch and current controls, active high, each to a local inverter of its block
+   * - shield_on
+     - output
+     - shield buffer enable and floor switch, active high, held through a conversion
    * - count[11:0], done, ovf
      - output
      - result, held until the next START
@@ -117,7 +140,7 @@ Ports
 Cosimulation and synthesis
 --------------------------
 
-``rtl/antalon_logic_cosim.sv`` gathers the pins into one 5-bit input vector and one 22-bit output
+``rtl/antalon_logic_cosim.sv`` gathers the pins into one 6-bit input vector and one 23-bit output
 vector, and ``spice/antalon_logic_cosim.spice`` wraps it for d_cosim under Icarus (``ivlng``). The
 input bridges switch at VDD/2 with 0.2 ns delay and the output bridges drive 0 to VDD with 2 ns
 edges. Note that ivlng takes the bits of a vector MSB first, so the node lists in the instance are
@@ -181,13 +204,14 @@ Constraints
      - input delay 50 ns max, 2 ns min
      - valid at START's rise and held for four periods, sampled two to three periods after START,
        so timing it as a synchronous input is the tighter case
-   * - START, TRIP, RST_N
+   * - START, CANCEL, TRIP, RST_N
      - false paths from the ports
-     - START and TRIP reach only the first flop of their two-flop synchronisers, RST_N only the
-       asynchronous resets of the reset synchroniser
+     - START, CANCEL and TRIP reach only the first flop of their two-flop synchronisers, RST_N only
+       the asynchronous resets of the reset synchroniser. CANCEL, like RANGE, is valid at START and
+       held for four periods
    * - Outputs
      - output delay 50 ns max, 0 ns min, 20 fF load
-     - each output drives the local inverter of an analog block
+     - each output drives the local inverter of an analog block, SHIELD_ON included
    * - PRE, FB, FBL
      - output delay 135 ns max
      - these rising-edge outputs must open their switches before REF, CHG and CMP move on the
@@ -348,18 +372,30 @@ periods). Every sensor of the table is converted, followed by these cases:
 - RANGE changed 4 periods after START, about one period after it is sampled, at 220 pF in each
   direction (the conversion keeps the sampled range);
 - RST_N asserted in precharge, in high-range auto-zero with FBL closed, in a high-range charge
-  after arming, and with DONE and OVF set, each followed by a whole conversion.
+  after arming, and with DONE and OVF set, each followed by a whole conversion;
+- CANCEL raised between conversions, then conversions at 22 pF low (192-cycle precharge), 22 pF
+  low and 220 pF high with CANCEL held (16 and 192 cycles);
+- CANCEL lowered 4 periods after START at 10 pF low (SHIELD_ON held high to DONE), then 22 pF low
+  twice (192, then 16 cycles);
+- a CANCEL pulse inside a conversion (SHIELD_ON held low), and the next conversion (16 cycles);
+- CANCEL raised 2 ns before START (192 cycles, SHIELD_ON rising with PRE), then CANCEL held
+  (16 cycles);
+- CANCEL turned off and on again between two conversions (192 cycles);
+- RST_N asserted with CANCEL high between conversions (SHIELD_ON low 1 ps after, high again within
+  five edges of the release), then 22 pF low twice (192, then 16 cycles), and CANCEL lowered 2 ns
+  before START (192 cycles).
 
 For every conversion the bench checks that the precharge starts on the third rising edge after
 START and lasts 16 or 192 cycles, that FB closes one cycle after PRE opens and stays 64 or 512
 cycles, that FBL closes with FB and opens one cycle before it on the high range and stays open on
-the low range, that CHG rises half a period after FB opens on a falling clock edge, and that ARM
+the low range, that SHIELD_ON holds the CANCEL level seen at START from the precharge to DONE and
+follows CANCEL once DONE is high, that CHG rises half a period after FB opens on a falling clock edge, and that ARM
 follows one period later. DONE must rise on a rising edge, count + 2.5 periods after the charge
 start, with CHG and ARM opening on the same edge. COUNT must equal the table's count or its
 neighbour, and OVF its flag, and both must hold with DONE for 20 periods. At every output change
 REF and CMP must follow CHG, CHGH must be CHG on the high range only, no two phases may overlap and
-no switch may be closed while DONE is high. A reset must open every switch and clear COUNT, DONE
-and OVF 1 ps after RST_N falls, and nothing may move during the reset or in the six periods after
+no switch may be closed while DONE is high, and SHIELD_ON must not move while a switch is closed.
+A reset must open every switch and clear SHIELD_ON, COUNT, DONE and OVF 1 ps after RST_N falls, and nothing may move during the reset or in the six periods after
 its release.
 
 Every failed expectation adds one to the failure count, which the bench prints as
@@ -368,8 +404,9 @@ failure and the bench resets the logic and goes on. A limit on the whole run in 
 prints ``time-out`` and counts one more failure.
 
 The reset test (``tb/logic/antalon_logic_reset.sv``) leaves RST_N unknown and asserts it before
-the first rising clock edge, so that every flop is still X when the reset comes (all 22 output
-bits must be unknown just before it). From 1 ps after the assertion it samples every output at
+the first rising clock edge, so that every flop is still X when the reset comes (all 23 output
+bits must be unknown just before it). CANCEL is high throughout, so SHIELD_ON rises after the
+release and the first conversion takes the long precharge. From 1 ps after the assertion it samples every output at
 each clock edge and at each output change, through the release and the whole first conversion
 (220 pF on the high range, trip at 135.2 periods), and counts every sample with an X or Z bit as
 ``unknown_outputs``.

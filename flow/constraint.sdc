@@ -12,15 +12,15 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # INPUTS
-set inputs [get_ports {rst_n start range trip}]
+set inputs [get_ports {rst_n start range cancel trip}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock clk -max 50 $inputs
 set_input_delay -clock clk -min 2 $inputs
 
-# START and TRIP come from other clock domains and reach only the first flop of their two-flop
-# synchronisers. RST_N reaches only the asynchronous resets of the reset synchroniser, whose
-# release is resynchronised. None of these paths is timed.
-set_false_path -from [get_ports {start trip rst_n}]
+# START, CANCEL and TRIP come from other clock domains and reach only the first flop of their
+# two-flop synchronisers. RST_N reaches only the asynchronous resets of the reset synchroniser,
+# whose release is resynchronised. None of these paths is timed.
+set_false_path -from [get_ports {start cancel trip rst_n}]
 
 # RANGE must be valid when START rises and held for four periods, and the sequencer samples it two
 # to three periods after START. It is timed as a synchronous input, which is the tighter case.

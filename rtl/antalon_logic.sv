@@ -4,6 +4,7 @@ module antalon_logic (
   input  logic        rst_n,
   input  logic        start,
   input  logic        range,
+  input  logic        cancel,
   input  logic        trip,
   output logic        pre,
   output logic        fb,
@@ -13,6 +14,7 @@ module antalon_logic (
   output logic        chgh,
   output logic        cmp,
   output logic        arm,
+  output logic        shield_on,
   output logic [11:0] count,
   output logic        done,
   output logic        ovf
@@ -27,16 +29,19 @@ module antalon_logic (
     else
       {reset_meta, reset_n} <= {1'b1, reset_meta};
 
-  // START AND TRIP SYNCHRONISERS
+  // START, CANCEL AND TRIP SYNCHRONISERS
   logic start_meta, start_sync, start_last;
+  logic cancel_meta, cancel_sync;
   logic trip_meta, trip_sync;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       {start_meta, start_sync, start_last} <= 3'b000;
+      {cancel_meta, cancel_sync} <= 2'b00;
       {trip_meta, trip_sync} <= 2'b00;
     end else begin
       {start_meta, start_sync, start_last} <= {start, start_meta, start_sync};
+      {cancel_meta, cancel_sync} <= {cancel, cancel_meta};
       {trip_meta, trip_sync} <= {trip, trip_meta};
     end
 
@@ -45,9 +50,9 @@ module antalon_logic (
   logic [11:0] preset;
 
   antalon_seq sequencer (
-    .clk, .rst_n(reset_n), .start(start_sync & ~start_last), .range, .trip(trip_sync),
-    .count, .full, .near_full, .load, .preset, .enable,
-    .pre, .fb, .fbl, .ref_high, .chg, .chgh, .cmp, .arm, .done, .ovf
+    .clk, .rst_n(reset_n), .start(start_sync & ~start_last), .range, .cancel(cancel_sync),
+    .trip(trip_sync), .count, .full, .near_full, .load, .preset, .enable,
+    .pre, .fb, .fbl, .ref_high, .chg, .chgh, .cmp, .arm, .shield_on, .done, .ovf
   );
 
   antalon_counter counter (

@@ -4,6 +4,7 @@ module antalon_seq (
   input  logic        rst_n,
   input  logic        start,      // one-cycle pulse from the START synchroniser
   input  logic        range,
+  input  logic        cancel,     // synchronised CANCEL
   input  logic        trip,       // synchronised latch output
   input  logic [11:0] count,
   input  logic        full,
@@ -19,6 +20,7 @@ module antalon_seq (
   output logic        chgh,
   output logic        cmp,
   output logic        arm,
+  output logic        shield_on,
   output logic        done,
   output logic        ovf
 );
@@ -47,12 +49,19 @@ module antalon_seq (
   assign stop = charging & (trip | (late & full));
   assign overflow = charging & (late ? full : trip);
 
+  // SHIELD has to slew to VCM into its load before auto-zero, so the first conversion after a
+  // change of mode gets the high range's precharge on either range.
+  logic mode_moved;   // shield_on changed since the last conversion began
+  logic mode_change;
+
+  assign mode_change = mode_moved | (cancel != shield_on);
+
   // COUNTER CONTROL
   always_comb begin
     load = 1'b1;
     preset = FULL;
     if (begin_conversion)
-      preset = range ? PRECHARGE_HIGH : PRECHARGE_LOW;
+      preset = (range | mode_change) ? PRECHARGE_HIGH : PRECHARGE_LOW;
     else if (settle)
       preset = range_held ? AUTOZERO_HIGH : AUTOZERO_LOW;
     else if (!(autozero & full) && !overflow)
@@ -89,6 +98,21 @@ module antalon_seq (
         late <= 1'b1;
       done <= stop | (done & ~begin_conversion);
       ovf <= overflow | (ovf & ~begin_conversion);
+    end
+
+  // CANCEL MODE
+  // The buffer follows CANCEL between conversions and keeps the mode sampled at the start of one.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      shield_on <= 1'b0;
+      mode_moved <= 1'b0;
+    end else begin
+      if (!running)
+        shield_on <= cancel;
+      if (begin_conversion)
+        mode_moved <= 1'b0;
+      else if (!running && cancel != shield_on)
+        mode_moved <= 1'b1;
     end
 
   // FALLING-EDGE CHARGE CONTROL

@@ -4,7 +4,7 @@
 
 vvdd vdd 0 {vdd}
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 * the two low-range conversions give the gain trim that the high-range readings carry
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 32.06u 0 32.062u {vdd} 33.06u {vdd} 33.062u 0
@@ -12,6 +12,7 @@ vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 272.06u 0 272.062u {vdd} 273.06u {vdd} 273.062u 0
 + 468.06u 0 468.062u {vdd} 469.06u {vdd} 469.062u 0)
 vrange range_source 0 pwl(0 0 88u 0 88.002u {vdd})
+vcancel cancel_source 0 0
 
 * SENSOR
 * the pin's 5 pF stays on, and each sensor is switched in between conversions, precharged to VCM

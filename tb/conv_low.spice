@@ -4,11 +4,12 @@
 
 vvdd vdd 0 {vdd}
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 35.06u 0 35.062u {vdd} 36.06u {vdd} 36.062u 0
 + 80.06u 0 80.062u {vdd} 81.06u {vdd} 81.062u 0)
 vrange range_source 0 0
+vcancel cancel_source 0 0
 
 * SENSOR
 * the pin's 5 pF stays on, and each sensor is switched in between conversions, precharged to VCM

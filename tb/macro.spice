@@ -7,6 +7,6 @@
 .include $ROOT/spice/antalon_logic_cosim.spice
 
 xafe vdd 0 iref vcm vth sense pre fb fbl ref chg chgh cmp arm trip antalon_afe
-xlogic clk rst_n start range trip pre fb fbl ref chg chgh cmp arm
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf
+xlogic clk rst_n start range cancel trip pre fb fbl ref chg chgh cmp arm shield_on
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf vdd 0
 + antalon_logic_cosim

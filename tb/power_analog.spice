@@ -3,10 +3,12 @@
 .include $ROOT/tb/pins.spice
 
 vvdd vdd 0 {vdd}
+.param cancel=0
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0)
 vrange range_source 0 {vdd}
+vcancel cancel_source 0 {cancel*vdd}
 
 * SENSOR
 cpin sense 0 5p

@@ -16,10 +16,11 @@ vcentre vdd_centre vdd_source pwl(0 0 57u 0 57.5u -50m)
 vripple vdd vdd_centre pulse(0 100m {ripple_delay} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 60.06u 0 60.062u {vdd} 61.06u {vdd} 61.062u 0)
 vrange range_source 0 0
+vcancel cancel_source 0 0
 
 * SENSOR
 cpin sense 0 5p

@@ -58,19 +58,24 @@ def test_synthesised_netlist_passes_the_bench(tmp_path):
 
 
 # COSIMULATION WRAPPER
-# Low range 10.3 and 10.7 periods, high range 30.4 periods, and a latch set as it is armed
-COSIM_PLAN = [(False, 10.3, 10, 0), (False, 10.7, 11, 0), (True, 30.4, 30, 0), (False, None, 4095, 1)]
+# Low range 10.3 and 10.7 periods, high range 30.4 periods, then CANCEL high: the low range at 20.3
+# periods with the long precharge, and a latch set as it is armed with the low range's own
+# (range, CANCEL, trip in periods, COUNT, OVF)
+COSIM_PLAN = [(False, 0, 10.3, 10, 0), (False, 0, 10.7, 11, 0), (True, 0, 30.4, 30, 0), (False, 1, 20.3, 20, 0),
+              (False, 1, None, 4095, 1)]
 PERIOD = 250e-9
 
 
 def cosim_deck(model):
     """A deck around antalon_logic_cosim with a PWL latch output, and the edge times it must show."""
     time = 2.06e-6
-    start, selected, trip = [(0, 0)], [(0, 0)], [(0, 0)]
+    start, selected, cancel, trip = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
     expected = []
-    for high, delay, count, overflow in COSIM_PLAN:
-        precharge, autozero = (192, 512) if high else (16, 64)
+    for high, mode, delay, count, overflow in COSIM_PLAN:
+        long_precharge = high or 1.8 * mode != cancel[-1][1]
+        precharge, autozero = (192 if long_precharge else 16), (512 if high else 64)
         selected += [(time - 0.5e-6, selected[-1][1]), (time - 0.498e-6, 1.8 if high else 0)]
+        cancel += [(time - 0.5e-6, cancel[-1][1]), (time - 0.498e-6, 1.8 * mode)]
         start += [(time, 0), (time + 2e-9, 1.8), (time + 1e-6, 1.8), (time + 1.002e-6, 0)]
         pre_rise = (int(time / PERIOD) + 3) * PERIOD
         fb_rise = pre_rise + (precharge + 1) * PERIOD
@@ -80,7 +85,7 @@ def cosim_deck(model):
         else:
             trip_at, done = charge + delay * PERIOD, charge + (round(delay) + 2.5) * PERIOD
         trip += [(trip_at, 0), (trip_at + 1e-9, 1.8), (done + 20e-9, 1.8), (done + 22e-9, 0)]
-        expected.append(dict(high=high, pre=(pre_rise, precharge), fb=(fb_rise, autozero), charge=charge,
+        expected.append(dict(high=high, cancel=mode, pre=(pre_rise, precharge), fb=(fb_rise, autozero), charge=charge,
                              done=done, count=count, overflow=overflow))
         time = (int((done + 3e-6) / PERIOD) + 1) * PERIOD + 60e-9
 
@@ -94,10 +99,11 @@ def cosim_deck(model):
 {cells}
 .include {ROOT / "tb" / "pins.spice"}
 vvdd vdd 0 {{vdd}}
-xlogic clk rst_n start range trip pre fb fbl ref chg chgh cmp arm
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf antalon_logic_cosim
+xlogic clk rst_n start range cancel trip pre fb fbl ref chg chgh cmp arm shield_on
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf vdd 0 antalon_logic_cosim
 vstart start_source 0 pwl({pwl(start)})
 vrange range_source 0 pwl({pwl(selected)})
+vcancel cancel_source 0 pwl({pwl(cancel)})
 vtrip trip_source 0 pwl({pwl(trip)})
 rtrip trip_source trip 100
 .control
@@ -106,7 +112,7 @@ tran 1n {time:.6e}
 let count = ({counts}) / 1.8
 set wr_singlescale
 set wr_vecnames
-wrdata cosim.txt v(clk) v(pre) v(fb) v(fbl) v(ref) v(chg) v(chgh) v(cmp) v(arm) v(done) v(ovf) count
+wrdata cosim.txt v(clk) v(pre) v(fb) v(fbl) v(ref) v(chg) v(chgh) v(cmp) v(arm) v(shield_on) v(done) v(ovf) count
 .endc
 .end
 """
@@ -128,11 +134,15 @@ def test_cosim_wrapper_shows_the_phase_table(tmp_path):
     wave = read_wrdata(tmp_path / "cosim.txt")
     time = wave["time"]
     edges = {name: (crossings(time, wave[name], 0.9, "rise"), crossings(time, wave[name], 0.9, "fall"))
-             for name in ("pre", "fb", "fbl", "ref", "chg", "chgh", "cmp", "arm", "done")}
+             for name in ("pre", "fb", "fbl", "ref", "chg", "chgh", "cmp", "arm", "shield_on", "done")}
     clock_falls = crossings(time, wave["clk"], 0.9, "fall")
     tolerance = 5e-9
 
     assert len(edges["fbl"][0]) == sum(one["high"] for one in expected)
+    # SHIELD_ON rises once, between conversions, before the first conversion in cancel mode
+    first_cancel = next(index for index, one in enumerate(expected) if one["cancel"])
+    assert len(edges["shield_on"][0]) == 1 and not len(edges["shield_on"][1])
+    assert edges["done"][0][first_cancel - 1] < edges["shield_on"][0][0] < edges["pre"][0][first_cancel]
     for name in ("ref", "cmp"):
         assert np.allclose(edges[name][0], edges["chg"][0], atol=tolerance)
     for index, one in enumerate(expected):
@@ -157,4 +167,5 @@ def test_cosim_wrapper_shows_the_phase_table(tmp_path):
         assert edges["chg"][1][index] == pytest.approx(done, abs=tolerance)
         assert edges["arm"][1][index] == pytest.approx(done, abs=tolerance)
         assert value_at(time, wave["count"], done + 20e-9) == pytest.approx(one["count"], abs=0.01)
+        assert (value_at(time, wave["shield_on"], charge) > 0.9) == bool(one["cancel"])
         assert (value_at(time, wave["ovf"], done + 20e-9) > 0.9) == bool(one["overflow"])

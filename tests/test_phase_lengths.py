@@ -36,3 +36,9 @@ def test_large_feedback_switch_opens_a_cycle_early_in_the_rtl():
     # the model's high-range auto-zero runs all but its last cycle on both sw_fb
     text = (ROOT / "rtl" / "antalon_seq.sv").read_text()
     assert re.search(r"autozero_large\s*<=.*autozero_large\s*&\s*~near_full", text)
+
+
+def test_change_of_mode_takes_the_high_range_precharge_in_the_rtl():
+    # the cancel-mode benches and the model expect 192 cycles of precharge on either range after a change of mode
+    text = (ROOT / "rtl" / "antalon_seq.sv").read_text()
+    assert re.search(r"preset\s*=\s*\(range\s*\|\s*mode_change\)\s*\?\s*PRECHARGE_HIGH\s*:\s*PRECHARGE_LOW", text)

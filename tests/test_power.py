@@ -16,12 +16,13 @@ def conversion_time(count, other_cycles=4.0):
     return (192 + 512 + count + 2.5 + other_cycles) * PERIOD
 
 
-def good_logic_figures(phase):
+def good_logic_figures(phase, cancel=False):
     start = power.STATES[phase]["count"] + 2
     end = start + (0 if phase == "done" else power.WINDOW_CYCLES)
     more, flags = power.AFTER_TRIP[phase]
+    shield = 128 if cancel else 0
     return {"logic_current_ua": CURRENTS[phase] * 1e6, "count_start": start, "count_end": end,
-            "flags_end": power.FLAGS[phase], "count_after_trip": end + more, "flags_after_trip": flags}
+            "flags_end": power.FLAGS[phase] + shield, "count_after_trip": end + more, "flags_after_trip": flags + shield}
 
 
 def test_known_logic_average():
@@ -71,6 +72,62 @@ def test_copy_that_lost_its_state_fails():
         power.check_state("done", dict(good_logic_figures("done"), count_end=135.5))
 
 
+# CANCEL MODE
+
+def test_cancel_windows_hold_the_mode():
+    for phase in power.PHASES:
+        power.check_state(phase, good_logic_figures(phase, cancel=True), cancel=True)
+        with pytest.raises(PowerError, match="flags"):
+            power.check_state(phase, good_logic_figures(phase), cancel=True)
+        with pytest.raises(PowerError, match="flags"):
+            power.check_state(phase, good_logic_figures(phase, cancel=True))
+    lost = dict(good_logic_figures("charge", cancel=True), flags_after_trip=32)
+    with pytest.raises(PowerError, match="after the trip"):
+        power.check_state("charge", lost, cancel=True)
+
+
+def test_cancel_windows_set_the_synchroniser_and_the_buffer_enable():
+    names = set(power.COMMON) | {f"count{bit}" for bit in range(12)}
+    types = {name: "sky130_fd_sc_hd__dfrtp_1" for name in names}
+    for cancel, level in ((False, "0"), (True, "1.8")):
+        text = power.state_lines(types, VDD, "precharge", cancel)
+        for name in ("cancel_meta", "cancel_sync", "shield_on"):
+            assert f".ic v(xcopy.xlogic.xflop_{name}.a_1108_47#)={level}" in text
+        assert ".ic v(xcopy.xlogic.xflop_sequencer_mode_moved.a_1108_47#)=0" in text
+        assert ".ic v(xcopy.xlogic.xflop_pre.a_1108_47#)=1.8" in text
+    assert "CANCEL MODE" in power.state_lines(types, VDD, "done", True)
+    assert "CANCEL MODE" not in power.state_lines(types, VDD, "done", False)
+
+
+@pytest.mark.parametrize("text, cancel", [(None, False), ("0", False), ("1", True), ("1.0", True), ("0.0", False)])
+def test_cancel_mode_from_the_environment(text, cancel):
+    environment = {} if text is None else {"SIGNOFF_CANCEL": text}
+    assert power.cancel_mode(environment) is cancel
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "yes", ""])
+def test_garbled_cancel_mode_fails(text):
+    with pytest.raises(PowerError, match="SIGNOFF_CANCEL"):
+        power.cancel_mode({"SIGNOFF_CANCEL": text})
+
+
+def test_deck_takes_the_mode(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* deck\nvvdd vdd 0 {vdd}\n.param cancel=0\nvcancel cancel_source 0 {cancel*vdd}\n")
+    assert ".param cancel=1\n" in power.mode_deck(deck, tmp_path, "* header\n", "", True)
+    assert ".param cancel=0\n" in power.mode_deck(deck, tmp_path, "* header\n", "", False)
+    assert "{cancel*vdd}" in power.mode_deck(deck, tmp_path, "* header\n", "", True)
+    # signoff's header sets the row's parameter as well
+    text = power.mode_deck(deck, tmp_path, "* tt cancel=1.0\n.param cancel=1.0\n", "", True)
+    assert text.count(".param cancel=1\n") == 2 and "* tt cancel=1.0" in text
+    deck.write_text("* deck\nvvdd vdd 0 {vdd}\n")
+    with pytest.raises(PowerError, match="0 .param cancel"):
+        power.mode_deck(deck, tmp_path, ".param cancel=1.0\n", "", True)
+    deck.write_text("* deck\n.param cancel=0\n.param cancel=1\n")
+    with pytest.raises(PowerError, match="2 .param cancel"):
+        power.mode_deck(deck, tmp_path, "* header\n", "", True)
+
+
 def test_state_lines_need_every_flop():
     names = set(power.COMMON) | {f"count{bit}" for bit in range(12)}
     types = {name: "sky130_fd_sc_hd__dfrtp_1" for name in names}
@@ -90,6 +147,7 @@ def test_state_lines_need_every_flop():
 # COMMAND ON STAND-IN DECKS
 
 ANALOG_DECK = """* stand-in analog deck
+.param cancel=0
 vload load 0 1
 rload load 0 1k
 .control
@@ -104,7 +162,7 @@ echo "count = 135"
 
 def logic_deck(figures):
     echoes = "\n".join(f'echo "{name} = {value}"' for name, value in figures.items())
-    return f"* stand-in logic deck\nvload load 0 1\nrload load 0 1k\n.control\nop\n{echoes}\n.endc\n.end\n"
+    return f"* stand-in logic deck\n.param cancel=0\nvload load 0 1\nrload load 0 1k\n.control\nop\n{echoes}\n.endc\n.end\n"
 
 
 def stand_in_project(tmp_path, monkeypatch, analog_deck, logic_figures):
@@ -127,8 +185,9 @@ def stand_in_project(tmp_path, monkeypatch, analog_deck, logic_figures):
     for name, value in env.items():
         monkeypatch.setenv(name, value)
     monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CANCEL", raising=False)
     checked = []
-    monkeypatch.setattr(power, "check_state", lambda phase, found: checked.append(phase))
+    monkeypatch.setattr(power, "check_state", lambda phase, found, cancel=False: checked.append((phase, cancel)))
     return run, checked
 
 
@@ -140,10 +199,33 @@ def test_command_on_stand_in_decks(tmp_path, monkeypatch, capsys):
     # 25 uA analog and 5 uA of logic in every window
     assert found["supply_power_uw"] == pytest.approx(1.8 * 30.0, rel=1e-6)
     assert found["logic_power_uw"] == pytest.approx(1.8 * 5.0, rel=1e-6)
-    assert checked == list(power.PHASES)
+    assert checked == [(phase, False) for phase in power.PHASES]
     assert all((run / f"power_logic_{phase}.log").is_file() for phase in power.PHASES)
     for phase in power.PHASES:
-        assert f"* {phase.upper()}" in (run / f"power_logic_{phase}.spice").read_text()
+        assert f"* {phase.upper()}\n" in (run / f"power_logic_{phase}.spice").read_text()
+    assert ".param cancel=0" in (run / "power_analog.spice").read_text()
+
+
+def test_command_in_cancel_mode(tmp_path, monkeypatch, capsys):
+    run, checked = stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
+                                    good_logic_figures("charge", cancel=True))
+    monkeypatch.setenv("SIGNOFF_CANCEL", "1")
+    assert power.main() == 0
+    assert "in cancel mode" in capsys.readouterr().out
+    assert checked == [(phase, True) for phase in power.PHASES]
+    assert ".param cancel=1" in (run / "power_analog.spice").read_text()
+    for phase in power.PHASES:
+        deck = (run / f"power_logic_{phase}.spice").read_text()
+        assert f"* {phase.upper()}, CANCEL MODE" in deck and ".param cancel=1" in deck
+        assert ".ic v(xcopy.xlogic.xflop_shield_on.a_1108_47#)=1.8" in deck
+
+
+def test_command_fails_on_a_garbled_mode(tmp_path, monkeypatch, capsys):
+    stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
+                     good_logic_figures("charge"))
+    monkeypatch.setenv("SIGNOFF_CANCEL", "on")
+    assert power.main() != 0
+    assert "supply_power_uw" not in capsys.readouterr().out
 
 
 def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
@@ -172,7 +254,7 @@ def test_a_failed_window_ends_the_other_runs(tmp_path, monkeypatch):
     run, _ = stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
                               good_logic_figures("charge"))
     (tmp_path / "tb" / "power_logic.spice").write_text(
-        "* stand-in logic deck that fails\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
+        "* stand-in logic deck that fails\n.param cancel=0\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
     started = []
     real_popen = record.subprocess.Popen
 
@@ -188,7 +270,7 @@ def test_a_failed_window_ends_the_other_runs(tmp_path, monkeypatch):
 
 
 def test_command_fails_on_a_failed_simulation(tmp_path, monkeypatch):
-    broken = "* stand-in analog deck that fails\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
+    broken = "* stand-in analog deck that fails\n.param cancel=0\nx1 a b no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
     stand_in_project(tmp_path, monkeypatch, broken, good_logic_figures("charge"))
     assert power.main() != 0
 

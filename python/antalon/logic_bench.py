@@ -12,6 +12,7 @@ FRONT_END = "tb/logic/antalon_front_end.sv"
 BENCH = "tb/logic/antalon_logic_bench.sv"
 RESET_TEST = "tb/logic/antalon_logic_reset.sv"
 WALL_LIMIT = 600   # seconds a compile or run, far above the second that each takes here
+OUTPUT_BITS = 23   # pre fb fbl ref chg chgh cmp arm shield_on count[11:0] done ovf
 
 
 class LogicBenchError(RuntimeError):
@@ -81,8 +82,8 @@ def bench(root, folder):
     text = simulate(root, folder, "antalon_logic_reset", [FRONT_END, RESET_TEST, *RTL])
     check_finished(text, "antalon_logic_reset")
     before = figure(text, "unknown_before_reset", "antalon_logic_reset")
-    if before != 22:
-        raise LogicBenchError(f"antalon_logic_reset: {before} of 22 output bits unknown before the reset, "
+    if before != OUTPUT_BITS:
+        raise LogicBenchError(f"antalon_logic_reset: {before} of {OUTPUT_BITS} output bits unknown before the reset, "
                               "so the test did not start from unknown flops")
     if figure(text, "samples", "antalon_logic_reset") == 0:
         raise LogicBenchError("antalon_logic_reset: no sample taken")

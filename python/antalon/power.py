@@ -1,8 +1,9 @@
 import os
+import re
 import sys
 from pathlib import Path
 
-from antalon.record import RunError, figures, run_decks, signoff_deck
+from antalon.record import RunError, figures, inline, run_decks, signoff_deck
 
 PERIOD = 250e-9
 PRECHARGE_CYCLES = 192
@@ -11,7 +12,8 @@ CHARGE_TAIL = 2.5          # periods from the last counted edge to DONE, synchro
 OTHER_CYCLES_MAX = 8       # START synchroniser and the two gaps, about 4.3 periods
 WINDOW_CYCLES = 16
 PHASES = ("precharge", "autozero", "charge", "done")
-FLAGS = {"precharge": 1, "autozero": 2 + 4, "charge": 8 + 16, "done": 32}   # pre fb fbl chg arm done ovf
+FLAGS = {"precharge": 1, "autozero": 2 + 4, "charge": 8 + 16, "done": 32}   # pre fb fbl chg arm done ovf shield_on
+SHIELD_FLAG = 128
 AFTER_TRIP = {"precharge": (3, 1), "autozero": (3, 2 + 4), "charge": (2, 32), "done": (0, 32)}
 LOGIC_FIGURES = ("logic_current_ua", "count_start", "count_end", "flags_end", "count_after_trip", "flags_after_trip")
 
@@ -19,15 +21,19 @@ LOGIC_FIGURES = ("logic_current_ua", "count_start", "count_end", "flags_end", "c
 # Flops of the synthesised netlist by the net on Q. Yosys names the outputs of the reset and TRIP
 # synchronisers after the submodule ports that they feed. Counting phases start well clear of their end.
 COMMON = {"reset_meta": 1, "counter_rst_n": 1, "start_meta": 0, "start_sync": 0, "start_last": 0,
-          "trip_meta": 0, "sequencer_trip": 0, "sequencer_range_held": 1, "sequencer_settle": 0,
-          "sequencer_release_gap": 0, "pre": 0, "fb": 0, "fbl": 0, "sequencer_charging": 0,
-          "sequencer_late": 0, "sequencer_drive": 0, "sequencer_armed": 0, "done": 0, "ovf": 0}
+          "cancel_meta": 0, "cancel_sync": 0, "trip_meta": 0, "sequencer_trip": 0, "sequencer_range_held": 1,
+          "sequencer_settle": 0, "sequencer_release_gap": 0, "pre": 0, "fb": 0, "fbl": 0, "sequencer_charging": 0,
+          "sequencer_late": 0, "sequencer_drive": 0, "sequencer_armed": 0, "shield_on": 0,
+          "sequencer_mode_moved": 0, "done": 0, "ovf": 0}
 STATES = {
     "precharge": dict(COMMON, pre=1, count=4096 - PRECHARGE_CYCLES + 20),
     "autozero": dict(COMMON, fb=1, fbl=1, count=4096 - AUTOZERO_CYCLES + 200),
     "charge": dict(COMMON, sequencer_charging=1, sequencer_late=1, sequencer_drive=1, sequencer_armed=1, count=40),
     "done": dict(COMMON, done=1, count=135),
 }
+
+# In cancel mode the CANCEL synchroniser and the buffer enable are high through every window.
+CANCEL_MODE = {"cancel_meta": 1, "cancel_sync": 1, "shield_on": 1}
 
 # Storage nodes of the kit's flops with the clock low: the slave of a rising-edge flop holds, and
 # a falling-edge flop's master holds while its slave follows.
@@ -52,16 +58,20 @@ def flops(netlist_text):
     return found
 
 
-def state_lines(flop_types, vdd, phase):
+def window_state(phase, cancel):
+    return dict(STATES[phase], **(CANCEL_MODE if cancel else {}))
+
+
+def state_lines(flop_types, vdd, phase, cancel=False):
     """.ic lines that put every flop of the copy in the state of one phase window."""
-    state = dict(STATES[phase])
+    state = window_state(phase, cancel)
     count = state.pop("count")
     state.update({f"count{bit}": (count >> bit) & 1 for bit in range(12)})
     unknown = sorted(set(flop_types) - set(state))
     absent = sorted(set(state) - set(flop_types))
     if unknown or absent:
         raise PowerError(f"flops and window states disagree: no state for {unknown}, no flop for {absent}")
-    lines = [f"* {phase.upper()}"]
+    lines = [f"* {phase.upper()}{', CANCEL MODE' if cancel else ''}"]
     for name in sorted(flop_types):
         kind = flop_types[name]
         if kind not in STORAGE:
@@ -72,20 +82,22 @@ def state_lines(flop_types, vdd, phase):
     return "\n".join(lines) + "\n"
 
 
-def check_state(phase, found):
-    """The copy must hold its phase through the window, count as that phase does, and react to the trip."""
+def check_state(phase, found, cancel=False):
+    """The copy must hold its phase and mode through the window, count as that phase does, and react to the trip."""
     source = f"power_logic {phase}"
+    shield = SHIELD_FLAG if cancel else 0
     for name in LOGIC_FIGURES[1:]:
         if abs(found[name] - round(found[name])) > 0.05:
             raise PowerError(f"{source}: {name} reads {found[name]:.3f}, not a settled logic level")
     start, end, after = (round(found[name]) for name in ("count_start", "count_end", "count_after_trip"))
     preset = STATES[phase]["count"]
     steps = 0 if phase == "done" else WINDOW_CYCLES
-    if round(found["flags_end"]) != FLAGS[phase]:
-        raise PowerError(f"{source}: the window ends with flags {round(found['flags_end'])}, not {FLAGS[phase]}")
+    if round(found["flags_end"]) != FLAGS[phase] + shield:
+        raise PowerError(f"{source}: the window ends with flags {round(found['flags_end'])}, not {FLAGS[phase] + shield}")
     if not preset <= start <= preset + 2 or end - start != steps:
         raise PowerError(f"{source}: counted {start} to {end}, expected {steps} steps from about {preset}")
     more, flags = AFTER_TRIP[phase]
+    flags += shield
     if after - end != more or round(found["flags_after_trip"]) != flags:
         raise PowerError(f"{source}: after the trip COUNT is {after} and the flags {round(found['flags_after_trip'])}, "
                          f"expected {end + more} and {flags}")
@@ -105,7 +117,33 @@ def logic_current(currents, count, conversion):
     return sum(currents[phase] * times[phase] for phase in PHASES) / conversion
 
 
-def run(root, folder, header, netlist, vdd):
+CANCEL_PARAMETER = re.compile(r"^\.param\s+cancel\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def mode_deck(path, root, header, netlist, cancel):
+    """The deck composed as signoff_deck does, with its own .param cancel line set to the mode of this run.
+
+    signoff's header carries the same parameter when the row sets it, so that line is set too.
+    """
+    found = len(CANCEL_PARAMETER.findall("\n".join(inline(path, root))))
+    if found != 1:
+        raise PowerError(f"{Path(path).name}: {found} .param cancel lines, expected one")
+    return CANCEL_PARAMETER.sub(f".param cancel={int(cancel)}", signoff_deck(path, root, header, netlist))
+
+
+def cancel_mode(environment):
+    """SIGNOFF_CANCEL, 0 when unset."""
+    text = environment.get("SIGNOFF_CANCEL", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise PowerError(f"SIGNOFF_CANCEL is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise PowerError(f"SIGNOFF_CANCEL is {text!r}, not 0 or 1")
+    return value == 1.0
+
+
+def run(root, folder, header, netlist, vdd, cancel=False):
     """The analog deck and the four logic windows, each its own ngspice run, all side by side."""
     cells = root / "build" / "antalon_logic_cells.spice"
     if not cells.is_file():
@@ -114,22 +152,23 @@ def run(root, folder, header, netlist, vdd):
 
     # One logic copy a run, because ngspice sets up four copies of the kit's cells many times slower
     # than one. Each window's flop states go into its own deck as .ic lines.
-    decks = {"power_analog": signoff_deck(root / "tb" / "power_analog.spice", root, header, netlist)}
+    decks = {"power_analog": mode_deck(root / "tb" / "power_analog.spice", root, header, netlist, cancel)}
     for phase in PHASES:
-        states = state_lines(flop_types, vdd, phase)
-        decks[f"power_logic_{phase}"] = signoff_deck(root / "tb" / "power_logic.spice", root, header.rstrip() + "\n" + states)
+        states = state_lines(flop_types, vdd, phase, cancel)
+        decks[f"power_logic_{phase}"] = mode_deck(root / "tb" / "power_logic.spice", root,
+                                                  header.rstrip() + "\n" + states, "", cancel)
 
     texts = run_decks(decks, folder)
 
     logic = {}
     for phase in PHASES:
         logic[phase] = figures(texts[f"power_logic_{phase}"], LOGIC_FIGURES, f"power_logic {phase}")
-        check_state(phase, logic[phase])
+        check_state(phase, logic[phase], cancel)
     analog = figures(texts["power_analog"], ("analog_current_ua", "conversion_us", "count"), "power_analog")
     return analog, {phase: found["logic_current_ua"] for phase, found in logic.items()}
 
 
-def report(analog, logic, vdd):
+def report(analog, logic, vdd, cancel=False):
     count = analog["count"]
     if abs(count - round(count)) > 1e-6:
         raise PowerError(f"power_analog: count {count} is not an integer")
@@ -148,7 +187,8 @@ def report(analog, logic, vdd):
         f"logic_power_uw = {logic_power:.4f}",
         *(f"logic_current_{phase}_ua = {currents[phase] * 1e6:.4f}" for phase in PHASES),
         "note: the logic power is scaled from transistor-level windows of each phase by the phase lengths "
-        f"of this conversion (count {int(round(count))}, {analog['conversion_us']:.3f} us)",
+        f"of this conversion (count {int(round(count))}, {analog['conversion_us']:.3f} us), "
+        f"{'in cancel mode' if cancel else 'in the normal mode'}",
     ]
 
 
@@ -165,8 +205,9 @@ def main():
         print(f"power: {error}", file=sys.stderr)
         return 1
     try:
-        analog, logic = run(Path.cwd(), folder, header, netlist, vdd)
-        lines = report(analog, logic, vdd)
+        cancel = cancel_mode(os.environ)
+        analog, logic = run(Path.cwd(), folder, header, netlist, vdd, cancel)
+        lines = report(analog, logic, vdd, cancel)
     except (RunError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1

@@ -12,14 +12,15 @@ module antalon_logic_bench;
   localparam int FULL = 4095;
   localparam int MAX_SENSORS = 64;
 
-  typedef enum {PLAIN, RESTART, RANGE_CHANGE} disturbance_t;
+  typedef enum {PLAIN, RESTART, RANGE_CHANGE, CANCEL_AT_START, CANCEL_CHANGE, CANCEL_PULSE} disturbance_t;
 
   logic clk = 1'b1;
   logic rst_n = 1'b0;
   logic start = 1'b0;
   logic range = 1'b0;
+  logic cancel = 1'b0;
   logic trip;
-  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, done, ovf;
+  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, done, ovf;
   logic [11:0] count;
 
   antalon_logic dut (.*);
@@ -106,7 +107,8 @@ module antalon_logic_bench;
   // EDGE RECORD OF ONE CONVERSION
   realtime pre_rise, pre_fall, fb_rise, fb_fall, fbl_rise, fbl_fall, chg_rise, chg_fall, arm_rise, arm_fall, done_rise;
   int pre_rises, fb_rises, fbl_rises, chg_rises, arm_rises, done_rises;
-  logic clock_at_charge, clock_at_done;
+  int shield_moves;   // SHIELD_ON changes after the precharge began and before DONE
+  logic clock_at_charge, clock_at_done, shield_at_charge;
 
   task automatic clear_record;
     pre_rise = -1.0;
@@ -126,6 +128,7 @@ module antalon_logic_bench;
     chg_rises = 0;
     arm_rises = 0;
     done_rises = 0;
+    shield_moves = 0;
   endtask
 
   always @(posedge pre) begin pre_rise = $realtime; pre_rises++; end
@@ -134,16 +137,18 @@ module antalon_logic_bench;
   always @(negedge fb) fb_fall = $realtime;
   always @(posedge fbl) begin fbl_rise = $realtime; fbl_rises++; end
   always @(negedge fbl) fbl_fall = $realtime;
-  always @(posedge chg) begin chg_rise = $realtime; chg_rises++; clock_at_charge = clk; end
+  always @(posedge chg) begin chg_rise = $realtime; chg_rises++; clock_at_charge = clk; shield_at_charge = shield_on; end
   always @(negedge chg) chg_fall = $realtime;
   always @(posedge arm) begin arm_rise = $realtime; arm_rises++; end
   always @(negedge arm) arm_fall = $realtime;
   always @(posedge done) begin done_rise = $realtime; done_rises++; clock_at_done = clk; end
+  always @(shield_on) if (pre_rises > 0 && $realtime > pre_rise + TOLERANCE && done_rises == 0) shield_moves++;
 
   // RULES AT EVERY OUTPUT CHANGE
   bit range_sampled = 1'b0;   // the range that the conversion in progress must keep
+  bit mode_sampled = 1'b0;    // and its CANCEL level
 
-  always @(pre or fb or fbl or ref_high or chg or chgh or cmp or arm or done or ovf) begin
+  always @(pre or fb or fbl or ref_high or chg or chgh or cmp or arm or shield_on or done or ovf) begin
     #0.001;
     expect_that(ref_high === chg && cmp === chg, "REF and CMP follow CHG");
     expect_that(chgh === (chg & range_sampled), "CHGH is CHG on the high range and low on the low range");
@@ -153,10 +158,11 @@ module antalon_logic_bench;
     expect_that(!(arm && !chg), "ARM without CHG");
     expect_that(!(done && (pre || fb || fbl || chg || arm)), "a switch is closed while DONE");
     expect_that(!(ovf && !done), "OVF without DONE");
+    expect_that(!((pre || fb || chg || arm) && shield_on !== mode_sampled), "SHIELD_ON moved in a conversion");
   end
 
   function automatic bit idle;
-    return {pre, fb, fbl, ref_high, chg, chgh, cmp, arm, done, ovf} === '0 && count === '0;
+    return {pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, done, ovf} === '0 && count === '0;
   endfunction
 
   // RESET
@@ -169,15 +175,17 @@ module antalon_logic_bench;
 
   // ONE CONVERSION
   // crossing_low and crossing_high are the front end's crossing times on each range, so that a
-  // conversion run on the wrong range trips at the wrong time.
+  // conversion run on the wrong range trips at the wrong time. long_precharge expects the high
+  // range's precharge on either range, after a change of mode.
   task automatic convert(input string name, input bit high, input realtime crossing_low, input realtime crossing_high,
-                         input int expected, input bit overflow, input int neighbour, input disturbance_t disturbance);
+                         input int expected, input bit overflow, input int neighbour, input disturbance_t disturbance,
+                         input bit long_precharge = 1'b0);
     int precharge, autozero, result, held_count;
     realtime crossing, last_edge, deadline, done_after;
     bit held_ovf;
     string accepted;
 
-    precharge = high ? PRECHARGE_HIGH : PRECHARGE_LOW;
+    precharge = (high || long_precharge) ? PRECHARGE_HIGH : PRECHARGE_LOW;
     autozero = high ? AUTOZERO_HIGH : AUTOZERO_LOW;
     crossing = high ? crossing_high : crossing_low;
     front_end.crossing_low = crossing_low;
@@ -186,7 +194,12 @@ module antalon_logic_bench;
     range = high;
     clear_record();
     @(posedge clk) last_edge = $realtime;
-    #37 start = 1'b1;
+    if (disturbance == CANCEL_AT_START) begin
+      #35 cancel = ~cancel;
+      #2 start = 1'b1;
+    end else
+      #37 start = 1'b1;
+    mode_sampled = cancel;
     deadline = last_edge + (precharge + autozero + FULL + 12) * PERIOD;
 
     // DISTURBANCES
@@ -202,6 +215,12 @@ module antalon_logic_bench;
       end
       RANGE_CHANGE:
         #(4 * PERIOD) range = ~high;
+      CANCEL_CHANGE:
+        #(4 * PERIOD) cancel = ~cancel;
+      CANCEL_PULSE: begin
+        #(5 * PERIOD) cancel = ~cancel;
+        #(5 * PERIOD) cancel = ~cancel;
+      end
       default: ;
     endcase
 
@@ -230,6 +249,8 @@ module antalon_logic_bench;
     expect_that(chg_rises == 1 && near(chg_rise - fb_fall, PERIOD / 2) && clock_at_charge === 1'b0,
                 $sformatf("%s: the charge starts on the falling edge half a cycle after FB opens", name));
     expect_that(arm_rises == 1 && near(arm_rise - chg_rise, PERIOD), $sformatf("%s: ARM one period after the charge starts", name));
+    expect_that(shield_at_charge === mode_sampled && shield_moves == 0,
+                $sformatf("%s: SHIELD_ON %0d through the conversion", name, mode_sampled));
 
     // RESULT
     result = count;
@@ -261,10 +282,12 @@ module antalon_logic_bench;
       expect_that(count == held_count && ovf === held_ovf && done === 1'b1, $sformatf("%s: result not held", name));
     end
     expect_that(pre_rises == 1, $sformatf("%s: a new precharge began without a START edge", name));
+    expect_that(shield_on === cancel, $sformatf("%s: SHIELD_ON does not follow CANCEL after DONE", name));
     start = 1'b0;
   endtask
 
-  task automatic convert_sensor(input int index, input disturbance_t disturbance, input string what);
+  task automatic convert_sensor(input int index, input disturbance_t disturbance, input string what,
+                                input bit long_precharge = 1'b0);
     int other;
     realtime crossing_other;
     if (index < 0) begin
@@ -281,7 +304,7 @@ module antalon_logic_bench;
     convert({sensor_name(index), what}, table_high[index],
             table_high[index] ? crossing_other : table_crossing[index],
             table_high[index] ? table_crossing[index] : crossing_other,
-            table_count[index], table_ovf[index], table_neighbour[index], disturbance);
+            table_count[index], table_ovf[index], table_neighbour[index], disturbance, long_precharge);
   endtask
 
   // RESET DURING A CONVERSION
@@ -290,6 +313,7 @@ module antalon_logic_bench;
   // second case and never in the first.
   task automatic reset_during(input string name, input bit high, input real periods, input logic [9:0] state);
     range_sampled = high;
+    mode_sampled = cancel;
     range = high;
     front_end.crossing_low = periods < 0.0 ? 0.0 : -1.0;
     front_end.crossing_high = periods < 0.0 ? 0.0 : -1.0;
@@ -325,12 +349,36 @@ module antalon_logic_bench;
     end
   endtask
 
+  // CANCEL BETWEEN CONVERSIONS
+  // SHIELD_ON must follow a change of CANCEL within the synchroniser's three edges.
+  task automatic set_cancel(input bit level, input string what);
+    @(posedge clk) #61 cancel = level;
+    repeat (3) @(posedge clk);
+    #1;
+    expect_that(shield_on === level, $sformatf("SHIELD_ON does not follow CANCEL %0d %s", level, what));
+  endtask
+
+  // RESET IN CANCEL MODE
+  // The reset switches the buffer off at once, and with CANCEL still high it comes back on after
+  // the release.
+  task automatic reset_in_cancel_mode;
+    expect_that(shield_on === 1'b1 && cancel === 1'b1, "reset in cancel mode: SHIELD_ON low before the reset");
+    @(posedge clk) #11 rst_n = 1'b0;
+    #0.001;
+    expect_that(idle(), "reset in cancel mode: an output is still high after reset");
+    repeat (3) @(posedge clk);
+    #23 rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    #1;
+    expect_that(shield_on === 1'b1, "reset in cancel mode: SHIELD_ON does not follow CANCEL after the release");
+  endtask
+
   // CASES
   initial begin
     read_table();
     fork
       begin
-        #((sensors + 24) * 6000 * PERIOD);
+        #((sensors + 40) * 6000 * PERIOD);
         $display("time-out");
         $display("failures = %0d", failures + 1);
         $finish;
@@ -370,6 +418,31 @@ module antalon_logic_bench;
     convert_sensor(find(1'b1, 100.0), PLAIN, " after reset in charge");
     reset_during("done", 1'b0, -1.0, 10'b0000000011);
     convert_sensor(find(1'b0, 10.0), PLAIN, " after reset with DONE and OVF");
+
+    // CANCEL MODE
+    // A conversion after a change of mode gets the long precharge, and the next one its own.
+    set_cancel(1'b1, "between conversions");
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", first after CANCEL rose", 1'b1);
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", CANCEL held high");
+    convert_sensor(find(1'b1, 220.0), PLAIN, ", CANCEL held high");
+    convert_sensor(find(1'b0, 10.0), CANCEL_CHANGE, ", CANCEL low after START");
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", first after CANCEL fell", 1'b1);
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", CANCEL held low");
+    convert_sensor(find(1'b0, 22.0), CANCEL_PULSE, ", CANCEL pulse while running");
+    convert_sensor(find(1'b0, 22.0), PLAIN, " after a CANCEL pulse while running");
+    convert_sensor(find(1'b0, 10.0), CANCEL_AT_START, ", CANCEL rising with START", 1'b1);
+    convert_sensor(find(1'b0, 10.0), PLAIN, ", CANCEL held high");
+
+    // CANCEL off and on again between two conversions
+    set_cancel(1'b0, "between conversions");
+    set_cancel(1'b1, "between conversions");
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", CANCEL off and on since the last", 1'b1);
+
+    // CANCEL high through a reset
+    reset_in_cancel_mode();
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", first after reset with CANCEL high", 1'b1);
+    convert_sensor(find(1'b0, 22.0), PLAIN, ", CANCEL held high after reset");
+    convert_sensor(find(1'b0, 22.0), CANCEL_AT_START, ", CANCEL falling with START", 1'b1);
 
     $display("sensors = %0d", sensors);
     $display("failures = %0d", failures);

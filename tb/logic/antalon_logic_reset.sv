@@ -10,8 +10,9 @@ module antalon_logic_reset;
   logic rst_n = 1'bx;   // unknown until the first assertion, as at power-up
   logic start = 1'b0;
   logic range = 1'b1;
+  logic cancel = 1'b1;
   logic trip;
-  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, done, ovf;
+  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, done, ovf;
   logic [11:0] count;
 
   antalon_logic dut (.*);
@@ -25,17 +26,17 @@ module antalon_logic_reset;
   int samples = 0;
 
   task automatic sample(input string where);
-    logic [21:0] outputs;
-    outputs = {pre, fb, fbl, ref_high, chg, chgh, cmp, arm, count, done, ovf};
+    logic [22:0] outputs;
+    outputs = {pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, count, done, ovf};
     samples++;
     if ($isunknown(outputs)) begin
       unknown_outputs++;
-      $display("unknown at %0.3f ns (%s): pre %b fb %b fbl %b ref %b chg %b chgh %b cmp %b arm %b count %b done %b ovf %b",
-               $realtime, where, pre, fb, fbl, ref_high, chg, chgh, cmp, arm, count, done, ovf);
+      $display("unknown at %0.3f ns (%s): pre %b fb %b fbl %b ref %b chg %b chgh %b cmp %b arm %b shield_on %b count %b done %b ovf %b",
+               $realtime, where, pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, count, done, ovf);
     end
   endtask
 
-  function automatic int count_unknown(input logic [21:0] outputs);
+  function automatic int count_unknown(input logic [22:0] outputs);
     int unknown = 0;
     foreach (outputs[bit_index])
       unknown += $isunknown(outputs[bit_index]);
@@ -46,7 +47,7 @@ module antalon_logic_reset;
     if (watching)
       sample("clock edge");
 
-  always @(pre or fb or fbl or ref_high or chg or chgh or cmp or arm or count or done or ovf)
+  always @(pre or fb or fbl or ref_high or chg or chgh or cmp or arm or shield_on or count or done or ovf)
     if (watching)
       sample("output change");
 
@@ -56,7 +57,8 @@ module antalon_logic_reset;
   initial begin
     front_end.crossing_high = 135.2 * PERIOD;
     #99;
-    $display("unknown_before_reset = %0d", count_unknown({pre, fb, fbl, ref_high, chg, chgh, cmp, arm, count, done, ovf}));
+    $display("unknown_before_reset = %0d", count_unknown({pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, count, done,
+                                                          ovf}));
     #1 rst_n = 1'b0;
     #0.001 watching = 1'b1;
     sample("reset asserted");

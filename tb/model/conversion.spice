@@ -4,9 +4,10 @@
 
 vvdd vdd 0 {vdd}
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0)
 vrange range_source 0 0
+vcancel cancel_source 0 0
 
 * SENSOR
 * SENSE starts at VTH, where a previous conversion leaves it

@@ -4,11 +4,12 @@
 
 vvdd vdd 0 {vdd}
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 60.06u 0 60.062u {vdd} 61.06u {vdd} 61.062u 0
 + 272.06u 0 272.062u {vdd} 273.06u {vdd} 273.062u 0)
 vrange range_source 0 pwl(0 0 270u 0 270.002u {vdd})
+vcancel cancel_source 0 0
 
 * SENSOR
 * the pin's 5 pF stays on, and each sensor is switched in between conversions, precharged to VCM

@@ -5,6 +5,7 @@
 vvdd vdd 0 {vdd}
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0)
 vrange range_source 0 0
+vcancel cancel_source 0 0
 cpin sense 0 5p
 csensor sense 0 22p
 .ic v(sense)=0.9

@@ -4,10 +4,11 @@
 
 vvdd vdd 0 {vdd}
 
-* START AND RANGE
+* START, RANGE AND CANCEL
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
 + 32.06u 0 32.062u {vdd} 33.06u {vdd} 33.062u 0)
 vrange range_source 0 0
+vcancel cancel_source 0 0
 
 * SENSOR
 * switched in after the first conversion, still at 1.2 V as a last conversion leaves it

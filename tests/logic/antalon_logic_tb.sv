@@ -9,8 +9,9 @@ module antalon_logic_tb;
   logic rst_n = 1'b0;
   logic start = 1'b0;
   logic range = 1'b0;
+  logic cancel = 1'b0;
   logic trip = 1'b0;
-  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, done, ovf;
+  logic pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, done, ovf;
   logic [11:0] count;
 
   antalon_logic dut (.*);
@@ -116,9 +117,9 @@ module antalon_logic_tb;
     #1060 rst_n = 1'b1;
     repeat (4) @(posedge clk);
     #1;
-    expect_true(!$isunknown({pre, fb, fbl, ref_high, chg, chgh, cmp, arm, count, done, ovf}),
+    expect_true(!$isunknown({pre, fb, fbl, ref_high, chg, chgh, cmp, arm, shield_on, count, done, ovf}),
                 "an output is unknown after reset");
-    expect_true({pre, fb, fbl, chg, arm, done, ovf} == 0, "switches open and flags clear after reset");
+    expect_true({pre, fb, fbl, chg, arm, shield_on, done, ovf} == 0, "switches open and flags clear after reset");
 
     // NORMAL CONVERSIONS
     convert(1'b0, 10.3, 10, 1'b0, "low 10.3");
