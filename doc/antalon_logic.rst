@@ -9,8 +9,11 @@ The logic is three SystemVerilog files: the sequencer (``rtl/antalon_seq.sv``), 
 synchronisers. Every register runs on the 4 MHz clock and is reset asynchronously by the output of
 a two-flop reset synchroniser, so RST_N asserts at once and releases on the second rising edge.
 
-START passes two flops and an edge detector. A rising edge begins a conversion only when none is
-running, and RANGE is sampled on that clock edge and held in ``range_held``. That edge falls two
+START passes two flops and an edge detector. The three flops reset high, so a START held high
+through a reset is not a rising edge: START must be seen low after the release before a rising
+edge counts. The first sample is taken on the third rising clock edge after RST_N rises, so a
+START that rises earlier than that is ignored until it falls and rises again. A rising edge begins
+a conversion only when none is running, and RANGE is sampled on that clock edge and held in ``range_held``. That edge falls two
 to three periods after START rises, so RANGE must be valid when START rises and held for four
 clock periods. CANCEL and TRIP pass two-flop synchronisers.
 
@@ -116,7 +119,8 @@ Ports
      - asynchronous assert, release on the second rising edge
    * - start
      - input
-     - level from another clock domain, rising edge starts a conversion
+     - level from another clock domain, rising edge starts a conversion, once START has been seen
+       low after a reset
    * - range
      - input
      - 0 low, 1 high, sampled about three periods after START rises
@@ -373,6 +377,8 @@ periods). Every sensor of the table is converted, followed by these cases:
   direction (the conversion keeps the sampled range);
 - RST_N asserted in precharge, in high-range auto-zero with FBL closed, in a high-range charge
   after arming, and with DONE and OVF set, each followed by a whole conversion;
+- START raised while RST_N is low and held high for 20 periods after the release (no
+  conversion), then lowered, and a 22 pF low-range conversion on the next rising edge;
 - CANCEL raised between conversions, then conversions at 22 pF low (192-cycle precharge), 22 pF
   low and 220 pF high with CANCEL held (16 and 192 cycles);
 - CANCEL lowered 4 periods after START at 10 pF low (SHIELD_ON held high to DONE), then 22 pF low

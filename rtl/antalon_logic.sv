@@ -30,13 +30,15 @@ module antalon_logic (
       {reset_meta, reset_n} <= {1'b1, reset_meta};
 
   // START, CANCEL AND TRIP SYNCHRONISERS
+  // The START flops reset high, so that a START held high through a reset is not taken as a rising
+  // edge: START must be seen low before it can begin a conversion.
   logic start_meta, start_sync, start_last;
   logic cancel_meta, cancel_sync;
   logic trip_meta, trip_sync;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      {start_meta, start_sync, start_last} <= 3'b000;
+      {start_meta, start_sync, start_last} <= 3'b111;
       {cancel_meta, cancel_sync} <= 2'b00;
       {trip_meta, trip_sync} <= 2'b00;
     end else begin

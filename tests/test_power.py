@@ -138,6 +138,12 @@ def test_state_lines_need_every_flop():
     # 3584 + 200 = 3784 has bit 3 set and bit 4 clear
     assert ".ic v(xcopy.xlogic.xflop_count3.a_1108_47#)=1.8" in text
     assert ".ic v(xcopy.xlogic.xflop_count4.a_1108_47#)=0" in text
+    # a flop that resets high keeps its slave in other nodes
+    text = power.state_lines(dict(types, start_last="sky130_fd_sc_hd__dfstp_1"), VDD, "done")
+    assert ".ic v(xcopy.xlogic.xflop_start_last.a_1032_413#)=0" in text
+    assert ".ic v(xcopy.xlogic.xflop_start_last.a_1182_261#)=1.8" in text
+    with pytest.raises(PowerError, match="no storage"):
+        power.state_lines(dict(types, start_last="sky130_fd_sc_hd__dfxtp_1"), VDD, "done")
     with pytest.raises(PowerError, match="no state"):
         power.state_lines(dict(types, extra_flop="sky130_fd_sc_hd__dfrtp_1"), VDD, "charge")
     with pytest.raises(PowerError, match="no flop"):

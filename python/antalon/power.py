@@ -39,6 +39,7 @@ CANCEL_MODE = {"cancel_meta": 1, "cancel_sync": 1, "shield_on": 1}
 # a falling-edge flop's master holds while its slave follows.
 STORAGE = {
     "sky130_fd_sc_hd__dfrtp_1": (("a_1108_47#", 1), ("a_1283_21#", 0)),
+    "sky130_fd_sc_hd__dfstp_1": (("a_1032_413#", 1), ("a_1182_261#", 0)),
     "sky130_fd_sc_hd__dfrtn_1": (("a_761_289#", 1), ("a_543_47#", 0), ("a_1108_47#", 1), ("a_1283_21#", 0)),
 }
 

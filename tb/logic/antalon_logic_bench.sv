@@ -349,6 +349,23 @@ module antalon_logic_bench;
     end
   endtask
 
+  // START HIGH THROUGH A RESET
+  // START rises while RST_N is low and stays high after the release, which is no rising edge.
+  task automatic start_high_through_reset;
+    clear_record();
+    @(posedge clk) #11 rst_n = 1'b0;
+    #40 start = 1'b1;
+    repeat (3) @(posedge clk);
+    #23 rst_n = 1'b1;
+    repeat (20) begin
+      @(posedge clk);
+      #1;
+      expect_that(idle() && pre_rises == 0, "START high through reset: a conversion began without a rising edge");
+    end
+    start = 1'b0;
+    repeat (4) @(posedge clk);
+  endtask
+
   // CANCEL BETWEEN CONVERSIONS
   // SHIELD_ON must follow a change of CANCEL within the synchroniser's three edges.
   task automatic set_cancel(input bit level, input string what);
@@ -418,6 +435,11 @@ module antalon_logic_bench;
     convert_sensor(find(1'b1, 100.0), PLAIN, " after reset in charge");
     reset_during("done", 1'b0, -1.0, 10'b0000000011);
     convert_sensor(find(1'b0, 10.0), PLAIN, " after reset with DONE and OVF");
+
+    // START HIGH THROUGH A RESET
+    // The next conversion needs a new rising edge of START.
+    start_high_through_reset();
+    convert_sensor(find(1'b0, 22.0), PLAIN, " after START held high through reset");
 
     // CANCEL MODE
     // A conversion after a change of mode gets the long precharge, and the next one its own.
