@@ -5,7 +5,7 @@ RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
 .PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 model-transfer model-calibration gds layout-png plots clean
 
-all: cosim synth gds
+all: cosim drivers synth gds
 
 include mk/logic.mk
 

@@ -147,16 +147,60 @@ Cosimulation and synthesis
 ``rtl/antalon_logic_cosim.sv`` gathers the pins into one 6-bit input vector and one 23-bit output
 vector, and ``spice/antalon_logic_cosim.spice`` wraps it for d_cosim under Icarus (``ivlng``). The
 input bridges switch at VDD/2 with 0.2 ns delay and the output bridges drive 0 to VDD with 2 ns
-edges. Note that ivlng takes the bits of a vector MSB first, so the node lists in the instance are
-written from the top bit down.
+edges. COUNT, DONE and OVF leave from the bridges. The nine analog controls (PRE, FB, FBL, REF,
+CHG, CHGH, CMP, ARM and SHIELD_ON) each pass a ``sky130_fd_sc_hd__buf_2`` at transistor level on the
+macro's own VDD and VSS, the buffer that the flow places on every output port. The bridges' output
+level is a parameter, so without these buffers the switch gates would not see supply ripple. The
+wrapper's subcircuit therefore takes ``vdd`` and ``vss`` as its last two pins. Note that ivlng takes
+the bits of a vector MSB first, so the node lists in the instance are written from the top bit down.
+
+The buffer's netlist is not kept in the project. ``syn/spice_netlist.py cells`` copies it from the
+kit's ``sky130_fd_sc_hd.spice`` into ``build/antalon_logic_drivers.spice`` (``make drivers``, part of
+``make all``), with junction areas estimated as for the logic's own cells.
+
+We ran conv_low at tt and the ripple bench at tt and phase 0 once with the bridges driving the
+controls and once with the buffers (``signoff sim signoff/antalon.toml conv_low --corner tt`` and
+``ripple --corner tt --at ripple_phase=0``, the drawn cells extracted and antalon_comp_out as its
+schematic, the logic of the CANCEL and START changes in both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bridges
+     - Buffers
+   * - conv_low counts (empty pin, 10 pF, 22 pF)
+     - 26, 74, 132
+     - 26, 74, 132
+   * - conv_low count error against the latch
+     - 0.4154 periods
+     - 0.4197 periods
+   * - ratio_error_low
+     - 0.0588%
+     - 0.0525%
+   * - conv_low stored offset
+     - -0.012 to -0.031 mV
+     - -0.043 to -0.046 mV
+   * - conv_low comparator delay at 22 pF
+     - 148.8 ns
+     - 148.3 ns
+   * - ripple_shift at phase 0
+     - 0.1289%
+     - 0.1265%
+   * - comparator delay of the rippled conversion
+     - 91.8 ns
+     - 99.8 ns
+
+The stored offset moved by 0.01 mV to 0.03 mV. The switch gates now see the buffer's edges
+instead of the bridges' 2 ns ramps, and we did not trace the move further. Every row stayed met.
 
 ``syn/antalon_logic.tcl`` synthesises the RTL with Yosys (read_slang) onto sky130_fd_sc_hd at the
 tt liberty, without the low-power-flow and probe cells, and places one ``clkbuf_4`` on CLK.
 ``syn/spice_netlist.py`` turns the Yosys netlist into ``antalon_logic_cells``, a SPICE netlist of
 the kit's cells as they lie in the PDK. It names every flop after the net on its Q, ties constant
 inputs to a rail (the kit's tie cell uses a resistor that its ngspice models lack), and adds an
-estimated wire load to every net (2 fF and 1 fF a sink, 631 fF in all). ``make -f mk/logic.mk
-cosim synth`` builds both into ``build/``.
+estimated wire load to every net (2 fF and 1 fF a sink). ``make -f mk/logic.mk cosim drivers
+synth`` builds all three into ``build/``.
 
 Place and route
 ---------------

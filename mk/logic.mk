@@ -3,9 +3,12 @@ LOGIC_RTL := rtl/antalon_counter.sv rtl/antalon_seq.sv rtl/antalon_logic.sv
 LOGIC_CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-.PHONY: cosim synth logic-test logic-bench
+.PHONY: cosim drivers synth logic-test logic-bench
 
 cosim: $(LOGIC_BUILD)/antalon_logic_cosim.vvp
+
+# The kit's buffers between the cosim bridges and the analog controls
+drivers: $(LOGIC_BUILD)/antalon_logic_drivers.spice
 
 synth: $(LOGIC_BUILD)/antalon_logic_cells.spice
 
@@ -31,4 +34,8 @@ $(LOGIC_BUILD)/antalon_logic_syn.json: syn/antalon_logic.tcl $(LOGIC_RTL)
 	TMPDIR=/tmp BUILD=$(abspath $(LOGIC_BUILD)) yosys -q -l $(LOGIC_BUILD)/antalon_logic_syn.log -c syn/antalon_logic.tcl
 
 $(LOGIC_BUILD)/antalon_logic_cells.spice: syn/spice_netlist.py $(LOGIC_BUILD)/antalon_logic_syn.json
-	$(PYTHON) syn/spice_netlist.py $(LOGIC_BUILD)/antalon_logic_syn.json $(LOGIC_CELL_LIBRARY) $@
+	$(PYTHON) syn/spice_netlist.py netlist $(LOGIC_BUILD)/antalon_logic_syn.json $(LOGIC_CELL_LIBRARY) $@
+
+$(LOGIC_BUILD)/antalon_logic_drivers.spice: syn/spice_netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) syn/spice_netlist.py cells $(LOGIC_CELL_LIBRARY) $@ sky130_fd_sc_hd__buf_2

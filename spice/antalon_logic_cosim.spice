@@ -1,4 +1,5 @@
 * antalon_logic_cosim: the logic's RTL under d_cosim, with bridges to the analog pins
+.include $ROOT/build/antalon_logic_drivers.spice
 
 .subckt antalon_logic_cosim clk rst_n start range cancel trip pre fb fbl ref chg chgh cmp arm shield_on
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf vdd vss
@@ -20,10 +21,23 @@ alogic [d_trip d_cancel d_range d_start d_rst_n d_clk]
 aout [d_pre d_fb d_fbl d_ref d_chg d_chgh d_cmp d_arm d_shield_on
 + d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_count7 d_count8 d_count9 d_count10 d_count11
 + d_done d_ovf]
-+ [pre fb fbl ref chg chgh cmp arm shield_on
++ [pre_cell fb_cell fbl_cell ref_cell chg_cell chgh_cell cmp_cell arm_cell shield_on_cell
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf]
 + antalon_logic_out
 .model antalon_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* CONTROL DRIVERS
+* The analog controls leave through the kit's buf_2, the flow's port buffer, on the macro's own
+* supply, so that the switch gates see its ripple.
+xpre pre_cell vss vss vdd vdd pre sky130_fd_sc_hd__buf_2
+xfb fb_cell vss vss vdd vdd fb sky130_fd_sc_hd__buf_2
+xfbl fbl_cell vss vss vdd vdd fbl sky130_fd_sc_hd__buf_2
+xref ref_cell vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
+xchg chg_cell vss vss vdd vdd chg sky130_fd_sc_hd__buf_2
+xchgh chgh_cell vss vss vdd vdd chgh sky130_fd_sc_hd__buf_2
+xcmp cmp_cell vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+xarm arm_cell vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
+xshield_on shield_on_cell vss vss vdd vdd shield_on sky130_fd_sc_hd__buf_2
 
 * CELL INPUT LOADS
 * every pin reaches one or two cell inputs in the synthesised netlist, CLK a single clock buffer

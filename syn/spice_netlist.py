@@ -174,19 +174,38 @@ def convert(design, library_path):
     return "\n".join(lines) + "\n", len(module["cells"])
 
 
+def cells_only(library_path, kinds):
+    """The kit's .subckt blocks of the named cells alone, with junction areas, for a deck to instantiate."""
+    if not kinds:
+        raise NetlistError("no cell named")
+    lines = [f"* written by syn/spice_netlist.py from the kit's cells in {Path(library_path).resolve()},",
+             "* with estimated junction areas", ""]
+    lines += cell_definitions(Path(library_path).read_text(), set(kinds))
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SPICE netlist of sky130_fd_sc_hd cells from a Yosys JSON netlist")
-    parser.add_argument("json")
-    parser.add_argument("library", help="the kit's sky130_fd_sc_hd.spice")
-    parser.add_argument("output")
+    parser = argparse.ArgumentParser(description="SPICE netlists of sky130_fd_sc_hd cells with junction areas")
+    commands = parser.add_subparsers(dest="command", required=True)
+    netlist = commands.add_parser("netlist", help="the logic's cells from a Yosys JSON netlist")
+    netlist.add_argument("json")
+    netlist.add_argument("library", help="the kit's sky130_fd_sc_hd.spice")
+    netlist.add_argument("output")
+    cells = commands.add_parser("cells", help="some of the kit's cells as they are, for a deck")
+    cells.add_argument("library", help="the kit's sky130_fd_sc_hd.spice")
+    cells.add_argument("output")
+    cells.add_argument("names", nargs="+")
     args = parser.parse_args(argv)
     try:
-        text, cells = convert(json.loads(Path(args.json).read_text()), args.library)
+        if args.command == "netlist":
+            text, count = convert(json.loads(Path(args.json).read_text()), args.library)
+        else:
+            text, count = cells_only(args.library, args.names), len(set(args.names))
     except (NetlistError, OSError, ValueError, KeyError) as error:
         print(f"spice_netlist: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)
-    print(f"spice_netlist: {cells} cells in {args.output}")
+    print(f"spice_netlist: {count} cells in {args.output}")
     return 0
 
 

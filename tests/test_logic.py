@@ -68,6 +68,8 @@ PERIOD = 250e-9
 
 def cosim_deck(model):
     """A deck around antalon_logic_cosim with a PWL latch output, and the edge times it must show."""
+    from antalon.kit import header
+
     time = 2.06e-6
     start, selected, cancel, trip = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
     expected = []
@@ -92,10 +94,14 @@ def cosim_deck(model):
     def pwl(points):
         return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
-    cells = (ROOT / "spice" / "antalon_logic_cosim.spice").read_text().replace("$ROOT/build/antalon_logic_cosim.vvp", str(model))
+    drivers = ROOT / "build" / "antalon_logic_drivers.spice"
+    if not drivers.is_file():
+        pytest.fail(f"no {drivers}; build it with make drivers")
+    cells = (ROOT / "spice" / "antalon_logic_cosim.spice").read_text()
+    cells = cells.replace("$ROOT/build/antalon_logic_cosim.vvp", str(model)).replace("$ROOT", str(ROOT))
     counts = " + ".join(f"{1 << bit}*v(count{bit})" for bit in range(12))
     deck = f"""* cosim phase table
-.param vdd=1.8
+{header("tt")}
 {cells}
 .include {ROOT / "tb" / "pins.spice"}
 vvdd vdd 0 {{vdd}}
@@ -108,7 +114,7 @@ vtrip trip_source 0 pwl({pwl(trip)})
 rtrip trip_source trip 100
 .control
 set num_threads=1
-tran 1n {time:.6e}
+tran 1n {time:.6e} 0 10n
 let count = ({counts}) / 1.8
 set wr_singlescale
 set wr_vecnames

@@ -337,3 +337,19 @@ def test_only_the_used_cells_are_copied_with_junctions():
     assert not any("cell_a" in line for line in lines)
     with pytest.raises(spice_netlist.NetlistError, match="cell_c"):
         spice_netlist.cell_definitions(library, {"cell_c"})
+
+
+def test_driver_cells_alone(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt cell_a A X VGND VNB VPB VPWR\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+                       ".subckt cell_b A X VGND VNB VPB VPWR\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n")
+    output = tmp_path / "drivers.spice"
+    assert spice_netlist.main(["cells", str(library), str(output), "cell_b"]) == 0
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("* written by syn/spice_netlist.py")
+    assert ".subckt cell_b A X VGND VNB VPB VPWR" in lines
+    assert any(line.endswith("ad=0.1218 as=0.1218 pd=1.42 ps=1.42") for line in lines)
+    assert not any("cell_a" in line for line in lines)
+    assert spice_netlist.main(["cells", str(library), str(tmp_path / "none.spice"), "cell_c"]) == 1
+    assert spice_netlist.main(["cells", str(tmp_path / "missing.spice"), str(tmp_path / "none.spice"), "cell_b"]) == 1
+    assert not (tmp_path / "none.spice").exists()
