@@ -90,17 +90,25 @@ Phases
      - holds COUNT
 
 The charge starts on the falling clock edge in the middle of the second gap. The counter counts
-rising edges and reads 4095 after the first one, so it holds k - 2 after the k-th edge. TRIP is
-seen by the synchroniser's second flop two edges after its first flop, and the counter stops on the
-next edge without counting it. COUNT is therefore one less than the number of the first rising edge
-at which the first flop sees the latch set, which is the crossing time in periods rounded to the
-nearest integer (10.3 periods gives 10, 10.7 gives 11).
+rising edges and reads 4095 after the first one, so it holds k - 2 after the k-th rising edge.
+The first flop of the TRIP synchroniser samples the latch on the falling edges, which lie a whole
+number of periods after the charge start, and the second flop passes it on at the next rising
+edge. The counter stops on the rising edge after that without counting it. A trip between k - 1
+and k periods after the charge start is first seen on the k-th falling edge, so COUNT is k - 1,
+the number of whole periods before the trip (10.3 and 10.7 periods both give 10), and DONE rises
+COUNT + 2.5 periods after the charge start. The count therefore lies between one period before the
+latch's crossing and the crossing itself. The comparator decides 0.2 to 0.6 period after SENSE
+crosses at the sensors of conv_low and conv_high, so there the count also lies within a period of
+SENSE's own crossing. At slower ramps the delay grows past a period and the count lies later than
+SENSE's crossing by up to the delay. The first flop has half a period to settle before the second samples
+it.
 
 A trip seen before the counter passes 1 was already present when the latch was armed (first flop
-set at the second rising edge after the charge start, or earlier). That ends the conversion with
-COUNT = 4095 and OVF. This window also rejects a genuine trip under 1.5 periods, which no sensor
-with the 5 pF pin parasitic reaches on either range. A conversion that reaches 4095 with no trip
-also ends with OVF and COUNT = 4095.
+set on the second falling edge after the charge start, or earlier). That ends the conversion with
+COUNT = 4095 and OVF. This window also rejects a genuine trip under 2 periods, which no sensor with
+the 5 pF pin parasitic reaches on either range (the high-range empty pin trips after about 3
+periods). A conversion that reaches 4095 with no trip also ends with OVF and COUNT = 4095, and a
+trip past 4095 periods gives the same.
 
 Ports
 -----
@@ -360,17 +368,17 @@ the RTL.
      - ``signoff sim signoff/antalon.toml flow --corner tt``
    * - logic_bench: failures of the self-checking bench
      - 0
-     - 0 (30 sensors and 16 further cases), trip table from the model's nominal parameters
+     - 0 (30 sensors and 27 further conversions), trip table from the model's nominal parameters
      - ``signoff sim signoff/antalon.toml logic --corner tt``, RTL in Icarus
    * - logic_reset: unknown output samples
      - 0
-     - 0 of 2,564 samples
+     - 0 of 2,565 samples
      - the same run
 
 The directed Icarus bench (``tests/logic/antalon_logic_tb.sv``, run by ``tests/test_logic.py``)
-checks the reset, nine conversions (trips at 10.3, 10.7, 129.8, 135.2 and 1.6 periods, a trip at
-1.2 periods and one present at arming, no trip, and a START that toggles during a conversion) and
-an asynchronous reset in mid-conversion. It reports 0 failures on the RTL and on the synthesised
+checks the reset, eleven conversions (trips at 10.3, 10.7, 11.1, 129.8, 135.2 and 2.2 periods,
+trips at 1.2 and 1.8 periods and one present at arming, no trip, and a START that toggles during a
+conversion) and an asynchronous reset in mid-conversion. It reports 0 failures on the RTL and on the synthesised
 netlist with the kit's Verilog cell models (functional, 0.1 ns unit delay).
 
 Logic bench
@@ -400,17 +408,19 @@ model at its nominal parameters, with one line a sensor:
    * - count, ovf
      - ``count_of`` of the model, the expected COUNT and OVF
    * - neighbour
-     - the other count accepted where the trip lies within 0.05 period of a half period, because
-       the synchroniser's first flop decides there, and otherwise the count again
+     - the other count accepted where the trip lies within 0.05 period of a whole period, because
+       the synchroniser's first flop decides on the falling edge there, and otherwise the count
+       again
 
 The sensors are 0 (the empty pin), 10, 22, 47, 100, 150, 220 and 250 pF on the low range, with
 470 pF, 820 pF and 1 nF past its span, and 95 pF, 100 pF, 220 pF, 470 pF, 1 nF, 2.2 nF, 3.3 nF and
 3.995 nF on the high range, with 6.8 nF and 10 nF past its span. Nine more place the trip at
 the edges of the count: the high-range empty pin (3 periods, the earliest trip that a sensor with
-the 5 pF pin can give), trips 0.44 and 0.56 period past 100 and 1000 periods, and trips at
-4094.4 periods (COUNT 4094) and 4094.6 periods (OVF) on each range. Trips between arming and the
-third period can't come from a sensor, so the directed testbench covers them (1.2 and 1.6
-periods). Every sensor of the table is converted, followed by these cases:
+the 5 pF pin can give), trips 0.06 period either side of 100 and 1000 periods, and trips 0.06
+to 0.07 period either side of 4095 periods (COUNT 4094, then OVF) on each range. The model's
+nominal crossing times put several sensors on a whole period (10 pF at 72 periods), where the
+neighbour admits either count. Trips between arming and the third period can't come from a
+sensor, so the directed testbench covers them (1.2, 1.8 and 2.2 periods). Every sensor of the table is converted, followed by these cases:
 
 - a latch already set when it is armed, on each range (COUNT 4095, OVF, DONE 3.5 periods after
   the charge start);
@@ -467,15 +477,13 @@ figure when a tool is missing, a compile or run fails, a run passes 600 s of wal
 ``time-out``, the bench read another number of sensors than the table holds, or a figure is missing, garbled
 or printed twice. ``make logic-bench`` runs it outside signoff into ``build/logic_bench``.
 
-The figures in the results table were made while ``antalon.model`` was not yet in this branch,
-with a stand-in of its interface that gives the ideal crossing time (C + 5 pF) 0.3 V / I and the
-count rounded to the nearest period (low range 130 at 22 pF, high range 135 at 220 pF). No trip
-of that table lies near a half period, so no neighbour was used. No case of the bench failed, so
-it lists no miss.
+The model's nominal parameters give the ideal crossing time (C + 5 pF) 0.3 V / I, so the table
+reads 129 at 22 pF on the low range (129.6 periods) and 134 or 135 at 220 pF on the high range
+(135.0 periods). No case of the bench failed, so it lists no miss.
 
 The planted fault ``fault_logic`` (``tests/faults/large_feedback_switch_release.patch``) releases
 FBL on ``full`` instead of ``near_full``, so that the large sw_fb opens with the small one. On a
-patched copy of the project the same run gave 16 failures, one for each of the 16 high-range
+patched copy of the project the same command gave 22 failures, one for each of the 22 high-range
 conversions that reached DONE ("FBL opens one cycle before FB"), and 0 unknown outputs.
 
 The cosimulation test runs ``antalon_logic_cosim`` in ngspice with a PWL latch output and the

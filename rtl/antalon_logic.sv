@@ -29,23 +29,37 @@ module antalon_logic (
     else
       {reset_meta, reset_n} <= {1'b1, reset_meta};
 
-  // START, CANCEL AND TRIP SYNCHRONISERS
+  // START AND CANCEL SYNCHRONISERS
   // The START flops reset high, so that a START held high through a reset is not taken as a rising
   // edge: START must be seen low before it can begin a conversion.
   logic start_meta, start_sync, start_last;
   logic cancel_meta, cancel_sync;
-  logic trip_meta, trip_sync;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       {start_meta, start_sync, start_last} <= 3'b111;
       {cancel_meta, cancel_sync} <= 2'b00;
-      {trip_meta, trip_sync} <= 2'b00;
     end else begin
       {start_meta, start_sync, start_last} <= {start, start_meta, start_sync};
       {cancel_meta, cancel_sync} <= {cancel, cancel_meta};
-      {trip_meta, trip_sync} <= {trip, trip_meta};
     end
+
+  // TRIP SYNCHRONISER
+  // The first flop samples the latch on the falling edge, as the charge starts, so that COUNT is the
+  // number of whole periods from the charge start to the trip. It has half a period to settle.
+  logic trip_meta, trip_sync;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)
+      trip_meta <= 1'b0;
+    else
+      trip_meta <= trip;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      trip_sync <= 1'b0;
+    else
+      trip_sync <= trip_meta;
 
   // SEQUENCER AND COUNTER
   logic        load, enable, full, near_full;

@@ -71,6 +71,17 @@ def test_worst_count_error_either_order():
     assert float(second["count_error_periods"]) == pytest.approx(16.0, abs=0.02)
 
 
+def test_signed_count_errors_of_each_conversion():
+    # 8 counts against 8.6 periods to the latch and 8.2 to SENSE, then 17 against 16
+    charges = [(20, 2.15e-6, 2.05e-6, 8, 0.0), (80, 4.0e-6, 4.0e-6, 17, 0.0)]
+    lines = conversion.report(conversion.conversions(synthetic(charges)), conversion.parse_plan("L10,L22"))
+    found = dict(line.split(" = ") for line in lines)
+    assert float(found["count_error_1_periods"]) == pytest.approx(-0.6, abs=0.02)
+    assert float(found["count_error_sense_1_periods"]) == pytest.approx(-0.2, abs=0.02)
+    assert float(found["count_error_2_periods"]) == pytest.approx(1.0, abs=0.02)
+    assert float(found["count_error_periods"]) == pytest.approx(1.0, abs=0.02)
+
+
 def test_ratio_error_known_answer():
     assert conversion.ratio_error_pct(1.0, 2.0, 3.2, 10, 22) == pytest.approx(0.0)
     assert conversion.ratio_error_pct(1.0, 2.0, 3.42, 10, 22) == pytest.approx(10.0)

@@ -58,11 +58,11 @@ def test_synthesised_netlist_passes_the_bench(tmp_path):
 
 
 # COSIMULATION WRAPPER
-# Low range 10.3 and 10.7 periods, high range 30.4 periods, then CANCEL high: the low range at 20.3
-# periods with the long precharge, and a latch set as it is armed with the low range's own
+# Low range 10.3, 10.7 and 11.1 periods, high range 30.4 periods, then CANCEL high: the low range at
+# 20.3 periods with the long precharge, and a latch set as it is armed with the low range's own
 # (range, CANCEL, trip in periods, COUNT, OVF)
-COSIM_PLAN = [(False, 0, 10.3, 10, 0), (False, 0, 10.7, 11, 0), (True, 0, 30.4, 30, 0), (False, 1, 20.3, 20, 0),
-              (False, 1, None, 4095, 1)]
+COSIM_PLAN = [(False, 0, 10.3, 10, 0), (False, 0, 10.7, 10, 0), (False, 0, 11.1, 11, 0), (True, 0, 30.4, 30, 0),
+              (False, 1, 20.3, 20, 0), (False, 1, None, 4095, 1)]
 PERIOD = 250e-9
 
 
@@ -85,7 +85,7 @@ def cosim_deck(model):
         if delay is None:
             trip_at, done = charge + PERIOD + 5e-9, charge + 3.5 * PERIOD
         else:
-            trip_at, done = charge + delay * PERIOD, charge + (round(delay) + 2.5) * PERIOD
+            trip_at, done = charge + delay * PERIOD, charge + (count + 2.5) * PERIOD
         trip += [(trip_at, 0), (trip_at + 1e-9, 1.8), (done + 20e-9, 1.8), (done + 22e-9, 0)]
         expected.append(dict(high=high, cancel=mode, pre=(pre_rise, precharge), fb=(fb_rise, autozero), charge=charge,
                              done=done, count=count, overflow=overflow))

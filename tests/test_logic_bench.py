@@ -9,7 +9,7 @@ PERIOD = 250e-9
 
 
 # STAND-IN RULE
-# C = I t / 0.3 V with the 5 pF pin, and the count rounded to the nearest period
+# C = I t / 0.3 V with the 5 pF pin, and the count the whole periods before the trip
 def parameters(scale=1.0):
     return {"low": 0.25e-6 * scale, "high": 2e-6 * scale}
 
@@ -19,23 +19,24 @@ def crossing_time(values, capacitance, high_range):
 
 
 def count_of(time):
-    count = math.floor(time / PERIOD + 0.5)
-    return min(count, 4095), count > 4095
+    count = math.floor(time / PERIOD)
+    return min(count, 4095), count > 4094
 
 
 def known_answer_holds(table):
-    return [trip_table.line(row) for row in table] == ["low 22 32400.000 130 0 130", "high 220 33750.000 135 0 135"]
+    return [trip_table.line(row) for row in table] == ["low 22 32400.000 129 0 129", "high 221 33900.000 135 0 135"]
 
 
 # TABLE GENERATOR
+# 221 pF on the high range trips at 135.6 periods, clear of a falling edge
 @pytest.mark.parametrize("scale, holds", [(1.0, True), (2.0, False), (0.5, False)])
 def test_known_answer_catches_a_factor_of_two_in_the_current(scale, holds):
-    table = trip_table.rows([(False, 22e-12), (True, 220e-12)], parameters(scale), crossing_time, count_of)
+    table = trip_table.rows([(False, 22e-12), (True, 221e-12)], parameters(scale), crossing_time, count_of)
     assert known_answer_holds(table) == holds
 
 
 def test_ranges_are_not_swapped():
-    table = trip_table.rows([(True, 22e-12), (False, 220e-12)], parameters(), crossing_time, count_of)
+    table = trip_table.rows([(True, 22e-12), (False, 221e-12)], parameters(), crossing_time, count_of)
     assert not known_answer_holds(table)
 
 
@@ -44,14 +45,14 @@ def test_overflow_line():
     assert trip_table.line(row) == "low 1000 1206000.000 4095 1 4095"
 
 
-@pytest.mark.parametrize("periods, count, other", [(130.3, 130, 130), (130.49, 130, 131), (130.51, 131, 130),
-                                                   (130.56, 131, 131), (129.44, 129, 129)])
-def test_neighbour_near_a_half_period(periods, count, other):
+@pytest.mark.parametrize("periods, count, other", [(130.5, 130, 130), (129.99, 129, 130), (130.01, 130, 129),
+                                                   (130.06, 130, 130), (129.94, 129, 129)])
+def test_neighbour_near_a_falling_edge(periods, count, other):
     assert trip_table.neighbour(periods * PERIOD, count, False) == other
 
 
 def test_no_neighbour_on_overflow():
-    assert trip_table.neighbour(4095.5 * PERIOD, 4095, True) == 4095
+    assert trip_table.neighbour(4095.0 * PERIOD, 4095, True) == 4095
 
 
 @pytest.mark.parametrize("time", [0.0, -1e-6, float("nan"), float("inf")])
@@ -108,15 +109,15 @@ def test_no_run_folder_fails(monkeypatch, capsys):
 # SELF-CHECK
 # The bench must count a miss when the table's count is off by a factor of 2 on one sensor.
 TABLE = """# range capacitance_pf trip_ns count ovf neighbour
-low 10 18000.000 72 0 72
+low 10 18100.000 72 0 72
 low 22 32400.000 {count} 0 {count}
-low 220 270000.000 1080 0 1080
-high 100 15750.000 63 0 63
-high 220 33750.000 135 0 135
+low 220 270100.000 1080 0 1080
+high 100 15850.000 63 0 63
+high 220 33850.000 135 0 135
 """
 
 
-@pytest.mark.parametrize("count, missed", [(130, False), (65, True)])
+@pytest.mark.parametrize("count, missed", [(129, False), (65, True)])
 def test_bench_counts_a_wrong_table_entry(tmp_path, count, missed):
     table = tmp_path / "table.txt"
     table.write_text(TABLE.format(count=count))
@@ -125,4 +126,4 @@ def test_bench_counts_a_wrong_table_entry(tmp_path, count, missed):
     text = logic_bench.simulate(root, tmp_path, "antalon_logic_bench", sources, [f"+table={table}"])
     failures = logic_bench.figure(text, "failures", "bench")
     assert (failures > 0) == missed, text
-    assert ("low 22 pF: COUNT 130 OVF 0, expected 65 and 0" in text) == missed
+    assert ("low 22 pF: COUNT 129 OVF 0, expected 65 and 0" in text) == missed

@@ -105,12 +105,13 @@ def test_settling_leaves_a_short_step_when_the_phases_are_too_short():
 
 # COUNT
 
-@pytest.mark.parametrize("periods, count", [(10.3, 10), (10.7, 11), (129.8, 130), (135.2, 135), (1.6, 2), (4094.4, 4094)])
-def test_count_is_the_nearest_period(periods, count):
+@pytest.mark.parametrize("periods, count", [(10.3, 10), (10.7, 10), (11.02, 11), (129.8, 129), (135.2, 135), (2.1, 2),
+                                            (4094.4, 4094), (4094.96, 4094)])
+def test_count_is_the_whole_periods_before_the_trip(periods, count):
     assert count_of(periods * PERIOD) == (count, False)
 
 
-@pytest.mark.parametrize("periods", [0.3, 1.2, 1.45, 4094.6, 5000.0, math.inf, math.nan])
+@pytest.mark.parametrize("periods", [0.3, 1.2, 1.6, 1.95, 4095.04, 5000.0, math.inf, math.nan])
 def test_early_late_and_missing_trips_overflow(periods):
     assert count_of(periods * PERIOD) == (4095, True)
 

@@ -42,3 +42,13 @@ def test_change_of_mode_takes_the_high_range_precharge_in_the_rtl():
     # the cancel-mode benches and the model expect 192 cycles of precharge on either range after a change of mode
     text = (ROOT / "rtl" / "antalon_seq.sv").read_text()
     assert re.search(r"preset\s*=\s*\(range\s*\|\s*mode_change\)\s*\?\s*PRECHARGE_HIGH\s*:\s*PRECHARGE_LOW", text)
+
+
+def test_count_is_quantised_on_the_falling_edges_in_the_rtl_and_the_model():
+    # the charge starts on a falling edge and TRIP's first flop samples on the falling edges, so a
+    # trip k + x periods after the charge start counts k
+    text = (ROOT / "rtl" / "antalon_logic.sv").read_text()
+    assert re.search(r"always_ff @\(negedge clk[^;]*?\n\s*if \(!reset_n\)\n\s*trip_meta <= 1'b0;", text)
+    for periods, count in ((130.02, 130), (130.98, 130), (131.4, 131)):
+        assert model.count_of(periods * model.PERIOD) == (count, False)
+    assert power.CHARGE_TAIL == 2.5 and power.AFTER_TRIP["charge"][0] == 1

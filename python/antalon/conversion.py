@@ -148,7 +148,9 @@ def report(found, plan):
             raise MeasureError(f"conversion {k} ({range_name}, {capacitance:g} pF) overflowed")
         lines += [f"crossing_{k}_us = {one.crossing * 1e6:.5f}", f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}",
                   f"stored_offset_{k}_mv = {one.offset * 1e3:.4f}",
-                  f"comparator_delay_{k}_ns = {(one.crossing - one.sense_crossing) * 1e9:.1f}"]
+                  f"comparator_delay_{k}_ns = {(one.crossing - one.sense_crossing) * 1e9:.1f}",
+                  f"count_error_{k}_periods = {one.count_error:.4f}",
+                  f"count_error_sense_{k}_periods = {one.sense_error:.4f}"]
     for range_name in "LH":
         picked = [(c, one) for (r, c), one in zip(plan, found) if r == range_name]
         if not picked:

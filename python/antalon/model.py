@@ -187,10 +187,10 @@ def crossing_time(parameters, capacitance, high_range):
 
 
 def count_of(crossing):
-    """COUNT and OVF for a crossing time: the nearest whole period, valid from 2 to 4094."""
+    """COUNT and OVF for a crossing time: the whole periods before it, valid from 2 to 4094."""
     if not math.isfinite(crossing):
         return FULL_COUNT, True
-    count = math.floor(crossing / PERIOD + 0.5)
+    count = math.floor(crossing / PERIOD)
     if count < 2 or count >= FULL_COUNT:
         return FULL_COUNT, True
     return count, False

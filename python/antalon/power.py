@@ -14,7 +14,9 @@ WINDOW_CYCLES = 16
 PHASES = ("precharge", "autozero", "charge", "done")
 FLAGS = {"precharge": 1, "autozero": 2 + 4, "charge": 8 + 16, "done": 32}   # pre fb fbl chg arm done ovf shield_on
 SHIELD_FLAG = 128
-AFTER_TRIP = {"precharge": (3, 1), "autozero": (3, 2 + 4), "charge": (2, 32), "done": (0, 32)}
+# Steps of COUNT and the flags after the latch sets at 4.56 us, read at 5.4 us. The charge stops one
+# step later, once the falling-edge flop and then the rising-edge flop of TRIP have seen it.
+AFTER_TRIP = {"precharge": (3, 1), "autozero": (3, 2 + 4), "charge": (1, 32), "done": (0, 32)}
 LOGIC_FIGURES = ("logic_current_ua", "count_start", "count_end", "flags_end", "count_after_trip", "flags_after_trip")
 
 # REGISTER STATE OF EACH WINDOW

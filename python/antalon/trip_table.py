@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 PERIOD = 250e-9
-HALF_PERIOD_MARGIN = 0.05   # periods, inside which the synchroniser's flop decides
+EDGE_MARGIN = 0.05   # periods either side of a whole period, inside which the synchroniser's flop decides
 
 # SENSORS
 # (high range, sensor capacitance in F), the 5 pF pin not included. The low range is accurate
@@ -35,35 +35,39 @@ SENSORS = [
     # the high-range empty pin, 3 periods, the earliest trip that a sensor with the 5 pF pin gives
     (True, 0.0),
 
-    # trips 0.44 and 0.56 period past a whole period, either side of the half period
-    (False, 15.925e-12),
-    (False, 15.95e-12),
-    (True, 1662.4e-12),
-    (True, 1662.6e-12),
+    # trips 0.06 period either side of 100 and 1000 periods, just outside the synchroniser's margin
+    (False, 15.82e-12),
+    (False, 15.846e-12),
+    (True, 1661.57e-12),
+    (True, 1661.77e-12),
 
-    # trips at 4094.4 and 4094.6 periods, the last count and the first overflow
-    (False, 848.0e-12),
-    (False, 848.0417e-12),
-    (True, 6819.0e-12),
-    (True, 6819.333e-12),
+    # trips 0.06 and 0.07 period either side of 4095 periods, the last count and the first overflow
+    (False, 848.11e-12),
+    (False, 848.14e-12),
+    (True, 6819.9e-12),
+    (True, 6820.1e-12),
 ]
 
 HEADER = ("# written by antalon.trip_table from antalon.model at its nominal parameters\n"
           "# trip_ns is counted from the charge start, and neighbour is the other count accepted\n"
-          "# where the trip lies within 0.05 period of a half period (else it repeats count)\n"
+          "# where the trip lies within 0.05 period of a whole period (else it repeats count)\n"
           "# range capacitance_pf trip_ns count ovf neighbour\n")
 
 
 def neighbour(time, count, overflow):
-    """The other count that the synchroniser may return when the trip lies close to a half period."""
+    """The other count that the synchroniser may return when the trip lies close to a falling edge.
+
+    The first flop samples the latch on the falling edges, which lie at whole periods from the
+    charge start, so a trip close to period n gives n - 1 or n.
+    """
     position = time / PERIOD
-    below = math.floor(position)
-    if overflow or abs(position - below - 0.5) >= HALF_PERIOD_MARGIN:
+    edge = round(position)
+    if overflow or abs(position - edge) >= EDGE_MARGIN:
         return count
-    if count == below:
-        return below + 1
-    if count == below + 1:
-        return below
+    if count == edge - 1:
+        return edge
+    if count == edge:
+        return edge - 1
     return count
 
 

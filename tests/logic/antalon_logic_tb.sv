@@ -122,14 +122,17 @@ module antalon_logic_tb;
     expect_true({pre, fb, fbl, chg, arm, shield_on, done, ovf} == 0, "switches open and flags clear after reset");
 
     // NORMAL CONVERSIONS
+    // COUNT is the number of whole periods from the charge start to the trip
     convert(1'b0, 10.3, 10, 1'b0, "low 10.3");
-    convert(1'b0, 10.7, 11, 1'b0, "low 10.7");
-    convert(1'b0, 129.8, 130, 1'b0, "low 22 pF");
+    convert(1'b0, 10.7, 10, 1'b0, "low 10.7");
+    convert(1'b0, 11.1, 11, 1'b0, "low 11.1");
+    convert(1'b0, 129.8, 129, 1'b0, "low 22 pF");
     convert(1'b1, 135.2, 135, 1'b0, "high 220 pF");
-    convert(1'b0, 1.6, 2, 1'b0, "low shortest");
+    convert(1'b0, 2.2, 2, 1'b0, "low shortest");
 
     // ARMING WINDOW AND OVERFLOW
     convert(1'b0, 1.2, 4095, 1'b1, "trip before first edge after arm");
+    convert(1'b0, 1.8, 4095, 1'b1, "trip before the second falling edge");
     convert(1'b1, -1.0, 4095, 1'b1, "trip at arming");
     convert(1'b0, 0.0, 4095, 1'b1, "no trip");
 
@@ -143,7 +146,7 @@ module antalon_logic_tb;
         #(5 * PERIOD) start = 1'b1;
       end
     join
-    expect_true(pre_pulses == 9, "a START while running began a new precharge");
+    expect_true(pre_pulses == 11, "a START while running began a new precharge");
 
     // ASYNCHRONOUS RESET
     @(posedge clk) #37 start = 1'b1;
