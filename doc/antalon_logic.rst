@@ -13,9 +13,10 @@ START passes two flops and an edge detector. The three flops reset high, so a ST
 through a reset is not a rising edge: START must be seen low after the release before a rising
 edge counts. The first sample is taken on the third rising clock edge after RST_N rises, so a
 START that rises earlier than that is ignored until it falls and rises again. A rising edge begins
-a conversion only when none is running, and RANGE is sampled on that clock edge and held in ``range_held``. That edge falls two
-to three periods after START rises, so RANGE must be valid when START rises and held for four
-clock periods. CANCEL and TRIP pass two-flop synchronisers.
+a conversion only when none is running, and RANGE is sampled on that clock edge and held in
+``range_held``. That edge falls two to three periods after START rises, so RANGE must be valid when
+START rises and held for four clock periods. CANCEL passes a two-flop synchroniser, and TRIP one
+whose first flop samples on the falling edge (below).
 
 SHIELD_ON enables the shield buffer and closes the floor capacitor's switch. It follows the
 synchronised CANCEL while no conversion runs, so the buffer stays on between conversions while
@@ -220,14 +221,14 @@ emptied first, since the flow's make targets would otherwise skip stages whose r
 The script sets TMPDIR to ``/tmp`` for ABC and runs two threads. It needs nothing from HOME.
 
 The flow reads the three SystemVerilog files with its slang front end (``SYNTH_HDL_FRONTEND =
-slang``), which calls the read_slang built into this Yosys. Its own synthesis gives 132 cells
-(1,460 um2) at the tt liberty, where ``syn/antalon_logic.tcl`` gives 127 with its own mapping.
+slang``), which calls the read_slang built into this Yosys. Its own synthesis gives 143 cells
+(1,627 um2) at the tt liberty, where ``syn/antalon_logic.tcl`` gives 139 with its own mapping.
 
 We use a fixed floorplan:
 
 - Die 60 um by 60 um, core 50 um by 50 um (2,432 um2 once snapped to the rows).
-- After routing the core holds 195 cells, of which 30 are tap cells, 8 clock tree cells, one tie
-  cell and 29 repair buffers (26 at the ports, one for hold), at 70% utilisation.
+- After routing the core holds 207 cells, of which 30 are tap cells, 8 clock tree cells, one tie
+  cell and 31 repair buffers (28 at the ports, one for hold), at 77% utilisation.
 - The tie cell (``conb_1``) is placed with one site of padding on each side before every
   legalisation (``flow/tie_padding.tcl``), because it breaks the kit's npc.2 rule beside some
   cells. The GDS was not run through a DRC deck here.
@@ -280,8 +281,8 @@ clock tree (0.6 ns latency at the slow corner), because against a 50 ns budget t
 not matter.
 
 In an OpenSTA session of our own on the routed design (made before the PRE, FB and FBL output
-delay was added), ``check_setup`` listed only the D pins of
-the START and TRIP synchronisers' first flops as unconstrained endpoints, as intended. Removing
+delay was added, and before CANCEL), ``check_setup`` listed only the D pins of the START and TRIP
+synchronisers' first flops as unconstrained endpoints, as intended. Removing
 the derate in the same session moved the worst setup slack at the slow corner from 72.33 ns to
 72.44 ns, so the flow's figures include it.
 
@@ -303,8 +304,9 @@ To see the readers on a report with violations, we ran ``flow/run.sh`` once with
 pass. The readers then gave 18 route violations, as many as the router's metric, with setup and
 hold slack of 72.31 ns and 0.16 ns.
 
-The figures below come from ``signoff sim signoff/antalon.toml flow --corner tt``, on the flow's
-routed layout with its own extraction (not the drawn core).
+The figures below come from ``signoff sim signoff/antalon.toml flow`` on the RTL with CANCEL, the
+START fix and the falling-edge TRIP flop, on the flow's routed layout with its own extraction (not
+the drawn core). A ``make flow`` of the same RTL gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -314,26 +316,25 @@ routed layout with its own extraction (not the drawn core).
      - Fast
      - Worst path
    * - Setup slack
-     - 72.32 ns
-     - 73.91 ns
+     - 72.30 ns
+     - 73.90 ns
      - ``drive`` (falling edge) to CHGH
    * - Hold slack
      - 0.63 ns
      - 0.16 ns
-     - ``reset_meta`` to ``reset_n``
+     - to ``start_sync`` (slow), ``reset_meta`` to ``reset_n`` (fast)
    * - Recovery slack
-     - 124.50 ns
-     - 124.66 ns
+     - 123.86 ns
+     - 124.43 ns
      - ``reset_n`` to ``armed`` (falling edge)
    * - Removal slack
-     - 0.44 ns
-     - 0.17 ns
-     - ``reset_n`` to ``fb``
+     - 0.34 ns
+     - 0.12 ns
+     - ``reset_n`` to ``shield_on`` (slow), to ``ovf`` (fast)
 
-Detailed routing ended with 0 violations, and the flow found no antenna, slew, capacitance or
-fanout violation. On two threads the flow took 97 s and 111 s in two runs under ``signoff sim``
-(64 s in the steps of the first, the longest being detailed routing at 22 s), and 84 s and 105 s
-in one run each of ``make flow`` and ``flow/run.sh``.
+The bench's hold figure is the worst of hold and removal, 0.12 ns. Detailed routing ended with 0
+violations, the global router found no antenna violation, and the final report shows no slew,
+capacitance or fanout violation. The flow took 90 s on two threads under ``signoff sim`` and 89 s in ``make flow``.
 
 Results
 -------
@@ -352,7 +353,7 @@ the RTL.
      - Run
    * - Cells
      - at most 150
-     - 127 (31 flops), 1,390 um2
+     - 139 (35 flops, three of them set flops), 1,511 um2
      - ``make -f mk/logic.mk synth``, tt liberty
    * - Phase table and count
      - as in the table above
@@ -360,11 +361,11 @@ the RTL.
      - directed bench, RTL and synthesised netlist, and the cosimulation test
    * - Logic supply current
      - 3 uA
-     - 2.32 uA over a 220 pF high-range conversion (4.17 uW at 1.8 V)
+     - 2.73 uA over a 220 pF high-range conversion (4.92 uW at 1.8 V)
      - power bench at tt (``signoff sim signoff/antalon.toml power --corner tt``), scaled from the windows below
    * - Slack at 4 MHz, slow and fast corners
      - positive
-     - 72.32 ns setup, 0.16 ns hold, 0 route violations (flow's routed layout, extracted)
+     - 72.30 ns setup, 0.12 ns hold, 0 route violations (flow's routed layout, extracted)
      - ``signoff sim signoff/antalon.toml flow --corner tt``
    * - logic_bench: failures of the self-checking bench
      - 0
@@ -380,6 +381,73 @@ checks the reset, eleven conversions (trips at 10.3, 10.7, 11.1, 129.8, 135.2 an
 trips at 1.2 and 1.8 periods and one present at arming, no trip, and a START that toggles during a
 conversion) and an asynchronous reset in mid-conversion. It reports 0 failures on the RTL and on the synthesised
 netlist with the kit's Verilog cell models (functional, 0.1 ns unit delay).
+
+Count against the latch and against SENSE
+-----------------------------------------
+
+Each conversion's COUNT less its crossing time in periods, against the latch (the rows function,
+function_tt and count_error_high) and against SENSE's own crossing (count_error_sense and
+count_error_sense_high), signed, from ``signoff sim signoff/antalon.toml conv_low`` and ``conv_high``
+at each corner with the count quantised on the falling edges (drawn cells extracted,
+antalon_comp_out as its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conversion
+     - tt (latch / SENSE)
+     - ss_cold
+     - ff_hot
+   * - conv_low
+     - empty pin, low
+     - -0.131 / +0.187
+     - -0.193 / +0.127
+     - -0.092 / +0.240
+   * - conv_low
+     - 10 pF, low
+     - -0.087 / +0.379
+     - -0.243 / +0.233
+     - -0.978 / -0.489
+   * - conv_low
+     - 22 pF, low
+     - -0.580 / +0.013
+     - -0.857 / -0.241
+     - -0.382 / +0.236
+   * - conv_high
+     - empty pin, low
+     - -0.158 / +0.189
+     - -0.193 / +0.127
+     - -0.092 / +0.240
+   * - conv_high
+     - 22 pF, low
+     - -0.587 / +0.013
+     - -0.857 / -0.241
+     - -0.342 / +0.240
+   * - conv_high
+     - empty pin, high
+     - -0.432 / -0.228
+     - -0.427 / -0.215
+     - -0.402 / -0.243
+   * - conv_high
+     - 100 pF, high
+     - -0.269 / +0.193
+     - -0.376 / +0.096
+     - -0.182 / +0.291
+   * - conv_high
+     - 220 pF, high
+     - -0.104 / +0.492
+     - -0.374 / +0.256
+     - -0.916 / -0.291
+
+Before the change, with the count rounded to the nearest period, conv_low at tt read 0.420 periods
+at worst against the latch and 1.013 periods against SENSE (22 pF). Now every error against SENSE
+lies within 0.49 period at the three corners, and every error against the latch lies between -1 and
+0 period by construction. That puts the latch rows close to their limit wherever a crossing falls
+just before a falling edge: 0.978 periods at 10 pF on the low range at ff_hot and 0.916 periods at
+220 pF on the high range at ff_hot. A trip that reaches the flop just after the edge counts one more
+and reads close to zero instead, so the error against the latch passes one period only by the
+clock's delay to the flop less the latch output's, a fraction of a nanosecond in the cosimulation.
 
 Logic bench
 -----------
@@ -486,36 +554,50 @@ FBL on ``full`` instead of ``near_full``, so that the large sw_fb opens with the
 patched copy of the project the same command gave 22 failures, one for each of the 22 high-range
 conversions that reached DONE ("FBL opens one cycle before FB"), and 0 unknown outputs.
 
-The cosimulation test runs ``antalon_logic_cosim`` in ngspice with a PWL latch output and the
-bench's CLK, RST_N and START sources. It found precharge, gaps and auto-zero within 5 ns of their
-cycle counts, FBL opening one period before FB, CHG rising 2.3 ns to 3.2 ns after the falling
-clock edge (1 ns print step), ARM one period later, COUNT 10, 11 and 30 for trips at 10.3, 10.7
-and 30.4 periods, and COUNT 4095 with OVF for a latch set as it is armed. A longer scratch run of
-the same deck also showed 4095 with OVF after 4097.5 periods with no trip.
+The cosimulation test runs ``antalon_logic_cosim`` in ngspice with the kit's tt models (for the
+control drivers), a PWL latch output and the bench's CLK, RST_N, START, RANGE and CANCEL sources.
+It found precharge, gaps and auto-zero within 5 ns of their cycle counts, FBL opening one period
+before FB, CHG rising 2.5 ns to 3.2 ns after the falling clock edge (10 ns largest step, 1 ns print
+step), ARM one period later, and COUNT 10, 10, 11 and 30 for trips at 10.3, 10.7 and 11.1 periods
+on the low range and 30.4 periods on the high range. CANCEL then rose between conversions:
+SHIELD_ON rose once, before the next precharge, which lasted 192 cycles on the low range (COUNT 20
+for a trip at 20.3 periods), and the conversion after it, with CANCEL held, took 16 cycles and gave
+COUNT 4095 with OVF for a latch set as it is armed. A longer scratch run of the deck before these
+changes also showed 4095 with OVF after 4097.5 periods with no trip.
 
 The power bench holds one copy of the synthesised logic in each phase by ``.ic`` on the storage
 nodes of every flop, runs 22 periods, and averages the supply current over 16 of them. The deck
-reads COUNT and the flags back at both ends of the window and after a trip, and the command fails
-on any copy that lost its state.
+reads COUNT and the flags (SHIELD_ON among them) back at both ends of the window and after a trip,
+and the command fails on any copy that lost its state. With SIGNOFF_CANCEL = 1 (``--at cancel=1``)
+the windows hold the CANCEL synchroniser and SHIELD_ON high, and the command sets ``.param cancel``
+of both decks, which drives CANCEL high in the analog deck as well.
 
 .. list-table::
    :header-rows: 1
 
    * - Window
-     - Current at tt
+     - Normal mode, current at tt
+     - Cancel mode, current at tt
    * - Precharge
-     - 2.33 uA
+     - 2.73 uA
+     - 2.78 uA
    * - Auto-zero
-     - 2.32 uA
+     - 2.73 uA
+     - 2.74 uA
    * - Charge
-     - 2.31 uA
+     - 2.75 uA
+     - 2.77 uA
    * - Done and idle
-     - 1.77 uA
+     - 2.20 uA
+     - 2.18 uA
 
-Without the wire estimates the same windows drew 1.93, 1.92, 1.94 and 1.54 uA. These window
-currents were measured before the generator gave the cells junction areas. The four windows now
-run as ngspice processes of their own beside the analog deck, so the bench takes as long as its
-slowest run.
+The normal-mode column comes from a power run at tt on the final logic of this change (47.64 uW in
+all, 42.72 uW analog and 4.92 uW logic, drawn cells extracted). The cancel-mode column comes from a
+run with ``--at cancel=1`` on the logic before the START fix and the falling-edge TRIP flop, so
+its windows lack the three set flops, and its analog deck had no shield buffer yet. Both runs went
+through a scratch configuration that ran the power command with at most two ngspice processes at
+once instead of five. The logic power was 4.6 uW in the clean-clone CI run before CANCEL, 4.98 uW in
+a normal-mode run with CANCEL alone, and 4.92 uW with all three changes.
 
 Caveats
 -------
