@@ -10,6 +10,10 @@ vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0)
 vrange range_source 0 {vdd}
 vcancel cancel_source 0 {cancel*vdd}
 
+* GUARD LOAD
+* SHIELD drives 33 pF of guard in cancel mode and is held at VSS with 10 pF on it otherwise
+cguard shield 0 {10p + 23p*cancel}
+
 * SENSOR
 cpin sense 0 5p
 csensor sense 0 220p
