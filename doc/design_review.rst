@@ -9,8 +9,11 @@ cases of a second reading of the plan, and 19 and 20 are cases that the first-cu
 sound or stated wrongly and that now have their own run. Findings 21 to 27 come from a reviewer who
 had no part in the model, the logic's bench and reset test, the flow and the datasheet, and who read
 them with the specification and the plan, worked cases by hand and reran the model bench at tt and
-ff_hot. Every finding was fixed, and no limit was
-eased. The last column names the test or run that covers the finding today.
+ff_hot. Findings 28 to 32 come from a review of the plan of the parasitic-cancel mode before it was
+designed, by a reviewer who had no part in it and worked the cases by hand. Findings 33 to 38 come
+from a reviewer who had no part in the built design, read all of it and ran no simulation. Every
+finding was fixed or is stated below with its figure, and no limit was eased. The last column
+names the test or run that covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +41,8 @@ eased. The last column names the test or run that covers the finding today.
      - high
      - The crossing time is the latch output's, the OTA output is clamped near the inverter
        threshold during the charge, the delay is held under 200 ns at 8.9 mV/us, and the charge
-       starts on a falling edge so the quantisation is centred.
+       starts on a falling edge. Since finding 33 the trip is sampled on the falling edges too, so
+       the count centres on SENSE's own crossing.
      - conv_low and conv_high print ``count_error_periods`` (the row) and
        ``count_error_sense_periods`` (against SENSE itself).
    * - 3
@@ -246,6 +250,88 @@ eased. The last column names the test or run that covers the finding today.
      - low
      - The note gives the clean-clone CI run's 47.3 uW.
      - ``supply_power`` in ``.ci/run``.
+   * - 28
+     - In cancel mode the buffer lags SENSE by C_L / gm, so the guard takes a charge that grows as the
+       sensor shrinks and is not removed by the empty pin. With 100 pF of guard load and 150 uS the
+       22 pF over 10 pF ratio was off by 8% to 11%, and an empty pin with its 5 pF on the guard could
+       not be followed at all.
+     - high
+     - A 4.75 pF MIM floor capacitor is switched onto SENSE in cancel mode, so the empty pin ramps as
+       in the normal mode. The guard load is capped at 33 pF and the buffer's gm held at 100 uS or
+       more at every corner. The datasheet gives the two-point trim for large guards.
+     - Rows ``cancel_residual_low`` (10 pF and 22 pF, Cg = 5 pF and 50 pF) and
+       ``cancel_ratio_error`` on the bench ``cancel_low``, and ``cancel_residual_high`` on
+       ``cancel_high``, at every corner.
+   * - 29
+     - 150 uS from 8 uA is out of reach at ff_hot, and buying it would spend the power margin.
+     - high
+     - Buffer budget of 10 uA for gm of at least 100 uS into at most 33 pF. The buffer's pair runs
+       at gm/ID about 23 at ff_hot (``doc/antalon_shield.rst``).
+     - ``cancel_power`` (power bench in cancel mode, tt), the ``shield`` bench's printed gm and
+       supply current, ``shield_pm``, and the model bench's buffer gm in cancel mode.
+   * - 30
+     - After CANCEL rises, SHIELD slews 0.9 V into its load during a precharge that is too short, and
+       what is left when sw_fb opens moves SENSE by up to 53 times itself at the empty pin.
+     - high
+     - SHIELD_ON follows the synchronised CANCEL between conversions, is held through each, and any
+       change of mode since the last conversion gives that conversion the 192-cycle precharge.
+     - ``cancel_mode_change`` on ``cancel_low`` at every corner (empty pin and 22 pF after CANCEL
+       rises, and after it falls and rises again, against the same conversion held); the logic
+       bench's cancel cases.
+   * - 31
+     - The follower's load in cancel mode falls to the macro's own 0.5 pF plus a small guard in
+       series with its load, and its phase margin to 28 to 54 degrees.
+     - high
+     - The floor capacitor keeps the follower's load near 5 pF in every mode.
+     - ``cancel_follower_pm`` on the stability bench in cancel mode, empty pin, Cg = 0, 2, 5 and
+       50 pF, C_L = 10 pF and 33 pF, at every corner.
+   * - 32
+     - The cancel rows would push CI past 40 minutes.
+     - medium
+     - antalon_afe carries antalon_shield, so the normal rows run once and judge the normal mode
+       with the buffer present; ``cancel_low`` serves three rows; the cancel ripple runs four phases
+       in CI and eight in ``make cancel-sweep``; ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run``, and ``doc/runs/ci_time.txt``.
+   * - 33
+     - The count lay 1.01 periods from SENSE's own crossing at 22 pF and tt, because the comparator
+       decides about half a period after SENSE crosses while the count was centred on the latch.
+     - medium
+     - The TRIP synchroniser's first flop samples on the falling edges, so the count is the whole
+       periods from the charge start to the latch and centres on SENSE's crossing for delays near
+       half a period. Against the latch the count now lies between -1 and 0 periods.
+     - Project rows ``count_error_sense`` (conv_low) and ``count_error_sense_high`` (conv_high) at
+       every corner; the latch rows ``function``, ``function_tt`` and ``count_error_high``.
+   * - 34
+     - The offset bench read SENSE with REF, CMP and CHG held low, so it left out the kick at the
+       charge start (15.6 fC at tt, about 2.9 mV on the empty pin).
+     - medium
+     - The row is kept as it is, and the bench prints SENSE at the ramp's start beside it as a
+       separate fixed term, which the datasheet states.
+     - offset bench (``residual_offset`` and the printed kick term).
+   * - 35
+     - The high-range empty pin converts in 0.86 us and sees only part of the kick's tail, which the
+       reviewer estimated at 0.3% on 100 pF after the empty pin is subtracted.
+     - medium
+     - Measured as a recorded run; see ``doc/runs/`` for the figure and whether a change was needed.
+     - The kick record under ``doc/runs/``.
+   * - 36
+     - A START held high through reset started a conversion, because the edge detector's last value
+       reset to 0.
+     - low
+     - The START synchroniser and edge detector reset high, so START must be seen low first.
+     - ``logic_bench`` (START held high through reset).
+   * - 37
+     - The logic drove the analog controls from ideal bridges at a parameter level, so the ripple did
+       not reach the switches' gates and no real driver stood between logic and analog.
+     - medium
+     - The kit's sky130_fd_sc_hd__buf_2 as transistors on the macro's VDD drive every analog control.
+     - ``ripple_shift``, ``cancel_ripple_shift`` and every conversion row.
+   * - 38
+     - The power-up wait rested on one tt run, and the datasheet said that sw_fb opens one cycle
+       before the charge, where the RTL opens it half a cycle before.
+     - low
+     - Power-up recorded at tt, ss_cold and ff_hot, the worst stated; the text corrected.
+     - ``make powerup`` (``doc/runs/powerup.md``).
 
 The crossings that the specification's ranges allow (ff and ss at 1.71 V and 85 C, ff at 1.71 V and
 -40 C, ss at 1.89 V and 85 C, and passives against transistors) are run by ``make crossings`` on the
