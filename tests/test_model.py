@@ -283,14 +283,14 @@ def test_a_guard_without_gm_or_load_fails():
 
 
 def test_guard_parameters_from_the_shield_deck():
-    text = "shield_gm_us = 120\nshield_gain = 0.995\nshield_source_ua = 8\nshield_sink_ua = 7.5\n"
+    text = "gm_us = 120\ngain_ramp = 0.995\nsupply_on_ua = 9.5\n"
     guard = model.guard_parameters(text)
-    assert (guard.gm, guard.gain, guard.source_limit, guard.sink_limit) == pytest.approx((120e-6, 0.995, 8e-6, 7.5e-6))
+    assert (guard.gm, guard.gain, guard.source_limit, guard.sink_limit) == pytest.approx((120e-6, 0.995, 9.5e-6, 9.5e-6))
     assert (guard.capacitance, guard.load) == (model.CANCEL_GUARD, model.CANCEL_LOAD)
     with pytest.raises(RunError):
-        model.guard_parameters(text.replace("shield_gain = 0.995\n", ""))
+        model.guard_parameters(text.replace("gain_ramp = 0.995\n", ""))
     with pytest.raises(ModelError):
-        model.guard_parameters(text.replace("shield_gm_us = 120", "shield_gm_us = -120"))
+        model.guard_parameters(text.replace("gm_us = 120", "gm_us = -120"))
 
 
 def test_cancel_mode_sets_the_declared_parameter_only():

@@ -366,10 +366,16 @@ def delay_table(found):
 
 
 def guard_parameters(text, capacitance=CANCEL_GUARD, load=CANCEL_LOAD):
-    """The driven shield from the shield deck's log, with the guard and load that a bench puts on it."""
-    found = figures(text, ("shield_gm_us", "shield_gain", "shield_source_ua", "shield_sink_ua"), "shield")
-    return Guard(capacitance=capacitance, load=load, gm=found["shield_gm_us"] * 1e-6, gain=found["shield_gain"],
-                 source_limit=found["shield_source_ua"] * 1e-6, sink_limit=found["shield_sink_ua"] * 1e-6)
+    """The driven shield from the shield deck's log, with the guard and load that a bench puts on it.
+
+    The single-stage buffer can source or sink at most its tail current, which the supply current
+    bounds from above. The ramp never slews it (its lag is a few mV against limit / gm of tens of mV),
+    so the bound stands for both limits.
+    """
+    found = figures(text, ("gm_us", "gain_ramp", "supply_on_ua"), "shield")
+    limit = found["supply_on_ua"] * 1e-6
+    return Guard(capacitance=capacitance, load=load, gm=found["gm_us"] * 1e-6, gain=found["gain_ramp"],
+                 source_limit=limit, sink_limit=limit)
 
 
 def block_parameters(folder, texts, corner, cancel=False):
