@@ -7,6 +7,7 @@ BLOCK_BENCHES = {
     "tb/isrc.spice": {},
     "tb/offset.spice": {},
     "tb/stability.spice": {("xota", 1): "inn"},  # loop break at the OTA's inverting input
+    "tb/shield.spice": {("xshield", 1): "fbk"},  # loop break at the guard buffer's feedback input
     "tb/model/comparator.spice": {},
     "tb/model/charge.spice": {},
     "tb/model/switches.spice": {},
@@ -88,6 +89,17 @@ def test_a_swapped_node_is_found():
     assert differences(reference, broken, BLOCK_BENCHES["tb/stability.spice"]) == []
     del broken["xisrc"]
     assert differences(reference, broken, {}) == ["xisrc missing", "xota node 2 is inn, antalon_afe has sense"]
+
+
+def test_the_guard_buffer_break_and_a_missing_buffer_are_found():
+    reference = afe()
+    cell, nodes = reference["xshield"]
+    opened = {**reference, "xshield": (cell, [nodes[0], "fbk", *nodes[2:]])}
+    assert differences(reference, opened, BLOCK_BENCHES["tb/shield.spice"]) == []
+    assert differences(reference, opened, {}) == ["xshield node 2 is fbk, antalon_afe has shield"]
+    assert differences(reference, opened, BLOCK_BENCHES["tb/isrc.spice"]) != []
+    unloaded = {name: wiring for name, wiring in reference.items() if name != "xshield"}
+    assert differences(reference, unloaded, {}) == ["xshield missing"]
 
 
 def test_continuation_lines_and_comments_are_read():
