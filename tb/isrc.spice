@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 vvdd vdd 0 {vdd}
@@ -24,7 +25,8 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * HELD CONTROLS
 * As in a charge after arming: switches open, reference at VTH, clamp on, latch armed, charge on,
@@ -36,6 +38,7 @@ vfbl fbl 0 0
 vref ref 0 {vdd}
 vcmp cmp 0 {vdd}
 varm arm 0 {vdd}
+vshield_on shield_on 0 0
 vchg chg 0 {vdd}
 vchgh chgh 0 0
 

@@ -3,10 +3,11 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 .include $ROOT/spice/antalon_logic_cosim.spice
 
-xafe vdd 0 iref vcm vth sense pre fb fbl ref chg chgh cmp arm trip antalon_afe
+xafe vdd 0 iref vcm vth sense shield pre fb fbl ref chg chgh cmp arm shield_on trip antalon_afe
 xlogic clk rst_n start range trip pre fb fbl ref chg chgh cmp arm
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf
 + antalon_logic_cosim

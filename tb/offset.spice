@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 vvdd vdd 0 {vdd}
@@ -24,7 +25,8 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * EMPTY PIN
 cpin sense 0 5p
@@ -40,6 +42,7 @@ vchg chg 0 0
 vchgh chgh 0 0
 vcmp cmp 0 0
 varm arm 0 0
+vshield_on shield_on 0 0
 
 * SENSE FORCING
 * SENSE starts where the last conversion left it. The resistor is 1 TOhm in the transient and

@@ -17,3 +17,7 @@ vrst rst_source 0 pwl(0 0 1.06u 0 1.062u {vdd})
 rrst rst_source rst_n 100
 rstart start_source start 100
 rrange range_source range 100
+
+* CANCEL MODE
+* held off here until the logic drives shield_on
+vshield_on shield_on 0 0

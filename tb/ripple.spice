@@ -2,6 +2,9 @@
 .include $ROOT/tb/macro.spice
 .include $ROOT/tb/pins.spice
 
+* GUARD LOAD
+cguard shield 0 10p
+
 * SUPPLY AND RIPPLE
 * 100 mV peak to peak about vdd from 57 us on; the first conversion has ended by then
 * The ripple's rising edge falls ripple_phase degrees before the second charge starts. The charge starts

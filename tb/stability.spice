@@ -3,10 +3,14 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 .param csense=5e-12
 .param high_range=0
+.param cancel=0
+.param cg=0
+.param cl=10p
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -27,11 +31,12 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp inn otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * HELD CONTROLS
 * Auto-zero with the small sw_fb closed and every other switch open. high_range = 1 also closes
-* the large sw_fb, as in a high-range auto-zero.
+* the large sw_fb, as in a high-range auto-zero, and cancel = 1 turns the guard buffer on.
 vpre pre 0 0
 vfb fb 0 {vdd}
 vfbl fbl 0 {high_range * vdd}
@@ -41,9 +46,13 @@ vchg chg 0 0
 vchgh chgh 0 0
 vcmp cmp 0 0
 varm arm 0 0
+vshield_on shield_on 0 {cancel * vdd}
 
-* SENSOR AND PIN
+* SENSOR, PIN AND GUARD
+* In cancel mode the pin's parasitic is the guard capacitance cg, so csense is the sensor alone
 csensor sense 0 {csense}
+cguard sense shield {cg}
+cload shield 0 {cl}
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point and opens it in the AC run.
@@ -53,12 +62,13 @@ vprobe probe 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(sense) v(inn) v(vcm) v(fb) v(fbl) v(cmp) v(range_flag)
+save v(sense) v(inn) v(vcm) v(fb) v(fbl) v(cmp) v(range_flag) v(shield) v(shield_on)
 op
 let settled = abs(v(sense) - v(vcm))
 let fb_level = v(fb) / v(vcm)
 let fbl_ok = abs(v(fbl) / v(fb) - v(range_flag)) lt 0.1
 let cmp_level = v(cmp)
+let shield_ok = (v(shield_on) gt 0.9) * (abs(v(shield) - v(sense)) lt 0.02) + (v(shield_on) lt 0.9) * (v(shield) lt 0.01)
 
 ac dec 40 10 1g
 let loop_gain = -v(sense) / v(inn)
@@ -73,10 +83,11 @@ wrdata loop.txt loop_db loop_phase
 
 * FIGURES
 * The follower must hold SENSE within 10 mV of VCM at the operating point, or the loop never closed,
-* and the large sw_fb must be in the state that high_range asks for.
+* the large sw_fb must be in the state that high_range asks for, and SHIELD must follow SENSE within
+* 20 mV in cancel mode and sit at vss otherwise.
 let phase_margin_deg = 180 + unity_phase
 let dc_gain_db = low_db
-if op1.settled < 0.01 & op1.fb_level > 1.5 & op1.cmp_level < 0.1 & op1.fbl_ok
+if op1.settled < 0.01 & op1.fb_level > 1.5 & op1.cmp_level < 0.1 & op1.fbl_ok & op1.shield_ok
   print phase_margin_deg
   print unity_gain_hz
   print dc_gain_db

@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 .param high_range=0
@@ -26,7 +27,8 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * CONTROLS
 * The release gap after auto-zero, then the charge start at 1 us: reference, clamp and charge
@@ -39,6 +41,7 @@ vcmp cmp 0 pwl(0 0 0.999u 0 1.001u {vdd})
 vchg chg 0 pwl(0 0 0.999u 0 1.001u {vdd})
 vchgh chgh 0 pwl(0 0 0.999u 0 1.001u {high_range * vdd})
 varm arm 0 pwl(0 0 1.249u 0 1.251u {vdd})
+vshield_on shield_on 0 0
 vrange range_flag 0 {high_range}
 
 * SENSE

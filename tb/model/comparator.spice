@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 .param slope=1e4
@@ -27,7 +28,8 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * HELD CONTROLS
 * A low-range charge: switches open, reference at VTH, clamp on, charge on. The latch is armed at
@@ -40,6 +42,7 @@ vcmp cmp 0 {vdd}
 vchg chg 0 {vdd}
 vchgh chgh 0 0
 varm arm 0 pwl(0 0 0.25u 0 0.252u {vdd})
+vshield_on shield_on 0 0
 
 * SENSE RAMP
 * The level source sets the start and the search levels, the ramp source adds the ramp from 0.5 us.

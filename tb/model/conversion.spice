@@ -2,6 +2,9 @@
 .include $ROOT/tb/macro.spice
 .include $ROOT/tb/pins.spice
 
+* GUARD LOAD
+cguard shield 0 10p
+
 vvdd vdd 0 {vdd}
 
 * START AND RANGE

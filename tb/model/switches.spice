@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 vvdd vdd 0 {vdd}
@@ -26,7 +27,8 @@ xisrc iref sense chg chgh ibias vdd vss antalon_isrc
 xota otainp sense otaout ibias cmp vrep vdd vss antalon_ota
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
-xwires sense otaout otainp ibias vss antalon_afe_wires
+xshield sense shield shield shield_on iref vdd vss antalon_shield
+xwires sense otaout otainp ibias shield vss antalon_afe_wires
 
 * HELD CONTROLS
 * Precharge first; the runs below close sw_fb and open sw_pre in turn. Reference at VCM, clamp,
@@ -39,6 +41,7 @@ vcmp cmp 0 0
 vchg chg 0 0
 vchgh chgh 0 0
 varm arm 0 0
+vshield_on shield_on 0 0
 
 * SENSE AND OUTPUT
 * SENSE sits 1 mV under the level and the OTA output is held 1 mV over it, so each closed switch

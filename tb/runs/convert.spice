@@ -2,6 +2,9 @@
 .include $ROOT/tb/macro.spice
 .include $ROOT/tb/pins.spice
 
+* GUARD LOAD
+cguard shield 0 10p
+
 vvdd vdd 0 {vdd}
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0)
 vrange range_source 0 0

@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -27,6 +28,7 @@ xota otainp sense otaout ibias cmp vrep vdd_ota vss antalon_ota
 vota vdd vdd_ota 0
 xout otaout cmp arm trip vrep vdd vss antalon_comp_out
 xsw sense vcm vth otaout otainp pre fb fbl ref vdd vss antalon_sw
+xshield sense shield shield shield_on iref vdd vss antalon_shield
 cpin sense 0 5p
 
 * HELD CONTROLS
@@ -39,6 +41,7 @@ vchg chg 0 0
 vchgh chgh 0 0
 vcmp cmp 0 0
 varm arm 0 0
+vshield_on shield_on 0 0
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include $ROOT/spice/antalon_ota.spice
 .include $ROOT/spice/antalon_comp_out.spice
 .include $ROOT/spice/antalon_sw.spice
+.include $ROOT/spice/antalon_shield.spice
 .include $ROOT/spice/antalon_afe.spice
 
 * SUPPLY AND PINS
@@ -18,7 +19,8 @@ vvth vth_source 0 1.2
 rvth vth_source vth 1k
 cvth vth 0 10p
 cpin sense 0 5p
-xafe vdd 0 iref vcm vth sense pre fb fbl ref chg chgh cmp arm trip antalon_afe
+cguard shield 0 10p
+xafe vdd 0 iref vcm vth sense shield pre fb fbl ref chg chgh cmp arm shield_on trip antalon_afe
 
 * IDLE CONTROLS
 * the sequencer holds every control low in reset
@@ -30,6 +32,7 @@ vchg chg 0 0
 vchgh chgh 0 0
 vcmp cmp 0 0
 varm arm 0 0
+vshield_on shield_on 0 0
 
 .control
 set num_threads=1
