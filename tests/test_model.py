@@ -293,12 +293,12 @@ def test_guard_parameters_from_the_shield_deck():
         model.guard_parameters(text.replace("gm_us = 120", "gm_us = -120"))
 
 
-def test_cancel_mode_sets_the_declared_parameter_only():
-    text = "* deck\n.param cancel=0\nvon on 0 {cancel*vdd}\n"
-    assert ".param cancel=1" in model.cancel_mode(text, True)
-    assert model.cancel_mode(text, False) == text
-    with pytest.raises(ModelError):
-        model.cancel_mode("* deck\nvon on 0 0\n", True)
+def test_block_decks_take_the_mode_where_they_declare_it(tmp_path):
+    (tmp_path / "declared.spice").write_text("* declared\n.param cancel=0\nvon on 0 {cancel*vdd}\n.end\n")
+    (tmp_path / "plain.spice").write_text("* plain\nvon on 0 0\n.end\n")
+    assert ".param cancel=1" in model.block_deck(tmp_path / "declared.spice", tmp_path, "* header\n", "", True)
+    assert ".param cancel=0" in model.block_deck(tmp_path / "declared.spice", tmp_path, "* header\n", "", False)
+    assert "cancel" not in model.block_deck(tmp_path / "plain.spice", tmp_path, "* header\n", "", True)
 
 
 def test_cancel_decks_carry_the_guard_the_model_assumes():

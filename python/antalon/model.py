@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -9,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from antalon.conversion import conversions
+from antalon.power import CANCEL_PARAMETER, mode_deck
+from antalon.power import cancel_mode as cancel_requested
 from antalon.record import RunError, figures, run_decks, signoff_deck
 from antalon.waveform import MeasureError, read_wrdata
 
@@ -426,14 +427,11 @@ CONVERSION_DECK = "tb/model/conversion.spice"
 CANCEL_DECKS = {"cancel_conversion": "tb/model/cancel_conversion.spice", "shield": "tb/shield.spice"}
 
 
-def cancel_mode(text, cancel):
-    """A block deck's text with its cancel parameter set; the deck must declare it."""
-    if not cancel:
-        return text
-    line = re.compile(r"^\.param\s+cancel\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
-    if not line.search(text):
-        raise ModelError("a block deck run in cancel mode declares no .param cancel=0")
-    return line.sub(".param cancel=1", text)
+def block_deck(path, root, header, netlist, cancel):
+    """A block deck composed for signoff, with its .param cancel line, where it has one, set to the mode."""
+    if CANCEL_PARAMETER.search(Path(path).read_text()):
+        return mode_deck(path, root, header, netlist, cancel)
+    return signoff_deck(path, root, header, netlist)
 
 
 def transistor_crossing(folder, name="conversion"):
@@ -630,11 +628,12 @@ def main(argv=None):
     except OSError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    cancel = os.environ.get("SIGNOFF_CANCEL", "0")
-    if cancel not in ("0", "1"):
-        print(f"model: SIGNOFF_CANCEL is {cancel!r}, not 0 or 1", file=sys.stderr)
+    try:
+        requested = cancel_requested(os.environ)
+    except RunError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
-    cancel = (cancel == "1" and args.task == "bench") or args.task == "cancel-sweep"
+    cancel = (requested and args.task == "bench") or args.task == "cancel-sweep"
     root = Path.cwd()
     decks = dict(BLOCK_DECKS)
     if args.task == "cancel-sweep":
@@ -644,7 +643,7 @@ def main(argv=None):
     elif args.task == "bench":
         decks = {"conversion": CONVERSION_DECK, **decks}
     try:
-        texts = run_decks({name: cancel_mode(signoff_deck(root / path, root, header, netlist), cancel and name == "charge")
+        texts = run_decks({name: block_deck(root / path, root, header, netlist, cancel)
                            for name, path in decks.items()}, folder, CORES)
         parameters, trip_point = block_parameters(folder, texts, corner, cancel)
         if args.task == "cancel-sweep":
