@@ -18,6 +18,9 @@ RECORDS = {
     "crossings": [
         ["stability", "--corner", CROSSINGS, "--samples", "0", "--at", "csense=5e-12,225e-12"],
         ["isrc", "offset", "conv_low", "--corner", CROSSINGS, "--samples", "0"],
+        ["shield", "--corner", CROSSINGS, "--samples", "0"],
+        ["stability", "--corner", CROSSINGS, "--samples", "0", "--at", "cancel=1", "--at", "csense=0",
+         "--at", "cg=0,2e-12,5e-12,50e-12", "--at", "cl=10e-12,33e-12"],
     ],
     "slow-ramps": [
         ["conv_slow", "--corner", "tt,ss_cold,ff_hot"],
@@ -26,6 +29,7 @@ RECORDS = {
     "powerup": [["powerup", "--corner", "tt"]],
     "settle-low": [["settle_low", "--corner", "ss_cold"]],
     "settle-high": [["settle_high", "--corner", "ss_cold"]],
+    "shield-transient": [["shield_transient", "--corner", "tt,ss_cold,ff_hot", "--at", "cl=10e-12,33e-12"]],
     "mismatch-300": [
         ["offset", "stability", "--corner", "tt", "--samples", "300"],
     ],
