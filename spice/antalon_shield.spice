@@ -75,15 +75,15 @@ xpair_fbk4 shield fbk tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.
 * TAIL-REFERENCED CASCODE
 * The sense-side drain would otherwise sit at the mirror diode while its source follows SENSE, and
 * its output conductance alone costs about 1% of gain in the ramp. The cascode gate rides one
-* diode drop above the tail, so that drain follows the source at about 0.11 V to 0.12 V above it.
+* diode drop above the tail, so that drain follows the source 0.10 V to 0.12 V above it.
 * The fbk side needs none, because its gate is its own drain in the follower.
 xshift ncas ncas tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcascode mirror ncas sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * MIRROR
 * lvt, because its diode must leave room for the cascode and the pair under 1.3 V of input at ss_cold
-* (VSG 0.74 V there). L = 3 keeps the output conductance at 0.4% of gm; the mirror pole stays above
-* 10 MHz.
+* (VSG 0.74 V there). L = 3 keeps the output conductance at 0.4% of gm with 80 degrees of phase
+* margin.
 xmirror_diode1 mirror mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmirror_diode2 mirror mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmirror_out1 shield mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -98,10 +98,10 @@ xoff_cascode ncas on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 xoff_shield shield on_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLOOR CAPACITOR
-* 3 x 28 um x 28 um MIM, 4.75 pF at the typical corner. The switch sits at the bottom plate and
-* switches it to vss, so its gate sees the whole supply and a standard-Vt device suffices; off, the
-* plate floats, and SENSE sees the plate's junction in series with the MIM, and no leakage.
-* 10/0.15 is under 150 Ohm at ss_cold, under 1 ns with the MIM.
+* 3 x 28 um x 28 um MIM, 4.75 pF at the typical corner. The switch ties the bottom plate to vss,
+* so its gate sees the whole supply and a standard-Vt device suffices (70 Ohm to 86 Ohm, under
+* 0.5 ns with the MIM). Off, the plate floats, and SENSE sees its junction in series with the MIM
+* and no path to DC.
 xfloor1 sense plate sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xfloor2 sense plate sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xfloor3 sense plate sky130_fd_pr__cap_mim_m3_1 w=28 l=28

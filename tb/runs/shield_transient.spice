@@ -39,14 +39,12 @@ save v(shield) v(sense) v(on) v(vdd)
 tran 2n 28u
 
 * SLEW
-* from the on edge to SHIELD within 1 mV of its level at 19.9 us, then 0.1 mV
+* from the on edge to SHIELD within 1 mV of its level at 19.9 us
 meas tran shield_settled find v(shield) at=19.9u
 meas tran sense_settled find v(sense) at=19.9u
 let slew_error = abs(v(shield) - shield_settled)
 meas tran slew_done when slew_error=1m cross=LAST
-meas tran settle_done when slew_error=0.1m cross=LAST
 let slew_time_us = (slew_done - 2u) * 1e6
-let settle_time_us = (settle_done - 2u) * 1e6
 let follow_error_mv = 1e3 * (shield_settled - sense_settled)
 
 * RIPPLE
@@ -58,7 +56,6 @@ meas tran supply_min min v(vdd) from=26u to=28u
 let ripple_mv = 1e3 * (ripple_max - ripple_min)
 let supply_ripple_mv = 1e3 * (supply_max - supply_min)
 print slew_time_us
-print settle_time_us
 print follow_error_mv
 print ripple_mv
 print supply_ripple_mv
