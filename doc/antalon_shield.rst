@@ -203,6 +203,11 @@ Budget against figures with no mismatch, cl = 10 pF unless the line says otherwi
      - 68.8
      - stability
 
+At the crossings of the specification's ranges (``make crossings``, ``doc/runs/crossings.md``) the
+buffer's own phase margin is at least 82.1 degrees (ff_low_cold, 10 pF) and the follower's in
+cancel mode at least 63.8 degrees (ss_cold_passives_low, Cg = 5 pF, cl = 10 pF), where the floor's
+MIM is at its low value.
+
 The input leakage reads zero because the kit's models carry no gate current, and SENSE touches only
 the pair's gates and the MIM's top plate. The floor switch's junction leaks into the floating
 plate, not into SENSE.
