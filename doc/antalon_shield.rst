@@ -224,6 +224,10 @@ conv_low bench by 0.40 us, a fixed charge that the empty-pin subtraction removes
 0.066% before and 0.030% after, conv_low at tt, extracted core). The normal follower's phase margin
 at 5 pF rose from 71.8 to 73.0 degrees at tt.
 
+The two cores add their gates to the IREF line, so the bias settles more slowly after power-up:
+IREF and the OTA bias reach 1 mV of their final values 20.5 us after VDD at tt, against 17.3 us
+before (``make powerup``, extracted core).
+
 Mismatch
 --------
 

@@ -2,11 +2,11 @@
 # (then its extracted netlist); kept whether the rows pass or not
 
 ## signoff sim tb/runs/records.toml powerup --corner tt -j 1
-exit status 0, 0.5 minutes on 1 cores
+exit status 0, 0.8 minutes on 1 cores
 
 ```
-powerup tt: iref_final=0.42908, ibias_final=0.7344, iref_settled=2.8314e-05, ibias_settled=2.6684e-05, iref_settle_us=17.314, bias_settle_us=17.314
-Not a sign-off. Schematic of antalon_comp_out; runs in build/records/powerup-1/spec
+powerup tt: iref_final=0.42908, ibias_final=0.7344, iref_settled=3.1473e-05, ibias_settled=2.9465e-05, iref_settle_us=20.473, bias_settle_us=20.473
+Not a sign-off. Schematic of antalon_comp_out, antalon_shield; runs in build/records/powerup-1/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
