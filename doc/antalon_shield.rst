@@ -199,7 +199,7 @@ Budget against figures with no mismatch, cl = 10 pF unless the line says otherwi
    * - Follower phase margin in cancel mode, worst of Cg 0 to 50 pF and cl 10 pF and 33 pF, degrees
      - at least 60
      - 68.4
-     - 66.1
+     - 66.0
      - 68.8
      - stability
 
@@ -212,17 +212,18 @@ The input leakage reads zero because the kit's models carry no gate current, and
 the pair's gates and the MIM's top plate. The floor switch's junction leaks into the floating
 plate, not into SENSE.
 
-The follower's worst case in cancel mode is Cg = 5 pF with cl = 10 pF (66.1 degrees at ss_cold),
-against 69.4 degrees with no guard and 74.1 degrees at Cg = 50 pF there. The guard path through the
-buffer loads SENSE with a negative conductance near the follower's crossover, largest when Cg and
-cl are comparable. Without the floor the empty pin with no guard falls to 24 degrees (see the
-planted fault below).
+The follower's worst case in cancel mode is Cg = 5 pF with cl = 10 pF (66.0 degrees at ss_cold),
+against 69.4 degrees with no guard and 74.0 degrees at Cg = 50 pF there. By hand analysis the guard
+path through the buffer loads SENSE with a negative conductance near the follower's crossover,
+largest when Cg and cl are comparable. Without the floor the empty pin with no guard falls to 24
+degrees (see the planted fault).
 
 With CANCEL = 0 the buffer's gate and the floor's plate add 0.36 pF to 0.60 pF to SENSE. At tt this
 raised the empty pin's count on the low range from 26 to 28 and moved all three crossings of the
 conv_low bench by 0.40 us, a fixed charge that the empty-pin subtraction removes (ratio error
 0.066% before and 0.030% after, conv_low at tt, extracted core). The normal follower's phase margin
-at 5 pF rose from 71.8 to 73.0 degrees at tt.
+at 5 pF rose from 71.8 to 73.0 degrees at tt and from 68.3 to 69.4 degrees at ss_cold (stability,
+extracted core).
 
 The two cores add their gates to the IREF line, so the bias settles more slowly after power-up:
 IREF and the OTA bias reach 1 mV of their final values 20.5 us after VDD at tt, against 17.3 us
@@ -270,3 +271,12 @@ its run log:
 The supply current rests on the ratio of 38 tail units to one diode unit, and its widest sample is
 9.96 uA at ff_hot, so the 10 uA budget is met with little margin. gm at ff_hot follows the same
 ratio, 101.1 uS in its lowest sample.
+
+Planted fault
+-------------
+
+fault_circuit_shield (``tests/faults/floor_switch_phase.patch``) drives the floor switch from
+``on_n`` instead of ``on_p``, so the floor is open in cancel mode and closed in the normal mode. On
+a scratch copy with the patch the cancel_follower_pm row read 24.1 degrees (ss_cold, empty pin, no
+guard) and failed, with 15 of its 24 cases under 60 degrees over the three corners. Without the
+patch the row reads 66.0 degrees at worst.
