@@ -32,14 +32,16 @@ cpin sense 0 5p
 * CONTROLS
 * Low range at the sequencer's timing: 16 cycles of precharge, a gap, 64 cycles of auto-zero.
 * The follower opens at 20.5 us and SENSE is read 200 ns later, inside the following gap.
+* The charge then starts at 20.75 us, one period after the follower opens where the sequencer
+* waits half a period, so that the offset reading stays clear of its kick.
 vpre pre 0 pwl(0 0 0.25u 0 0.252u {vdd} 4.25u {vdd} 4.252u 0)
 vfb fb 0 pwl(0 0 4.5u 0 4.502u {vdd} 20.5u {vdd} 20.502u 0)
 vfbl fbl 0 0
-vref ref 0 0
-vchg chg 0 0
+vref ref 0 pwl(0 0 20.75u 0 20.752u {vdd})
+vchg chg 0 pwl(0 0 20.75u 0 20.752u {vdd})
 vchgh chgh 0 0
-vcmp cmp 0 0
-varm arm 0 0
+vcmp cmp 0 pwl(0 0 20.75u 0 20.752u {vdd})
+varm arm 0 pwl(0 0 21u 0 21.002u {vdd})
 
 * SENSE FORCING
 * SENSE starts where the last conversion left it. The resistor is 1 TOhm in the transient and
@@ -55,15 +57,29 @@ rhold hold otaout 1e12
 
 .control
 set num_threads=1
-save v(vdd) v(sense) v(vcm) v(vth) v(otaout) v(vrep) v(otainp) v(fb) v(ref) v(cmp) v(arm) i(vhold)
+save v(vdd) v(sense) v(vcm) v(vth) v(otaout) v(vrep) v(otainp) v(fb) v(ref) v(chg) v(chgh) v(cmp) v(arm) i(vhold)
 
-* AUTO-ZERO
-tran 2n 20.75u
+* AUTO-ZERO AND CHARGE START
+* Steps of up to 20 ns take a third of the time of 2 ns steps. Against 1 ns steps the stored offset
+* moved by under 2 uV in 27 of 28 samples and by 21 uV in one, where 2 ns steps had moved three
+* samples by 25 uV to 38 uV, so the opening of sw_fb carries that much numerical error either way.
+tran 20n 22.75u
 set tran_plot = $curplot
 meas tran sense_held find v(sense) at=20.7u
 meas tran vcm_held find v(vcm) at=20.7u
 meas tran fb_before find v(fb) at=20.4u
 meas tran fb_after find v(fb) at=20.7u
+
+* KICK AT THE CHARGE START
+* The ramp from 1 us to 2 us after the charge start, taken back to the start, less SENSE just
+* before it. The OTA output has settled onto the clamp by 1 us.
+meas tran sense_before find v(sense) at=20.74u
+meas tran ramp_early find v(sense) at=21.75u
+meas tran ramp_late find v(sense) at=22.75u
+let ramp_start = ramp_early - (ramp_late - ramp_early)
+let charge_start_step = ramp_start - sense_before
+let final = length(v(sense)) - 1
+let charging = (v(ref)[final] gt 0.9 * v(vdd)[0]) and (v(chg)[final] gt 0.9 * v(vdd)[0]) and (v(cmp)[final] gt 0.9 * v(vdd)[0]) and (v(arm)[final] gt 0.9 * v(vdd)[0]) and (v(chgh)[final] lt 0.1 * v(vdd)[0])
 
 * STATIC TRIP POINT
 * Reference at VTH, follower and charge switches open, latch armed as in a charge. The trip point
@@ -80,11 +96,14 @@ set state = $curplot
 let supply = {$tran_plot}.supply
 let stored = {$tran_plot}.stored
 let fb_closed = {$tran_plot}.fb_closed
+let charging = {$tran_plot}.charging
+let charge_start_step = {$tran_plot}.charge_start_step
 alter rforce = 1e3
 alter vref dc = supply
 alter varm dc = supply
 alter vfb dc = 0
 alter vpre dc = 0
+alter vchg dc = 0
 alter vcmp dc = supply
 op
 let replica = v(vrep)
@@ -115,7 +134,7 @@ foreach clamp_enabled 1 0
     op
     let into_out = -i(vhold)
     let held = abs(v(otaout) - v(vrep))
-    let levels = (v(ref) gt 0.9 * {$state}.supply) and (v(arm) gt 0.9 * {$state}.supply) and (v(fb) lt 0.1 * {$state}.supply)
+    let levels = (v(ref) gt 0.9 * {$state}.supply) and (v(arm) gt 0.9 * {$state}.supply) and (v(fb) lt 0.1 * {$state}.supply) and (v(chg) lt 0.1 * {$state}.supply)
     let cmp_level = v(cmp) / {$state}.supply
     set result = $curplot
     setplot $state
@@ -172,12 +191,14 @@ let trip_offset_mv = 1e3 * trip_on
 let residual_offset_mv = stored_offset_mv - trip_offset_mv
 let clamp_current_na = 1e9 * clamp_on
 let clamp_shift_mv = 1e3 * (trip_on - trip_off)
-if fb_closed & controls_ok & bracket_on & bracket_off
+let charge_start_step_mv = 1e3 * charge_start_step
+if fb_closed & charging & controls_ok & bracket_on & bracket_off
   print residual_offset_mv
   print stored_offset_mv
   print trip_offset_mv
   print clamp_current_na
   print clamp_shift_mv
+  print charge_start_step_mv
 else
   echo "offset: the controls were not in their auto-zero and charge states, or the trip was outside 1.19 V to 1.21 V or not found to 10 uV, no figures"
 end

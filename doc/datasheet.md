@@ -48,9 +48,9 @@ A conversion runs through four phases, each started on a rising clock edge by th
 1. Precharge. sw_pre ties SENSE to VCM.
 2. Auto-zero. The OTA drives SENSE through sw_fb as a unity-gain follower of VCM, so SENSE settles to
    VCM plus the OTA's offset.
-3. Charge. sw_fb opens one cycle before the charge. On the falling clock edge half a period into the
-   following gap, the OTA's reference input moves to VTH and the charge current is steered into
-   SENSE. The OTA is now an open-loop comparator, clamped near the output stage's threshold, and trips
+3. Charge. sw_fb opens on the rising clock edge that starts the following gap, half a period before
+   the charge. On the falling clock edge in the middle of that gap, the OTA's reference input moves
+   to VTH and the charge current is steered into SENSE. The OTA is now an open-loop comparator, clamped near the output stage's threshold, and trips
    when SENSE reaches VTH plus the same offset.
 4. Done. The latch sets, the synchroniser carries the trip into the clock domain, the counter stops
    and DONE rises. The current returns to its dump.
