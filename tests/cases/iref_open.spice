@@ -14,7 +14,9 @@ alter iiref dc=0
 alter riref 1e15
 save v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 stop when v(done) > 1.7
-tran 10n 1.1m
+* Steps of up to 50 ns: the clock's edges set the step, and 10 ns steps took 40% longer to the
+* same figures
+tran 50n 1.1m
 let final = length(v(done)) - 1
 let done = v(done)[final] gt 0.9
 let ovf = v(ovf)[final] gt 0.9
