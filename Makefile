@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high crossings slow-ramps mismatch-300 model-transfer model-calibration gds layout-png plots clean
+.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration gds layout-png plots clean
 
 all: cosim synth gds
 
@@ -31,9 +31,9 @@ gmid:
 
 # RECORDED RUNS
 # too long for CI; each leaves its figures under doc/runs, from signoff sim on tb/runs/records.toml
-runs: sw-ron powerup settle-low settle-high
+runs: sw-ron powerup settle-low settle-high kick-tail
 
-sw-ron powerup settle-low settle-high: all
+sw-ron powerup settle-low settle-high kick-tail: all
 	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)
 
 # CROSSINGS AND SLOW RAMPS

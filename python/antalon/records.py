@@ -23,9 +23,10 @@ RECORDS = {
         ["conv_slow", "--corner", "tt,ss_cold,ff_hot"],
     ],
     "sw-ron": [["sw_ron", "--corner", "ss_cold"]],
-    "powerup": [["powerup", "--corner", "tt"]],
+    "powerup": [["powerup", "--corner", "tt,ss_cold,ff_hot"]],
     "settle-low": [["settle_low", "--corner", "ss_cold"]],
     "settle-high": [["settle_high", "--corner", "ss_cold"]],
+    "kick-tail": [["kick_tail", "--corner", "tt,ss_cold,ff_hot"]],
     "mismatch-300": [
         ["offset", "stability", "--corner", "tt", "--samples", "300"],
     ],

@@ -180,7 +180,7 @@ pass or not:
 | `make slow-ramps` | 22 pF and 150 pF on the low range and 1 nF on the high range, with each conversion's comparator delay | tt, ss_cold, ff_hot | extracted core |
 | `make mismatch-300` | offset and stability benches with 300 mismatch samples | tt | extracted core |
 | `make sw-ron` | on-resistance of every switch over 0.85 V to 1.25 V | ss_cold | extracted core |
-| `make powerup` | bias settling after VDD ramps up with IREF applied | tt | extracted core |
+| `make powerup` | bias settling after VDD ramps up with IREF applied | tt, ss_cold, ff_hot | extracted core |
 | `make settle-low` | precharge and auto-zero of 255 pF on the low range | ss_cold | extracted core |
 | `make settle-high` | precharge and auto-zero of 4 nF on the high range | ss_cold | extracted core |
 | `make model-transfer` | the model's transfer curve and ratio error from the empty pin to 4095 counts on both ranges | tt | model, parameters from the extracted core |
@@ -192,5 +192,6 @@ follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF
 
 Every record runs `signoff sim` on `tb/runs/records.toml`, which includes the sign-off
 configuration and adds the crossing corners and the record benches, so each sees the drawn core.
-After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 17.3 us at tt
-(`doc/runs/powerup.md`), which is the time to wait before the first conversion.
+After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 18.5 us at ff_hot,
+the slowest of the three corners (17.3 us at tt, 15.5 us at ss_cold, `doc/runs/powerup.md`), which
+is the time to wait before the first conversion.
