@@ -100,7 +100,8 @@ Other targets: `make flow` places and routes the logic with the kit's stock Open
 
 `.ci/run` is what CI runs: the set-up and `make all` (which also draws the core's GDS), then
 `make test` beside `signoff run` on every configuration in `signoff/`, then it prints
-`signoff/pending` and its own wall time.
+`signoff/pending`. On every exit it prints its wall time and its CPU time, the user and system time
+of itself and every process it started.
 
 ## Sign-off
 
