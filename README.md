@@ -184,6 +184,7 @@ pass or not:
 | `make powerup` | bias settling after VDD ramps up with IREF applied | tt, ss_cold, ff_hot | extracted core |
 | `make settle-low` | precharge and auto-zero of 255 pF on the low range | ss_cold | extracted core |
 | `make settle-high` | precharge and auto-zero of 4 nF on the high range | ss_cold | extracted core |
+| `make kick-tail` | the high-range kick at the charge start that the empty pin's short charge misses, with the error it leaves at 100 pF and 220 pF | tt, ss_cold, ff_hot | extracted core |
 | `make model-transfer` | the model's transfer curve and ratio error from the empty pin to 4095 counts on both ranges | tt | model, parameters from the extracted core |
 | `make model-calibration` | the model's 1.5 nF and 2.2 nF readings after the empty-pin and 3.3 nF trim | tt, ss_cold, ff_hot | model, parameters from the extracted core |
 

@@ -87,6 +87,13 @@ Every fixed charge and fixed time (the pin parasitic, the steering kick, the com
 given slope, the synchroniser) is removed by subtracting the empty-pin count, and every gain error
 (current, leakage, residual offset) by a one-point gain trim.
 
+The kick at the charge start steps SENSE by 2.0 mV to 2.9 mV on the empty pin of the low range
+(2.5 mV at tt with no mismatch), over and above the residual offset, which is read before it. On
+the high range the kick settles over several microseconds, while the empty pin's charge lasts
+0.83 us, so the empty pin sees 38 fC to 56 fC of a kick of 140 fC to 150 fC. After the empty pin is
+subtracted, 100 pF then reads 0.31% to 0.33% low and 220 pF 0.14% to 0.16% low, which a trim
+removes only at the reference's own size (`make kick-tail`, extracted core).
+
 1. With no sensor attached, convert and keep the empty-pin count N0 of each range.
 2. With a reference capacitor Cref attached, convert and keep its count Nref.
 3. Each later reading is C = Cref (N - N0) / (Nref - N0).
@@ -157,6 +164,7 @@ from the model with parameters from block simulations of that extracted core at 
 | High-to-low current ratio | 3 sigma of 30 samples | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
 | Residual offset at SENSE after auto-zero | 3 sigma of 30 samples, no trim | -1 mV to 1 mV | -0.101 mV to -0.020 mV | tt | extracted core |
 | Residual offset, every sample | 30 samples at each corner | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold | extracted core |
+| SENSE step at the charge start | low range, empty pin, 30 samples at each corner | | 2.01 mV to 2.92 mV | ff_hot for the largest | extracted core (offset bench, `signoff sim signoff/antalon.toml offset`) |
 | Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.125% | tt | extracted core |
 | Follower phase margin, low range | 5 pF to 225 pF | at least 60 degrees | 68.3 degrees | ss_cold, 5 pF | extracted core |
 | Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 67.5 degrees | ss_cold | extracted core |
