@@ -111,24 +111,32 @@ Only a run whose last line reads SIGNOFF PASS is signed off. A failing row liste
 `signoff/pending` makes the run end SIGNOFF OPEN instead. The project's own open items, under keys
 without a colon, are printed there too but judged by no check.
 
-| Bench | Rows | Runs in a sign-off | One run at tt |
-|---|---|---|---|
-| power | supply_power | tt | 259 s |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | 138 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 420 s |
-| model | model_agreement, model_calibration | 3 corners | 77 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 148 s |
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 78 s |
-| isrc | current_ratio | 3 corners, 30 samples each | 3 s |
-| offset | residual_offset, residual_offset_every_sample, clamp_current | 30 samples at each corner | 31 s |
-| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 2 s |
-| logic | logic_bench, logic_reset | once (RTL) | 2 s |
+| Bench | Rows | Runs in a sign-off | CPU of one run at tt | CPU of its runs |
+|---|---|---|---|---|
+| power | supply_power | tt | 726 s | 726 s |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | not measured alone | |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 278 s | 833 s |
+| model | model_agreement, model_calibration | 3 corners | 73 s | 218 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | 92 s | 2,201 s |
+| conv_low | function_tt, function, ratio_error_low | 3 corners | 68 s | 204 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 3 corners, 30 samples and the nominal run each | 5.8 s | 539 s |
+| isrc | current_ratio | 3 corners, 30 samples each | 4.7 s | 423 s |
+| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 1.6 s | 173 s |
+| logic | logic_bench, logic_reset | once (RTL) | about 2 s | |
 
-The benches start in this order, longest single runs first. The times are the wall-clock seconds of
-one run at tt on the extracted core inside the clean-clone CI run (from its deck to its last output
-file), with up to eight runs at once on 8 cores. The power bench runs its analog deck and its four
-logic windows as five ngspice processes side by side, the model bench up to three decks at once,
-and the flow two threads. The sign-off of `signoff/antalon.toml` took 16.9 minutes of spec runs and
+The benches start in this order, longest single runs first, because the sign-off keeps its runs in
+the order of the `[[bench]]` blocks. Each CPU time is the user and system time of one bench run
+alone with `signoff sim` on the extracted core, divided by the runs it made, on this 8-core machine
+(`doc/runs/ci_time.txt` gives the calls and the time before each change). The power bench runs its
+analog deck and its four logic windows as five ngspice processes side by side, the model bench up
+to three decks at once, and the flow two threads. With the planted faults (about 390 s) and the
+project's tests (about 250 s, nearly all of it the IREF-open conversion), the sign-off of
+`signoff/antalon.toml` and `make test` hold about 6,000 CPU-seconds plus the flow's, against about
+7,600 before the offset bench and the IREF-open test were shortened. Inside the CI run below, with
+eight runs at once, a run of conv_low, conv_high, ripple or offset took 1.2 to 1.7 times its CPU
+time alone.
+
+The last clean-clone CI run recorded here, before those changes, took 16.9 minutes of spec runs and
 4.7 minutes of planted-fault runs and ended SIGNOFF PASS. All of `.ci/run` took 22.0 minutes on a
 clean clone, with the project's tests (130 passed, 7.9 minutes) running beside the sign-off. The
 run before it, on the previous revision with the same benches, took 17.9 minutes, so the machine's
