@@ -33,7 +33,8 @@ cpin sense 0 5p
 * Low range at the sequencer's timing: 16 cycles of precharge, a gap, 64 cycles of auto-zero.
 * The follower opens at 20.5 us and SENSE is read 200 ns later, inside the following gap.
 * The charge then starts at 20.75 us, one period after the follower opens where the sequencer
-* waits half a period, so that the offset reading stays clear of its kick.
+* waits half a period, so that the offset reading stays clear of its kick. A start at 20.625 us
+* gave a step at the charge start 7 uV larger (tt, 2 ns steps).
 vpre pre 0 pwl(0 0 0.25u 0 0.252u {vdd} 4.25u {vdd} 4.252u 0)
 vfb fb 0 pwl(0 0 4.5u 0 4.502u {vdd} 20.5u {vdd} 20.502u 0)
 vfbl fbl 0 0
