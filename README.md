@@ -202,6 +202,6 @@ follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF
 
 Every record runs `signoff sim` on `tb/runs/records.toml`, which includes the sign-off
 configuration and adds the crossing corners and the record benches, so each sees the drawn core.
-After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 18.5 us at ff_hot,
-the slowest of the three corners (17.3 us at tt, 15.5 us at ss_cold, `doc/runs/powerup.md`), which
+After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 21.9 us at ff_hot,
+the slowest of the three corners (20.5 us at tt, 18.3 us at ss_cold, `doc/runs/powerup.md`, extracted core with the guard buffer's schematic), which
 is the time to wait before the first conversion.

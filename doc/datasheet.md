@@ -104,9 +104,10 @@ ratio lies within 2% of 8, so a carried trim is good to about 2% plus the counts
 
 ## Power-up
 
-After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 15.5 us at
-ss_cold, 17.3 us at tt and 18.5 us at ff_hot, counted from the end of a 10 us supply ramp (`make
-powerup`, extracted core, `doc/runs/powerup.md`). Wait at least 18.5 us before the first
+After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 18.3 us at
+ss_cold, 20.5 us at tt and 21.9 us at ff_hot, counted from the end of a 10 us supply ramp (`make
+powerup`, extracted core with the guard buffer's schematic, `doc/runs/powerup.md`). The guard
+buffer's two bias cores on the IREF line add about 3 us. Wait at least 22 us before the first
 conversion. A conversion started earlier can end with OVF.
 
 ## Conversion time
