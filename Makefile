@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high shield-transient kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration gds layout-png plots clean
+.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high shield-transient kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration cancel-sweep gds layout-png plots clean
 
 all: cosim drivers synth gds
 
@@ -72,3 +72,9 @@ mismatch-300: all
 # small PNGs under doc/plots from the runs that python/antalon/plots.py names, and the model records
 plots: all layout-png
 	PYTHONPATH=python $(PYTHON) -m antalon.plots doc/plots
+
+# CANCEL-MODE RECORD
+# the model's residual against the guard and its load at tt, and eight ripple phases with the 50 pF
+# guard at the three corners
+cancel-sweep: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)

@@ -31,6 +31,10 @@ RECORDS = {
     "settle-high": [["settle_high", "--corner", "ss_cold"]],
     "shield-transient": [["shield_transient", "--corner", "tt,ss_cold,ff_hot", "--at", "cl=10e-12,33e-12"]],
     "kick-tail": [["kick_tail", "--corner", "tt,ss_cold,ff_hot"]],
+    "cancel-sweep": [
+        ["model_cancel_sweep", "--corner", "tt"],
+        ["cancel_ripple", "--corner", "tt,ss_cold,ff_hot", "--at", "ripple_phase=0,45,90,135,180,225,270,315"],
+    ],
     "mismatch-300": [
         ["offset", "stability", "--corner", "tt", "--samples", "300"],
     ],
