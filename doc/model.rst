@@ -26,12 +26,27 @@ current, so the true time constant is closer to C_total / gm, and the series for
 the factor 1 + gm R_fb. The high range runs 511 cycles with both sw_fb closed and its last cycle on the
 small one alone. The charge starts half a cycle into the second gap.
 
-The count is the crossing time in periods rounded to the nearest integer, because the charge starts
-on a falling edge and the logic subtracts the synchroniser's latency. A count below 2 means that the
-trip was there when the latch was armed, and a count of 4095 or more means no trip came in time.
-Both read 4095 with OVF. We checked this rule against the RTL in Icarus with a scratch testbench
-that is not kept in the project, sweeping the trip from 0.05 to 4097 periods after the charge start
-in steps of 0.1 period, and ``tests/test_model.py`` holds the cases of the logic's own testbench.
+The count is the whole periods from the charge start to the crossing (the crossing time in periods
+rounded down), because the charge starts on a falling edge, the TRIP synchroniser's first flop
+samples on the falling edges and the logic subtracts the synchroniser's latency. A count below 2
+means that the trip was there when the latch was armed, and a count of 4095 or more means no trip
+came in time. Both read 4095 with OVF. ``tests/test_model.py`` holds the cases of the logic's own
+testbench, whose trip table the model writes.
+
+In cancel mode the guard Cg joins SENSE to SHIELD, and the buffer drives SHIELD into its load C_L
+with a current gm (A V_SENSE - V_SHIELD), limited to its tail current:
+
+    (C_s + Cg) dV_SENSE/dt - Cg dV_SHIELD/dt = I(V_SENSE)
+    -Cg dV_SENSE/dt + (C_L + Cg) dV_SHIELD/dt = i_buffer
+
+The model steps this pair by backward Euler, because a fast buffer makes it stiff, from SHIELD
+settled at A V_SENSE. On a steady ramp of slope S SHIELD lags by C_L S / gm, so the guard adds
+Cg (C_L S / gm + (1 - A) 0.3 V) of charge. The pin's parasitic is all on the guard (no 5 pF to
+ground), the own capacitance and kick come from the charge deck run in cancel mode (floor switched
+on), gm and A from the ``shield`` bench, and precharge and auto-zero see Cg (1 - A) besides C_s.
+The model bench at ``cancel = 1`` compares this with a 22 pF conversion with a 50 pF guard and a
+33 pF load (``tb/model/cancel_conversion.spice``), which is the row ``model_cancel_agreement``, and
+``make cancel-sweep`` sweeps the residual against Cg and C_L.
 
 Calibration subtracts the empty pin and trims the gain at one reference:
 C = (N - N_empty) C_ref / (N_ref - N_empty). The smaller of the two counts is taken as the empty

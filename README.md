@@ -7,6 +7,11 @@ sensor from VCM (0.9 V) to VTH (1.2 V), and the counter times the charge, so C =
 comparator that ends the charge is first wired as a follower onto the sensor, so the sensor stores
 its offset and the offset drops out of the 0.3 V step (sensor-compensated auto-zero).
 
+With CANCEL = 1 a guard buffer, antalon_shield, drives the SHIELD pin as a copy of SENSE, so a guard
+routed on SHIELD beside the sensor's trace carries no charge and its parasitic drops out of the
+count (a driven shield). A 4.75 pF floor capacitor is then switched onto SENSE, so the follower and
+the empty pin see the load of the normal mode.
+
 ```
  IREF --> +--------------+ ibias +-------------+  out  +------------------+  trip
           | antalon_isrc |------>| antalon_ota |------>| antalon_comp_out |-------+
@@ -19,6 +24,8 @@ its offset and the offset drops out of the 0.3 V step (sensor-compensated auto-z
  VCM --- sw_pre -+-------------------------+---- SENSE (pin)            | sequencer,    |   START, RANGE
                                                  sensor + 5 pF          | counter       |-> COUNT[11:0],
           antalon_sw holds sw_pre, sw_fb and sw_ref                     +---------------+   DONE, OVF
+                                                 SENSE --> antalon_shield --> SHIELD (pin)
+                                                           floor 4.75 pF    <- shield_on, CANCEL
 ```
 
 ## Results
@@ -156,8 +163,10 @@ block from a bench under `tb/core/` that holds only that block, plus the planted
 | SENSE | analog | 0.9 V to 1.25 V | sensor to ground, 5 pF of pin parasitic |
 | CLK | input | 4 MHz | |
 | RST_N | input | | asynchronous assert, synchronous release |
-| START | input | | a rising edge starts a conversion, ignored while one runs |
+| SHIELD | analog output | follows SENSE, 0.85 V to 1.3 V | drives a guard of 10 pF to 33 pF to ground with up to 50 pF to SENSE when CANCEL = 1; held at VSS when CANCEL = 0 |
+| START | input | | a rising edge starts a conversion, ignored while one runs; after reset START must be seen low before a rising edge counts |
 | RANGE | input | 0 low, 1 high | must be valid when START rises and held for 4 clock periods, because the sequencer samples it 2 to 3 periods after START |
+| CANCEL | input | 0 off, 1 on | parasitic-cancel mode; timed as RANGE. The guard buffer follows it between conversions and holds it through each, and the first conversion after any change of CANCEL takes the 192-cycle precharge |
 | COUNT[11:0], DONE, OVF | output | | held until the next START |
 
 A count of 4095 with OVF set means that no valid trip came, either because none came or because the
