@@ -35,8 +35,10 @@ comparator's offset and the offset drops out of the 0.3 V step (sensor-compensat
 | SENSE | analog | 0.9 V to 1.25 V | sensor to ground; 5 pF of pin parasitic is assumed |
 | CLK | input | 4 MHz | 1.8 V swing |
 | RST_N | input | active low | asynchronous assert, synchronous release |
-| START | input | level | a rising edge starts a conversion and is ignored while one runs |
+| SHIELD | analog output | follows SENSE, 0.85 V to 1.3 V | guard of 10 pF to 33 pF to ground and up to 50 pF to SENSE in cancel mode; held at VSS when CANCEL = 0 |
+| START | input | level | a rising edge starts a conversion and is ignored while one runs; after reset START must be seen low first |
 | RANGE | input | 0 low, 1 high | must be valid when START rises and held for 4 clock periods, because the sequencer samples it 2 to 3 periods after START |
+| CANCEL | input | 0 off, 1 on | parasitic-cancel mode, timed as RANGE (see Parasitic-cancel mode) |
 | COUNT[11:0] | output | | the charge time in clock periods, held until the next START |
 | DONE | output | | rises when COUNT is valid |
 | OVF | output | | set with COUNT = 4095 when no valid trip came |
@@ -66,7 +68,8 @@ A conversion runs through four phases, each started on a rising clock edge by th
 | Synchroniser to DONE | 2.5 | 2.5 |
 
 The count is the number of clock periods from the falling edge that starts the charge to the latch's
-trip, less the synchroniser's latency, rounded to the nearest period. The latch is armed one period
+trip, less the synchroniser's latency, rounded down, because the trip is sampled on the falling edges.
+It lies up to one period short of the latch's decision, which centres it on SENSE's own crossing. The latch is armed one period
 after the charge starts, and a trip already present at arming ends the conversion with OVF (no
 IREF, or a conversion started before the bias settled). A sensor that never trips gives OVF after
 4095 periods.
