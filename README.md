@@ -130,9 +130,9 @@ without a colon, are printed there too but judged by no check.
 | isrc | current_ratio | 3 corners, 30 samples each | 4.7 s | 423 s |
 | stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 1.6 s | 173 s |
 | logic | logic_bench, logic_reset | once (RTL) | about 2 s | |
-| cancel_low | cancel_residual_low, cancel_ratio_error, cancel_mode_change | 3 corners | 353 s (wall, alone) | about 1,060 s |
-| cancel_high | cancel_residual_high | 3 corners | 268 s (wall, alone) | about 800 s |
-| cancel_ripple | cancel_ripple_shift | 3 corners, 4 ripple phases each | 155 s (wall, alone) | about 1,860 s |
+| cancel_low | cancel_residual_low, cancel_ratio_error, cancel_mode_change | 3 corners | 353 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 1,060 s |
+| cancel_high | cancel_residual_high | 3 corners | 268 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 800 s |
+| cancel_ripple | cancel_ripple_shift | 3 corners, 4 ripple phases each | 155 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 1,860 s |
 | power (cancel = 1) | cancel_power | tt | not timed alone | |
 | model (cancel = 1) | model_cancel_agreement | 3 corners | not timed alone | |
 | shield | shield_pm, shield_pm_load | 3 corners, 30 samples at 10 pF and 2 loads | about 8 s | about 750 s |
