@@ -33,34 +33,47 @@ the empty pin see the load of the normal mode.
 The figures below come from the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made
 on a clean clone of this revision, which ended SIGNOFF PASS. antalon_ota, antalon_isrc and
 antalon_sw are simulated as the netlists that Magic extracts from the drawn core, with the estimated
-wiring between them; antalon_comp_out is its schematic with junction areas and estimated wire loads,
-and the logic runs under d_cosim. signoff's table marks every row "met on the schematic" because one
+wiring between them; antalon_comp_out and the guard buffer antalon_shield are their schematics with
+junction areas and estimated wire loads, and the logic runs under d_cosim behind the kit's buf_2
+drivers as transistors. Every row of the specification is judged with antalon_shield in
+antalon_afe and CANCEL = 0. signoff's table marks every row "met on the schematic" because one
 cell is still a schematic. Each figure is the worst over the corners tt, ss_cold (ss, 1.71 V, -40 C)
 and ff_hot (ff, 1.89 V, 85 C) and over the parameters and samples that the row sweeps.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_tt: count against crossing time, low range | at most 1 period | 0.415 periods | tt | extracted core |
-| function: the same at every corner | at most 1 period | 0.415 periods | tt | extracted core |
-| count_error_high: count against crossing time, high range | at most 1 period | 0.430 periods | ss_cold | extracted core |
-| ratio_error_low: 22 pF over 10 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.104% | ss_cold | extracted core |
-| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.065% | tt | extracted core |
-| current_ratio: high to low current, 3 sigma of 30 samples at each corner | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
-| residual_offset: after auto-zero, 3 sigma of 30 samples | -1 mV to 1 mV | -0.101 mV to -0.020 mV | tt | extracted core |
-| ripple_shift: 22 pF crossing under 13 MHz supply ripple | at most 1% | 0.125% | tt, phase 45 degrees | extracted core |
-| follower_pm: 5 pF to 225 pF | at least 60 degrees | 68.3 degrees | ss_cold, 5 pF | extracted core |
-| supply_power: 220 pF high-range conversion | at most 75 uW | 47.3 uW (analog 42.7 uW, logic 4.6 uW) | tt | extracted core; the logic part is scaled from transistor-level windows of each phase |
-| trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.154 | ff_hot | extracted core |
-| clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 0.97 nA | ff_hot | extracted core |
-| follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 67.5 degrees | ss_cold, sample 21 | extracted core |
-| residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold, sample 11 | extracted core |
-| follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
-| model_agreement: model against transistors, 22 pF crossing time | within 1% | 0.033% | ff_hot | model, against the extracted core |
-| model_calibration: 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim, high range | within 0.5% | 0.132% | tt | model, parameters from the extracted core |
+| function_tt: count against crossing time, low range | at most 1 period | 0.753 periods | tt | extracted core, schematic guard buffer |
+| function: the same at every corner | at most 1 period | 0.938 periods | ff_hot | extracted core, schematic guard buffer |
+| count_error_high: count against crossing time, high range | at most 1 period | 0.644 periods | ss_cold | extracted core, schematic guard buffer |
+| count_error_sense, count_error_sense_high: count against SENSE's own crossing (project rows) | at most 1 period | 0.492 and 0.444 periods | ff_hot | extracted core, schematic guard buffer |
+| ratio_error_low: 22 pF over 10 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.094% | ff_hot | extracted core, schematic guard buffer |
+| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.053% | ss_cold | extracted core, schematic guard buffer |
+| current_ratio: high to low current, 3 sigma of 30 samples at each corner | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core, schematic guard buffer |
+| residual_offset: after auto-zero, 3 sigma of 30 samples | -1 mV to 1 mV | -0.087 mV to -0.024 mV | tt | extracted core, schematic guard buffer |
+| ripple_shift: 22 pF crossing under 13 MHz supply ripple | at most 1% | 0.131% | ff_hot, phase 225 degrees | extracted core, schematic guard buffer |
+| follower_pm: 5 pF to 225 pF | at least 60 degrees | 69.4 degrees | ss_cold, 5 pF | extracted core, schematic guard buffer |
+| supply_power: 220 pF high-range conversion | at most 75 uW | 47.6 uW | tt | extracted core, schematic guard buffer; the logic part is scaled from transistor-level windows of each phase |
+| trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.154 | ss_cold | extracted core, schematic guard buffer |
+| clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 0.97 nA | ff_hot | extracted core, schematic guard buffer |
+| follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 68.6 degrees | ss_cold, sample 21 | extracted core, schematic guard buffer |
+| residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | -0.108 mV to 0.013 mV | ss_cold, sample 11 | extracted core, schematic guard buffer |
+| follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.9 degrees | ss_cold, 5 pF | extracted core, schematic guard buffer |
+| model_agreement: model against transistors, 22 pF crossing time | within 1% | 0.265% | ff_hot | model, against the extracted core, schematic guard buffer |
+| model_calibration: 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim, high range | within 0.5% | 0.061% | ff_hot | model, parameters from the extracted core, schematic guard buffer |
+| cancel_residual_low: a 5 pF and a 50 pF guard on 10 pF and 22 pF, share of the guard (project row) | at most 5% (stretch 2%) | 2.11% (stretch missed) | ff_hot | extracted core, schematic guard buffer |
+| cancel_residual_high: a 50 pF guard on 220 pF (project row) | at most 5% | 1.28% | ff_hot | extracted core, schematic guard buffer |
+| cancel_ratio_error: 22 pF over 10 pF with a 5 pF guard (project row) | at most 1.5% | 0.760% | ff_hot | extracted core, schematic guard buffer |
+| cancel_mode_change: first conversion after CANCEL rises against the held one (project row) | at most 1 period | 0 periods | every corner | extracted core, schematic guard buffer |
+| cancel_ripple_shift: 22 pF with a 50 pF guard, four phases (project row) | at most 1% | 0.106% | ff_hot, phase 90 degrees | extracted core, schematic guard buffer |
+| cancel_follower_pm: empty pin, guard 0 to 50 pF, load 10 pF and 33 pF (project row) | at least 60 degrees | 66.0 degrees | ss_cold, Cg 5 pF, C_L 10 pF | extracted core, schematic guard buffer |
+| shield_pm: guard buffer into 10 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 81.8 degrees | ff_hot, sample 26 | extracted core, schematic guard buffer |
+| shield_pm_load: guard buffer into 10 pF and 33 pF (project row) | at least 60 degrees | 82.1 degrees | ff_hot, 10 pF | extracted core, schematic guard buffer |
+| cancel_power: 220 pF high-range conversion in cancel mode, 33 pF guard load (project row) | at most 75 uW | 65.4 uW | tt | extracted core, schematic guard buffer; logic part scaled |
+| model_cancel_agreement: model against transistors in cancel mode, 50 pF guard (project row) | within 1% | 0.094% | ff_hot | model, against the extracted core, schematic guard buffer |
 | logic_bench: failures of the self-checking testbench around the model | 0 | 0 | RTL | RTL in Icarus |
 | logic_reset: unknown outputs after reset and through the first conversion | 0 | 0 | RTL | RTL in Icarus |
 | flow_violations: after detailed routing | 0 | 0 | | the stock OpenROAD flow's routed layout |
-| flow_setup_slack, flow_hold_slack: slow and fast cell corners, 5% derate | at least 0 ns | 72.32 ns setup, 0.16 ns hold | ff_n40C_1v95 for hold | the stock OpenROAD flow's routed layout |
+| flow_setup_slack, flow_hold_slack: slow and fast cell corners, 5% derate | at least 0 ns | 72.3 ns setup, 0.12 ns hold | | the stock OpenROAD flow's routed layout |
 
 The datasheet, `doc/datasheet.md`, gives these figures with their conditions, the conversion time,
 the calibration procedure and the main curves. The rows not met and the open items are listed in
@@ -68,8 +81,11 @@ the calibration procedure and the main curves. The rows not met and the open ite
 
 The comparator decides 143 ns to 148 ns after SENSE crosses at 22 pF on the low range, 287 ns to
 291 ns at 150 pF and 273 ns to 276 ns at 1 nF on the high range (`make slow-ramps`, extracted core,
-the three corners). The count therefore lies within one period of the latch's crossing, which the
-rows judge, but up to 1.40 periods from SENSE's own crossing at the slow ramps.
+the three corners, recorded before the count was centred). Since the trip is sampled on the falling
+edges the count lies between one period below the latch's crossing and the crossing itself, and
+centres on SENSE's own crossing for delays near half a period. `make slow-ramps` has not been rerun
+on the centred count, so the error against SENSE at 150 pF, 255 pF and the nF span is not stated
+here.
 
 ## Drawn core
 
