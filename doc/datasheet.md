@@ -144,6 +144,58 @@ gave COUNT 132 and 54.7 us from START to DONE in the transistor conversion of th
 
 ![Transfer curve and ratio error](plots/transfer.png)
 
+## Parasitic-cancel mode
+
+With CANCEL = 1 the guard buffer antalon_shield drives SHIELD as a copy of SENSE through every phase
+of a conversion. Route a guard on SHIELD: a shield trace beside the sensor's trace, a cable screen,
+or a ring around the sensor pad. The parasitic Cg between SENSE and the guard then sees almost no
+change of voltage and carries almost no charge, so it drops out of the count together with its drift.
+In this mode a 4.75 pF MIM floor capacitor is switched from SENSE to VSS, so that the follower and
+the empty pin see about the load of the normal mode (the 5 pF pin), but a stable on-chip one. With
+CANCEL = 0 the buffer draws under 0.1 nA, the floor is open and SHIELD is held at VSS, so a guard
+counts as a capacitance to ground and the normal mode is unchanged.
+
+| Guard | Requirement |
+|---|---|
+| Guard to ground (C_L) | 10 pF to 33 pF |
+| Guard to SENSE (Cg) | up to 50 pF |
+| SHIELD range | 0.85 V to 1.3 V |
+
+CANCEL is timed as RANGE. The buffer follows the synchronised CANCEL between conversions and holds
+its state through each, and the first conversion after any change of CANCEL (also after a reset
+with CANCEL high) takes the 192-cycle precharge on either range, so that SHIELD has slewed to VCM
+before auto-zero.
+
+What remains of Cg is the buffer's lag C_L S / gm at the ramp's slope S and its gain error (1 - A).
+Both grow as the sensor shrinks relative to the guard. The table gives the residual as a share of Cg.
+
+| Figure | Condition | Limit | Figure | Worst at |
+|---|---|---|---|---|
+| Residual of the guard, low range | 10 pF and 22 pF, Cg = 5 pF and 50 pF, C_L = 33 pF | at most 5% of Cg | 2.11% | ff_hot |
+| Residual of the guard, high range | 220 pF, Cg = 50 pF, C_L = 33 pF | at most 5% of Cg | 1.28% | ff_hot |
+| Ratio error in cancel mode | 22 pF over 10 pF, Cg = 5 pF, empty pin subtracted | at most 1.5% | 0.760% | ff_hot |
+| First conversion after CANCEL rises | empty pin and 22 pF, Cg = 50 pF, against CANCEL held | at most 1 count | 0 counts | every corner |
+| Crossing shift under supply ripple | 22 pF, Cg = 50 pF, four phases | at most 1% | 0.106% | ff_hot |
+| Follower phase margin | empty pin, Cg 0 to 50 pF, C_L 10 pF and 33 pF | at least 60 degrees | 66.0 degrees | ss_cold |
+| Guard buffer phase margin | C_L 10 pF, 30 samples at each corner; and 33 pF | at least 60 degrees | 81.8 degrees | ff_hot |
+| Supply power | 220 pF high-range conversion, C_L = 33 pF | at most 75 uW | 65.4 uW (47.6 uW with CANCEL = 0) | tt |
+| Model against transistors | 22 pF, Cg = 50 pF | within 1% | 0.094% | ff_hot |
+
+The figures come from the sign-off run `signoff run signoff/antalon.toml` in the clean-clone CI run
+of this revision (extracted core, the guard buffer as its schematic). At tt the shield bench gives
+the buffer 118.8 uS of gm, a gain of 0.9956 over the ramp, 9.7 uA when on and 0.02 nA when off, and
+0.13 pF (on) and 0.40 pF (off) on SENSE; SHIELD slews from VSS to VCM into 83 pF in 13 us and takes
+0.7 mV of the 13 MHz ripple (`doc/antalon_shield.rst`, `make shield-transient`).
+
+
+Calibration in cancel mode is that of the normal mode, with the empty pin taken in cancel mode
+(its charge is the floor and the guard's residual). A guard that is large against the sensor leaves
+a residual that changes with the sensor, so for Cg above about 10 pF use a two-point trim with two
+reference capacitors near the ends of the range in use. With the buffer's figures of the shield bench
+at tt (gm 118.8 uS, gain 0.9956) and a 33 pF guard load, the model puts the error of the 22 pF over
+10 pF ratio after the empty-pin subtraction at 0.62% for Cg = 5 pF, 1.24% for 10 pF and 5.8% for
+50 pF (a calculation with `python/antalon/model.py` at those figures, not a kept record).
+
 ## Electrical characteristics
 
 VDD = 1.71 V to 1.89 V, -40 C to 85 C, IREF = 1 uA, VCM = 0.9 V and VTH = 1.2 V through 1 kOhm,
