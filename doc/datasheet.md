@@ -204,39 +204,42 @@ ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C) and over the values an
 that its row sweeps, unless the Corner column names fewer. The figures come from the sign-off run
 `signoff run signoff/antalon.toml` in the clean-clone CI run of this revision, on the netlists that
 Magic extracts from the drawn antalon_ota, antalon_isrc and antalon_sw with the estimated wiring
-between them, the schematic of antalon_comp_out, and the logic under d_cosim. Model figures come
+between them, the schematics of antalon_comp_out and antalon_shield (CANCEL = 0), and the logic under d_cosim
+behind the kit's buf_2 drivers. Model figures come
 from the model with parameters from block simulations of that extracted core at the same corner.
 
 | Characteristic | Condition | Limit | Figure | Corner | Source |
 |---|---|---|---|---|---|
-| Count against crossing time, low range | empty pin, 10 pF, 22 pF | at most 1 period | 0.415 periods | tt | extracted core |
-| Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.430 periods | ss_cold | extracted core |
-| Ratio error, low range | 22 pF over 10 pF, empty pin subtracted, before trim | at most 1.5% | 0.104% | ss_cold | extracted core |
-| Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.065% | tt | extracted core |
+| Count against crossing time, low range | empty pin, 10 pF, 22 pF | at most 1 period | 0.938 periods | ff_hot | extracted core |
+| Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.644 periods | ss_cold | extracted core |
+| Ratio error, low range | 22 pF over 10 pF, empty pin subtracted, before trim | at most 1.5% | 0.094% | ff_hot | extracted core |
+| Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.053% | ss_cold | extracted core |
 | Ratio error over the spans | 10 pF to 250 pF low, 100 pF to 4 nF high | | 0.21% low, 0.28% high | tt | model (`make model-transfer`) |
-| Carried trim, high range | 100 pF and 220 pF with the low range's trim | within 2% plus quantisation | 0.154 of that allowance | ff_hot | extracted core |
-| Calibrated reading, high range | 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim | within 0.5% | 0.132% | tt | model |
-| Model against transistors | 22 pF crossing time, low range | within 1% | 0.033% | ff_hot | model and extracted core |
+| Carried trim, high range | 100 pF and 220 pF with the low range's trim | within 2% plus quantisation | 0.154 of that allowance | ss_cold | extracted core |
+| Calibrated reading, high range | 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim | within 0.5% | 0.061% | ff_hot | model |
+| Model against transistors | 22 pF crossing time, low range | within 1% | 0.265% | ff_hot | model and extracted core |
 | High-to-low current ratio | 3 sigma of 30 samples | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
-| Residual offset at SENSE after auto-zero | 3 sigma of 30 samples, no trim | -1 mV to 1 mV | -0.101 mV to -0.020 mV | tt | extracted core |
-| Residual offset, every sample | 30 samples at each corner | -1 mV to 1 mV | -0.117 mV to 0.013 mV | ss_cold | extracted core |
+| Residual offset at SENSE after auto-zero | 3 sigma of 30 samples, no trim | -1 mV to 1 mV | -0.087 mV to -0.024 mV | tt | extracted core |
+| Residual offset, every sample | 30 samples at each corner | -1 mV to 1 mV | -0.108 mV to 0.013 mV | ss_cold | extracted core |
 | SENSE step at the charge start | low range, empty pin, 30 samples at each corner | | 2.01 mV to 2.92 mV | ff_hot for the largest | extracted core (offset bench, `signoff sim signoff/antalon.toml offset`) |
-| Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.125% | tt | extracted core |
-| Follower phase margin, low range | 5 pF to 225 pF | at least 60 degrees | 68.3 degrees | ss_cold, 5 pF | extracted core |
-| Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 67.5 degrees | ss_cold | extracted core |
-| Follower phase margin, high range | 5 pF to 4 nF, both sw_fb closed | at least 60 degrees | 70.0 degrees | ss_cold, 5 pF | extracted core |
-| Supply power | 220 pF high-range conversion | at most 75 uW | 47.3 uW | tt | extracted core, logic part scaled from transistor-level windows |
+| Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.131% | ff_hot | extracted core |
+| Follower phase margin, low range | 5 pF to 225 pF | at least 60 degrees | 69.4 degrees | ss_cold, 5 pF | extracted core |
+| Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 68.6 degrees | ss_cold | extracted core |
+| Follower phase margin, high range | 5 pF to 4 nF, both sw_fb closed | at least 60 degrees | 70.9 degrees | ss_cold, 5 pF | extracted core |
+| Supply power | 220 pF high-range conversion | at most 75 uW | 47.6 uW | tt | extracted core, logic part scaled from transistor-level windows |
 | Comparator delay at 22 pF, low range | after SENSE crosses | | 143 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
 | Comparator delay at slow ramps | 150 pF low range, 1 nF high range | | up to 291 ns | three corners | extracted core (`make slow-ramps`) |
 | IREF pin voltage | 1 uA | | 0.264 V | ss_cold | extracted core |
 | Logic testbench failures | 30 sensors from the model, 16 sequence cases | 0 | 0 | RTL | RTL in Icarus |
 | Unknown outputs after reset | through the first conversion | 0 | 0 | RTL | RTL in Icarus |
-| Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.32 ns setup, 0.16 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
+| Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.3 ns setup, 0.12 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
 | Routing violations of the logic | | 0 | 0 | | the flow's routed layout |
 
-At slow ramps the count can lie more than one period from the moment SENSE itself crosses VTH
-plus the offset (up to 1.40 periods), while it stays within one period of the latch's decision,
-which is what the empty-pin subtraction and the trim see.
+The count now lies between one period below the latch's decision and the decision itself, and within
+0.49 periods of SENSE's own crossing on the conversions of conv_low and conv_high at every corner
+(rows count_error_sense and count_error_sense_high). The slow-ramp record, which showed up to
+1.40 periods from SENSE's crossing at 150 pF and 1 nF, was made before the count was centred and
+has not been rerun.
 
 Not characterised: noise (ngspice's devices are silent in transient), antenna and density rules,
 and the macro-level wiring between the drawn cells, which is estimated.
