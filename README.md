@@ -166,11 +166,11 @@ project's tests (about 250 s, nearly all of it the IREF-open conversion), the si
 eight runs at once, a run of conv_low, conv_high, ripple or offset took 1.2 to 1.7 times its CPU
 time alone.
 
-The last clean-clone CI run recorded here, before those changes, took 16.9 minutes of spec runs and
-4.7 minutes of planted-fault runs and ended SIGNOFF PASS. All of `.ci/run` took 22.0 minutes on a
-clean clone, with the project's tests (130 passed, 7.9 minutes) running beside the sign-off. The
-run before it, on the previous revision with the same benches, took 17.9 minutes, so the machine's
-speed moves these times by about a fifth.
+The clean-clone CI run of the revision that added the parasitic-cancel mode took 2164 s of spec runs
+and 111 s of planted-fault runs on `signoff/antalon.toml` and ended SIGNOFF PASS on both
+configurations, with the project's tests (168 passed, 9.5 minutes) beside the sign-off. `.ci/run`
+printed a wall time of 38 min 22 s and a CPU time of 274 min 28 s, which is over the 150-minute
+budget; `signoff/pending` lists it.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.
