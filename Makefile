@@ -5,7 +5,7 @@ RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
 .PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high shield-transient kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration cancel-sweep gds layout-png plots clean
 
-all: cosim drivers synth gds
+all: cosim drivers synth sequences gds
 
 include mk/logic.mk
 

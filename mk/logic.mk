@@ -3,7 +3,7 @@ LOGIC_RTL := rtl/antalon_counter.sv rtl/antalon_seq.sv rtl/antalon_logic.sv
 LOGIC_CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-.PHONY: cosim drivers synth logic-test logic-bench
+.PHONY: cosim drivers synth sequences logic-test logic-bench
 
 cosim: $(LOGIC_BUILD)/antalon_logic_cosim.vvp
 
@@ -39,3 +39,18 @@ $(LOGIC_BUILD)/antalon_logic_cells.spice: syn/spice_netlist.py $(LOGIC_BUILD)/an
 $(LOGIC_BUILD)/antalon_logic_drivers.spice: syn/spice_netlist.py
 	@mkdir -p $(@D)
 	$(PYTHON) syn/spice_netlist.py cells $(LOGIC_CELL_LIBRARY) $@ sky130_fd_sc_hd__buf_2
+
+# GENERATED SEQUENCES
+# Benches that judge crossing times alone run the front end from the controls that the RTL gives
+# on their own pin schedule, without the clock and the cosim logic.
+SEQUENCED := ripple
+
+sequences: $(SEQUENCED:%=$(LOGIC_BUILD)/sequences/%.spice)
+
+$(LOGIC_BUILD)/antalon_sequence_tb.vvp: tb/logic/antalon_sequence_tb.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s antalon_sequence_tb -o $@ $^
+
+$(LOGIC_BUILD)/sequences/%.spice: tb/%.spice tb/clock.spice signoff/antalon.toml python/antalon/sequence.py python/antalon/model.py $(LOGIC_BUILD)/antalon_sequence_tb.vvp
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m antalon.sequence $* $@

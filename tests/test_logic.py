@@ -103,7 +103,7 @@ def cosim_deck(model):
     deck = f"""* cosim phase table
 {header("tt")}
 {cells}
-.include {ROOT / "tb" / "pins.spice"}
+.include {ROOT / "tb" / "clock.spice"}
 vvdd vdd 0 {{vdd}}
 xlogic clk rst_n start range cancel trip pre fb fbl ref chg chgh cmp arm shield_on
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 done ovf vdd 0 antalon_logic_cosim

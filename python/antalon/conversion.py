@@ -16,6 +16,9 @@ RATIO_HIGH = 8.0
 FLOOR = 4.7e-12       # design value of the floor capacitor in cancel mode
 CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)g(\d+(?:\.\d+)?)(m?)")
 VECTORS = ("clk", "fb", "chg", "trip", "done", "ovf", "sense", "vcm", "vth", "count")
+GENERATED_VECTORS = ("fb", "chg", "trip", "sense", "vcm", "vth")
+FALLING_EDGE = 126e-9   # the bench clock's falling edge crosses VDD/2 this far into each period
+HALF = 0.9              # VDD/2 of a generated deck's controls, whose clock is absent
 
 
 @dataclass
@@ -86,6 +89,62 @@ def conversions(wave, require_sense=True):
     return found
 
 
+def generated_conversions(wave):
+    """Every conversion of a deck whose controls come from a run of the RTL, with no clock.
+
+    The charge starts on the falling edge of the bench clock's grid that precedes CHG's rise. The
+    charge is not stopped by the trip here, so a trip after CHG falls means that the generated
+    sequence cut the ramp short.
+    """
+    missing = [name for name in ("time", *GENERATED_VECTORS) if name not in wave]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    time = wave["time"]
+    rises = crossings(time, wave["chg"], HALF, "rise")
+    falls = crossings(time, wave["chg"], HALF, "fall")
+    follower_opens = crossings(time, wave["fb"], HALF, "fall")
+    trips = crossings(time, wave["trip"], HALF, "rise")
+    if not len(rises):
+        raise MeasureError("no charge started")
+    found = []
+    for k, charge in enumerate(rises):
+        start = FALLING_EDGE + PERIOD * np.floor((charge - FALLING_EDGE) / PERIOD)
+        if charge - start > 10e-9:
+            raise MeasureError(f"charge {k + 1} at {charge * 1e6:.4f} us lies off the clock's falling edges")
+        end = first_after(falls, charge)
+        end = float(time[-1]) if end is None else end
+        following = rises[k + 1] if k + 1 < len(rises) else np.inf
+        opened = follower_opens[follower_opens < charge]
+        if not len(opened):
+            raise MeasureError(f"charge {k + 1} had no auto-zero before it")
+        offset = value_at(time, wave["sense"], opened[-1]) - value_at(time, wave["vcm"], opened[-1])
+        trip = first_after(trips, start, following)
+        if trip is None:
+            raise MeasureError(f"conversion {k + 1} never tripped")
+        if trip > end:
+            raise MeasureError(f"conversion {k + 1} tripped at {trip * 1e6:.4f} us, after its generated charge "
+                               f"ended at {end * 1e6:.4f} us")
+        window = (time > start) & (time < trip + 2e-6)
+        above = wave["sense"][window] - wave["vth"][window] - offset
+        rise = crossings(time[window], above, 0.0, "rise")
+        if not len(rise):
+            raise MeasureError(f"conversion {k + 1}: SENSE never reached VTH plus the offset")
+        found.append(Conversion(start, trip - start, float(rise[0]) - start, offset, None, False))
+    return found
+
+
+def crossing_report(found, plan):
+    """Crossing figures of each conversion, for decks that run without the logic and so give no count."""
+    if len(found) != len(plan):
+        raise MeasureError(f"{len(found)} conversions ran, the plan has {len(plan)}")
+    lines = []
+    for k, one in enumerate(found, 1):
+        lines += [f"crossing_{k}_us = {one.crossing * 1e6:.5f}", f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}",
+                  f"stored_offset_{k}_mv = {one.offset * 1e3:.4f}",
+                  f"comparator_delay_{k}_ns = {(one.crossing - one.sense_crossing) * 1e9:.1f}"]
+    return lines
+
+
 def ratio_error_pct(empty, small, large, c_small, c_large):
     """Crossing-time ratio against the capacitance ratio, empty pin subtracted."""
     measured = (large - empty) / (small - empty)
@@ -127,6 +186,8 @@ def ripple_shift(found, wave):
     if not len(edges):
         raise MeasureError("no rising ripple edge before the second charge")
     phase = 360.0 * ((rippled.start - edges[-1]) / RIPPLE_PERIOD % 1.0)
+    if phase > 359.99:
+        phase -= 360.0     # an edge placed exactly at the charge start, as the generated decks place it
     shift = 100.0 * (rippled.crossing / quiet.crossing - 1.0)
     return shift, phase
 
@@ -270,11 +331,14 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--shift", action="store_true", help="second conversion against the first, under ripple")
     parser.add_argument("--cancel", action="store_true", help="a cancel-mode plan of R<pF>g<pF>[m] items")
+    parser.add_argument("--generated", action="store_true", help="a deck run from generated controls, without the clock")
     args = parser.parse_args(argv)
     try:
         wave = read_wrdata(Path(args.dir) / args.file)
-        found = conversions(wave)
-        if args.cancel:
+        found = generated_conversions(wave) if args.generated else conversions(wave)
+        if args.generated and not args.cancel:
+            lines = crossing_report(found, parse_plan(args.plan))
+        elif args.cancel:
             plan = parse_cancel_plan(args.plan)
             lines = cancel_report(found, plan)
         else:
