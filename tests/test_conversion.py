@@ -310,3 +310,62 @@ def test_single_sensor_scale_takes_the_floor():
     lines = figures_of(conversion.cancel_report(found, conversion.parse_cancel_plan("H220g0,H220g50")))
     # the floor's design value 4.7 pF against 5.3 pF of own capacitance errs by 0.6 pF in 225 pF
     assert lines["residual_H220_g50_pct"] == pytest.approx(3.0 * 224.7 / 225.3, abs=1e-4)
+
+
+# GENERATED DECKS
+
+def generated(charges, step=1e-9, end_extra=40 * PERIOD):
+    """A run without the clock: (charge start edge index, trip delay, sense delay, charge length, offset)."""
+    end = max(edge * PERIOD + length for edge, _, _, length, _ in charges) + end_extra
+    time = np.arange(0.0, end, step)
+    wave = {"time": time}
+    for name in ("fb", "chg", "trip"):
+        wave[name] = np.zeros_like(time)
+    wave["vcm"] = np.full_like(time, 0.9)
+    wave["vth"] = np.full_like(time, 1.2)
+    wave["sense"] = np.full_like(time, 0.9)
+    for edge, trip_delay, sense_delay, length, offset in charges:
+        start = edge * PERIOD + conversion.FALLING_EDGE
+        wave["fb"][(time > start - 3 * PERIOD) & (time < start - PERIOD)] = VDD
+        wave["sense"][(time > start - 3 * PERIOD) & (time <= start)] = 0.9 + offset
+        ramp = (time > start) & (time < start + length)
+        wave["sense"][ramp] = 0.9 + offset + 0.3 * (time[ramp] - start) / sense_delay
+        wave["chg"][(time > start + 2.4e-9) & (time < start + length)] = VDD
+        wave["trip"][(time > start + trip_delay) & (time < start + length)] = VDD
+    return wave
+
+
+def test_generated_conversion_from_the_clock_grid():
+    wave = generated([(20, 2.0e-6, 1.9e-6, 3.0e-6, 2e-3), (60, 4.0e-6, 3.8e-6, 5.0e-6, -1e-3)])
+    first, second = conversion.generated_conversions(wave)
+    assert first.start == pytest.approx(20 * PERIOD + 126e-9, abs=1e-12)
+    assert first.crossing == pytest.approx(2.0e-6, abs=2e-9)
+    assert second.crossing == pytest.approx(4.0e-6, abs=2e-9)
+    assert second.sense_crossing == pytest.approx(3.8e-6, abs=2e-9)
+    assert first.offset == pytest.approx(2e-3, abs=1e-6)
+    assert second.offset == pytest.approx(-1e-3, abs=1e-6)
+    assert first.count is None
+
+
+def test_generated_trip_after_the_charge_end_fails():
+    wave = generated([(20, 2.0e-6, 1.9e-6, 3.0e-6, 0.0)])
+    wave["trip"][:] = 0.0
+    wave["trip"][wave["time"] > 20 * PERIOD + 126e-9 + 3.2e-6] = VDD
+    with pytest.raises(MeasureError, match="after its generated charge"):
+        conversion.generated_conversions(wave)
+
+
+def test_generated_charge_running_at_the_end_keeps_its_trip():
+    wave = generated([(20, 2.0e-6, 1.9e-6, 3.0e-6, 0.0)], end_extra=0.0)
+    (one,) = conversion.generated_conversions(wave)
+    assert one.crossing == pytest.approx(2.0e-6, abs=2e-9)
+
+
+def test_generated_charge_off_the_grid_or_vectors_missing_fail():
+    wave = generated([(20, 2.0e-6, 1.9e-6, 3.0e-6, 0.0)])
+    shifted = dict(wave, chg=np.roll(wave["chg"], 60))
+    with pytest.raises(MeasureError, match="off the clock"):
+        conversion.generated_conversions(shifted)
+    del wave["trip"]
+    with pytest.raises(MeasureError, match="lacks trip"):
+        conversion.generated_conversions(wave)
