@@ -187,7 +187,7 @@ def ripple_shift(found, wave):
         raise MeasureError("no rising ripple edge before the second charge")
     phase = 360.0 * ((rippled.start - edges[-1]) / RIPPLE_PERIOD % 1.0)
     if phase > 359.99:
-        phase -= 360.0     # an edge placed exactly at the charge start, as the generated decks place it
+        phase = max(phase - 360.0, 0.0)   # an edge placed exactly at the charge start, as the generated decks place it
     shift = 100.0 * (rippled.crossing / quiet.crossing - 1.0)
     return shift, phase
 
