@@ -21,11 +21,15 @@ CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)(?:g(\d+(?:\.\d+)?)(m?)(n?))?")
 # TRIP PLACEMENT
 # Each charge ends on a trip that the RTL sees later than the transistors can: the design-value model's
 # crossing, stretched for the macro's own capacitance, the kick and the comparator's delay at every
-# corner, and for the guard's residual. A guard in cancel mode may add up to 13% of itself at the empty
-# pin before its 5% limit at 10 pF is reached; on the pulled-down SHIELD it loads SENSE whole.
+# corner, and for the guard's residual. In cancel mode the guard may add what its 5% limit allows at
+# the reference sensor, growing as one over the sensor with the pin (the buffer's lag), up to half of
+# itself; on the pulled-down SHIELD it loads SENSE whole.
 STRETCH = 1.10
 LATE = 0.4e-6
-CANCEL_GUARD_SHARE = 0.13
+RESIDUAL_LIMIT = 0.05
+RESIDUAL_REFERENCE = {False: 10e-12, True: 220e-12}
+RESIDUAL_CAP = 0.5
+PIN = 5.2e-12              # the pin or the floor, with the macro's own capacitance
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnum]?)[a-z]*$", re.IGNORECASE)
@@ -142,10 +146,17 @@ def parse_plan(text):
     return plan
 
 
+def guard_allowance(conversion):
+    """Capacitance that a guard may add to the crossing before its limit is broken."""
+    if not conversion.cancel:
+        return conversion.guard
+    share = RESIDUAL_LIMIT * (RESIDUAL_REFERENCE[conversion.high_range] + PIN) / (conversion.sensor + PIN)
+    return conversion.guard * min(share, RESIDUAL_CAP)
+
+
 def trip_delay(conversion):
     """Seconds from the charge start at which the RTL sees the trip."""
-    extra = conversion.guard * (CANCEL_GUARD_SHARE if conversion.cancel else 1.0)
-    nominal = crossing_time(nominal_parameters(), conversion.sensor + extra, conversion.high_range)
+    nominal = crossing_time(nominal_parameters(), conversion.sensor + guard_allowance(conversion), conversion.high_range)
     return STRETCH * nominal + LATE
 
 
