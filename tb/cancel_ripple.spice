@@ -1,23 +1,30 @@
-* cancel_ripple: two 22 pF conversions in cancel mode with a 50 pF guard, the second with a 13 MHz square ripple on VDD
+* cancel_ripple: 22 pF conversions in cancel mode with a 50 pF guard, a quiet one and four with a 13 MHz square ripple on VDD
 .include $ROOT/tb/macro.spice
 .include $ROOT/tb/pins.spice
 
 * SUPPLY AND RIPPLE
-* 100 mV peak to peak about vdd from 101 us on; the first conversion, which takes the long precharge
-* of the mode change, has ended by then. The ripple's rising edge falls ripple_phase degrees before
-* the second charge starts, at charge_start as the sequencer times it from START below.
+* 100 mV peak to peak about vdd from 107.8 us on, after the quiet conversion, which takes the long
+* precharge of the mode change, and just before the first rippled conversion's precharge. That
+* conversion's charge starts at charge_start, as the sequencer times it from START below, and the
+* ripple's rising edge falls ripple_phase degrees before it.
 .param ripple_phase=0
 .param ripple_lead={ripple_phase}
 .param ripple_period={1/13e6}
-.param charge_start=125.126u
-.param ripple_delay={charge_start - ripple_lead/360*ripple_period - floor((charge_start - 102u)/ripple_period)*ripple_period - 0.5n}
+.param charge_start=129.126u
+.param ripple_delay={charge_start - ripple_lead/360*ripple_period - floor((charge_start - 107.8u)/ripple_period)*ripple_period - 0.5n}
 vvdd vdd_source 0 {vdd}
-vcentre vdd_centre vdd_source pwl(0 0 101u 0 101.5u -50m)
+vcentre vdd_centre vdd_source pwl(0 0 107.2u 0 107.7u -50m)
 vripple vdd vdd_centre pulse(0 100m {ripple_delay} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 
 * START, RANGE AND CANCEL
+* The rippled STARTs are 61.25 us apart, 245 clock periods or 796.25 ripple periods, so each charge
+* starts 90 degrees later in the ripple than the one before. Each leaves room for a residual of 5% of
+* the guard with 5% and 2.5 us to spare.
 vstart start_source 0 pwl(0 0 2.06u 0 2.062u {vdd} 3.06u {vdd} 3.062u 0
-+ 104.06u 0 104.062u {vdd} 105.06u {vdd} 105.062u 0)
++ 108.06u 0 108.062u {vdd} 109.06u {vdd} 109.062u 0
++ 169.31u 0 169.312u {vdd} 170.31u {vdd} 170.312u 0
++ 230.56u 0 230.562u {vdd} 231.56u {vdd} 231.562u 0
++ 291.81u 0 291.812u {vdd} 292.81u {vdd} 292.812u 0)
 vrange range_source 0 0
 vcancel cancel_source 0 {vdd}
 
@@ -28,12 +35,12 @@ cload shield 0 33p
 
 .control
 set num_threads=1
-save v(clk) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(shield) v(vcm) v(vth) v(vdd)
+save v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(shield) v(vcm) v(vth) v(vdd)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 10n 162u
+tran 10n 353u
 let count = (v(count0) gt 0.9) + 2*(v(count1) gt 0.9) + 4*(v(count2) gt 0.9) + 8*(v(count3) gt 0.9) + 16*(v(count4) gt 0.9) + 32*(v(count5) gt 0.9) + 64*(v(count6) gt 0.9) + 128*(v(count7) gt 0.9) + 256*(v(count8) gt 0.9) + 512*(v(count9) gt 0.9) + 1024*(v(count10) gt 0.9) + 2048*(v(count11) gt 0.9)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(clk) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(vcm) v(vth) count v(vdd)
+wrdata conversion.txt v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(vcm) v(vth) count v(vdd)
 .endc
 .end

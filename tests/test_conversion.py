@@ -282,10 +282,12 @@ def test_cancel_ratio_error_uses_the_guarded_empty_pin():
 
 def test_mode_change_counts_against_the_held_conversion():
     found = figures_of(conversion.cancel_report(cancel_conversions(change_us=0.6), conversion.parse_cancel_plan(PLAN)))
-    assert found["mode_change_periods"] in (2, 3)
+    assert found["mode_change_counts"] in (2, 3)
     assert found["mode_change_1_crossing_periods"] == pytest.approx(2.4, rel=1e-6)
+    assert found["mode_change_crossing_periods"] == pytest.approx(2.4, rel=1e-6)
     held = figures_of(conversion.cancel_report(cancel_conversions(), conversion.parse_cancel_plan(PLAN)))
-    assert held["mode_change_periods"] == 0
+    assert held["mode_change_counts"] == 0
+    assert held["mode_change_crossing_periods"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_cancel_plan_faults_fail():
@@ -310,3 +312,139 @@ def test_single_sensor_scale_takes_the_floor():
     lines = figures_of(conversion.cancel_report(found, conversion.parse_cancel_plan("H220g0,H220g50")))
     # the floor's design value 4.7 pF against 5.3 pF of own capacitance errs by 0.6 pF in 225 pF
     assert lines["residual_H220_g50_pct"] == pytest.approx(3.0 * 224.7 / 225.3, abs=1e-4)
+
+
+# CHANGES OF CANCEL BOTH WAYS, HIGH-RANGE RATIO
+
+FALLING_PLAN = "L0g50m,L0g50,L22n50m,L22n50,L22g50m,L22g50,L10g50,L10g0,L22g0,L0g5,L10g5,L22g5"
+
+
+def falling_conversions(rise_us=0.0, fall_us=0.0):
+    """The cancel conversions with a falling pair (22 pF, 50 pF guard to ground, 0.5 pF own) before the rising one."""
+    rest = cancel_conversions()
+    normal = (22 + 50 + 0.5) * 1.2
+    return rest[:2] + [made(normal + fall_us), made(normal)] + [made(rest[2].crossing * 1e6 + rise_us)] + rest[3:]
+
+
+def test_cancel_plan_reads_both_modes():
+    plan = conversion.parse_cancel_plan("L22n50m, H100g5")
+    assert (plan[0].range_name, plan[0].sensor, plan[0].guard, plan[0].cancel, plan[0].changed) == ("L", 22.0, 50.0, False, True)
+    assert (plan[1].range_name, plan[1].sensor, plan[1].guard, plan[1].cancel, plan[1].changed) == ("H", 100.0, 5.0, True, False)
+    for garbled in ("L22x50", "L22n", "L22g50mm", "X22g50"):
+        with pytest.raises(MeasureError):
+            conversion.parse_cancel_plan(garbled)
+
+
+def test_mode_change_crossing_takes_the_worst_pair_either_way():
+    plan = conversion.parse_cancel_plan(FALLING_PLAN)
+    # 0.05 period late after the rise, 0.2 period early after the fall, then the other way round
+    first = figures_of(conversion.cancel_report(falling_conversions(rise_us=0.0125, fall_us=-0.05), plan))
+    second = figures_of(conversion.cancel_report(falling_conversions(rise_us=0.05, fall_us=0.0125), plan))
+    assert first["mode_change_3_crossing_periods"] == pytest.approx(-0.2, abs=1e-6)
+    assert first["mode_change_5_crossing_periods"] == pytest.approx(0.05, abs=1e-6)
+    assert first["mode_change_crossing_periods"] == pytest.approx(0.2, abs=1e-6)
+    assert second["mode_change_crossing_periods"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_guard_with_cancel_off_stays_out_of_the_residual():
+    # the falling pair's 50 pF guard to ground adds 60 us; read as a residual it would be 100%
+    lines = figures_of(conversion.cancel_report(falling_conversions(), conversion.parse_cancel_plan(FALLING_PLAN)))
+    assert lines["cancel_residual_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert lines["ratio_error_g50_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the falling pair alone is not a mode change followed by its held twin
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(falling_conversions(), conversion.parse_cancel_plan(FALLING_PLAN.replace("L22n50,", "L22g50,", 1)))
+
+
+def high_conversions(lag_100_us=0.0):
+    us_per_pf = 0.15
+    own = 5.3
+    return [made((own + 2.0) * us_per_pf), made((100 + own + 2.0) * us_per_pf + lag_100_us),
+            made((220 + own + 2.0) * us_per_pf), made((220 + own) * us_per_pf)]
+
+
+def test_high_range_guarded_ratio_known_answer():
+    plan = conversion.parse_cancel_plan("H0g50,H100g50,H220g50,H220g0")
+    exact = figures_of(conversion.cancel_report(high_conversions(), plan))
+    assert exact["ratio_error_g50_high_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert "ratio_error_g50_pct" not in exact
+    # 100 pF reading 1.5 us long is 10 pF more: 220 over 110 against 2.2
+    slow = figures_of(conversion.cancel_report(high_conversions(lag_100_us=1.5), plan))
+    assert slow["ratio_error_g50_high_pct"] == pytest.approx(100 * (1 - 2.0 / 2.2), abs=1e-4)
+    assert slow["residual_H220_g50_pct"] == pytest.approx(exact["residual_H220_g50_pct"], rel=1e-9)
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(high_conversions()[:3], plan)
+    # a guarded sensor that forms neither figure
+    with pytest.raises(MeasureError):
+        conversion.cancel_report(high_conversions(), conversion.parse_cancel_plan("H0g50,H150g50,H220g50,H220g0"))
+
+
+# STARTS DURING A CONVERSION
+
+def with_starts(charges, extra=()):
+    """START pulses 21 periods before each charge, and any extra START edges given in seconds."""
+    wave = synthetic(charges)
+    time = wave["time"]
+    wave["start"] = np.zeros_like(time)
+    edges = [edge * PERIOD + PERIOD / 2 - 21 * PERIOD for edge, *_ in charges] + list(extra)
+    for edge in edges:
+        wave["start"][(time > edge) & (time < edge + 1e-6)] = VDD
+    return wave
+
+
+def test_starts_after_each_done_pass():
+    conversion.check_starts(with_starts([(30, 2.0e-6, 1.9e-6, 8, 0.0), (80, 4.0e-6, 3.9e-6, 16, 0.0)]))
+
+
+def test_start_during_a_charge_names_the_conversion():
+    charges = [(30, 2.0e-6, 1.9e-6, 8, 0.0), (80, 4.0e-6, 3.9e-6, 16, 0.0)]
+    # a third START 1 us into the second charge, and one before the first has finished
+    late = with_starts(charges, extra=[80 * PERIOD + PERIOD / 2 + 1e-6])
+    with pytest.raises(MeasureError, match=r"conversion 2 .*charge from 20\.12\d us still running"):
+        conversion.check_starts(late)
+    early = with_starts(charges, extra=[30 * PERIOD + PERIOD / 2 - 2e-6])
+    with pytest.raises(MeasureError, match="conversion 1 "):
+        conversion.check_starts(early)
+    del late["start"]
+    with pytest.raises(MeasureError):
+        conversion.check_starts(late)
+
+
+# FOUR RIPPLE PHASES IN ONE RUN
+
+def four_phases(crossings_us, first_phase=0.0):
+    """A quiet charge at edge 20 and four rippled ones 41 periods apart, 41 being 1 mod 4."""
+    edges = [20, 80, 121, 162, 203]
+    charges = [(edge, t * 1e-6, t * 1e-6, 8, 0.0) for edge, t in zip(edges, crossings_us)]
+    return rippled(charges, first_phase, step=0.2e-9)
+
+
+def test_four_phases_known_answer_and_worst_either_order():
+    wave = four_phases([2.0, 2.01, 1.98, 2.0, 2.004])
+    shifts = conversion.ripple_shifts(conversion.conversions(wave), wave)
+    assert [shift for shift, _ in shifts] == pytest.approx([0.5, -1.0, 0.0, 0.2], abs=0.02)
+    lines = figures_of(conversion.ripple_report(shifts, [0, 90, 180, 270]))
+    assert lines["ripple_phase_3_deg"] == pytest.approx(90.0, abs=2.0)
+    assert lines["ripple_phase_5_deg"] == pytest.approx(270.0, abs=2.0)
+    assert lines["shift_pct"] == pytest.approx(1.0, abs=0.02)
+    assert lines["signed_shift_pct"] == pytest.approx(-1.0, abs=0.02)
+    wave = four_phases([2.0, 1.98, 2.01, 2.0, 2.004])
+    lines = figures_of(conversion.ripple_report(conversion.ripple_shifts(conversion.conversions(wave), wave), [0, 90, 180, 270]))
+    assert lines["shift_pct"] == pytest.approx(1.0, abs=0.02)
+    assert lines["shift_2_pct"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_wrong_phases_or_a_rippled_reference_fail():
+    wave = four_phases([2.0, 2.0, 2.0, 2.0, 2.0], first_phase=45.0)
+    shifts = conversion.ripple_shifts(conversion.conversions(wave), wave)
+    with pytest.raises(MeasureError, match=r"conversion 2 saw the ripple at 4[45]\.\d degrees, not 0"):
+        conversion.ripple_report(shifts, [0, 90, 180, 270])
+    assert figures_of(conversion.ripple_report(shifts, [45, 135, 225, 315]))["shift_pct"] == pytest.approx(0.0, abs=0.02)
+    with pytest.raises(MeasureError):
+        conversion.ripple_report(shifts[:3], [0, 90, 180, 270])
+    # 0 degrees read as 359 still counts as 0
+    assert conversion.phase_distance(359.0, 0.0) == pytest.approx(1.0)
+    stepped = four_phases([2.0, 2.0, 2.0, 2.0, 2.0])
+    stepped["vdd"][(stepped["time"] > 6e-6) & (stepped["time"] < 6.5e-6)] -= 0.05
+    with pytest.raises(MeasureError, match="quiet"):
+        conversion.ripple_shifts(conversion.conversions(stepped), stepped)

@@ -14,7 +14,10 @@ RIPPLE_PERIOD = 1 / 13e6
 STEP = 0.3
 RATIO_HIGH = 8.0
 FLOOR = 4.7e-12       # design value of the floor capacitor in cancel mode
-CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)g(\d+(?:\.\d+)?)(m?)")
+CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)([gn])(\d+(?:\.\d+)?)(m?)")
+RATIO_SENSORS = {"L": (10.0, 22.0, ""), "H": (100.0, 220.0, "_high")}  # small, large, figure suffix
+RESIDUAL_SENSORS = {"L": (10.0, 22.0), "H": (220.0,)}
+PHASE_TOLERANCE = 3.0  # degrees
 VECTORS = ("clk", "fb", "chg", "trip", "done", "ovf", "sense", "vcm", "vth", "count")
 
 
@@ -108,27 +111,93 @@ def trim_carry(low_empty, low_reference, c_reference, high_empty, high_counts, c
     return result
 
 
-def ripple_shift(found, wave):
-    """Second crossing against the first, and the ripple's phase at the second charge start.
-
-    The phase is the time since the ripple's last rising edge, in degrees of its period.
-    """
-    if len(found) != 2:
-        raise MeasureError(f"a shift needs two conversions, {len(found)} ran")
-    quiet, rippled = found
-    if "vdd" not in wave:
-        raise MeasureError("waveform lacks vdd, so the ripple phase can't be read")
+def ripple_phase(wave, start):
+    """Time since the ripple's last rising edge before start, in degrees of its period."""
     time, supply = wave["time"], wave["vdd"]
-    during = (time > rippled.start - 40 * RIPPLE_PERIOD) & (time < rippled.start)
+    during = (time > start - 40 * RIPPLE_PERIOD) & (time < start)
     if np.ptp(supply[during]) < 0.05:
-        raise MeasureError("no ripple on vdd before the second charge")
+        raise MeasureError(f"no ripple on vdd before the charge at {start * 1e6:.3f} us")
     middle = 0.5 * (np.max(supply[during]) + np.min(supply[during]))
     edges = crossings(time[during], supply[during], middle, "rise")
     if not len(edges):
-        raise MeasureError("no rising ripple edge before the second charge")
-    phase = 360.0 * ((rippled.start - edges[-1]) / RIPPLE_PERIOD % 1.0)
-    shift = 100.0 * (rippled.crossing / quiet.crossing - 1.0)
-    return shift, phase
+        raise MeasureError(f"no rising ripple edge before the charge at {start * 1e6:.3f} us")
+    return 360.0 * ((start - edges[-1]) / RIPPLE_PERIOD % 1.0)
+
+
+def ripple_shift(found, wave):
+    """Second crossing against the first, and the ripple's phase at the second charge start."""
+    if len(found) != 2:
+        raise MeasureError(f"a shift needs two conversions, {len(found)} ran")
+    if "vdd" not in wave:
+        raise MeasureError("waveform lacks vdd, so the ripple phase can't be read")
+    quiet, rippled = found
+    return 100.0 * (rippled.crossing / quiet.crossing - 1.0), ripple_phase(wave, rippled.start)
+
+
+def ripple_shifts(found, wave):
+    """Each later crossing against the first, quiet one, with the ripple's phase at its charge start.
+
+    The supply must stay flat up to the quiet conversion's trip, so that a schedule that lets the ripple
+    or the centre step reach it fails instead of moving the reference.
+    """
+    if len(found) < 2:
+        raise MeasureError(f"a shift needs a quiet and a rippled conversion, {len(found)} ran")
+    if "vdd" not in wave:
+        raise MeasureError("waveform lacks vdd, so the ripple phase can't be read")
+    quiet = found[0]
+    time = wave["time"]
+    charge = time <= quiet.start + quiet.crossing
+    if np.ptp(wave["vdd"][charge]) > 5e-3:
+        raise MeasureError(f"vdd moves by {np.ptp(wave['vdd'][charge]) * 1e3:.1f} mV during the quiet conversion")
+    return [(100.0 * (one.crossing / quiet.crossing - 1.0), ripple_phase(wave, one.start)) for one in found[1:]]
+
+
+def phase_distance(one, other):
+    return abs((one - other + 180.0) % 360.0 - 180.0)
+
+
+def ripple_report(shifts, phases):
+    """Worst shift over the rippled conversions, each one's shift and phase; the phases seen must be
+    the ones asked for, in order."""
+    if len(shifts) != len(phases):
+        raise MeasureError(f"{len(shifts)} rippled conversions ran, {len(phases)} phases were asked for")
+    lines = []
+    for k, ((shift, seen), wanted) in enumerate(zip(shifts, phases), 2):
+        lines += [f"shift_{k}_pct = {shift:.4f}", f"ripple_phase_{k}_deg = {seen:.1f}"]
+        if phase_distance(seen, wanted) > PHASE_TOLERANCE:
+            raise MeasureError(f"conversion {k} saw the ripple at {seen:.1f} degrees, not {wanted:g}")
+    worst = max(shifts, key=lambda pair: abs(pair[0]))[0]
+    lines += [f"shift_pct = {abs(worst):.4f}", f"signed_shift_pct = {worst:.4f}"]
+    return lines
+
+
+def parse_phases(text):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"phases {text!r} are not degrees separated by commas") from None
+
+
+def check_starts(wave):
+    """Every START must find the conversion before it finished, or the sequencer ignores it."""
+    missing = [name for name in ("time", "clk", "start", "chg", "done") if name not in wave]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = 0.5 * float(np.max(wave["clk"]))
+    starts = crossings(time, wave["start"], half, "rise")
+    dones = crossings(time, wave["done"], half, "rise")
+    charges = crossings(time, wave["chg"], half, "rise")
+    if not len(starts):
+        raise MeasureError("START never rose")
+    for k in range(1, len(starts)):
+        if first_after(dones, starts[k - 1], starts[k]) is not None:
+            continue
+        problem = f"conversion {k} (START at {starts[k - 1] * 1e6:.3f} us) had not finished at the next START at {starts[k] * 1e6:.3f} us"
+        if value_at(time, wave["chg"], starts[k]) > half:
+            began = charges[charges < starts[k]]
+            problem += f", its charge from {began[-1] * 1e6:.3f} us still running" if len(began) else ", with CHG high"
+        raise MeasureError(problem)
 
 
 def parse_plan(text):
@@ -185,25 +254,44 @@ def report(found, plan):
 
 # CANCEL MODE
 
+@dataclass(frozen=True)
+class CancelItem:
+    range_name: str
+    sensor: float
+    guard: float
+    cancel: bool      # False: CANCEL = 0, the guard on the pulled-down SHIELD
+    changed: bool     # first conversion after a change of CANCEL
+
+    @property
+    def key(self):
+        return self.range_name, self.sensor, self.guard, self.cancel
+
+    def describe(self):
+        mode = "cancel mode" if self.cancel else "CANCEL = 0"
+        return f"{self.range_name}, {self.sensor:g} pF, guard {self.guard:g} pF, {mode}"
+
+
 def parse_cancel_plan(text):
-    """Items R<pF>g<pF>[m]: range, sensor, guard, and m for the first conversion after a mode change."""
+    """Items R<pF>g<pF>[m] in cancel mode or R<pF>n<pF>[m] with CANCEL = 0: range, sensor, guard, and m
+    for the first conversion after a change of CANCEL."""
     plan = []
     for item in text.split(","):
         match = CANCEL_ITEM.fullmatch(item.strip())
         if not match:
-            raise MeasureError(f"plan item {item!r} is not L<pF>g<pF> or H<pF>g<pF>, with m after a mode change")
-        range_name, sensor, guard, changed = match.groups()
-        plan.append((range_name, float(sensor), float(guard), changed == "m"))
+            raise MeasureError(f"plan item {item!r} is not R<pF>g<pF> or R<pF>n<pF> (R is L or H), with m after a mode change")
+        range_name, sensor, mode, guard, changed = match.groups()
+        plan.append(CancelItem(range_name, float(sensor), float(guard), mode == "g", changed == "m"))
     return plan
 
 
 def farads_per_second(range_name, held):
-    """Capacitance per second of crossing time on one range, from unguarded conversions.
+    """Capacitance per second of crossing time on one range, from unguarded conversions in cancel mode.
 
     Two sensors give it without the macro's own capacitance; a single one is taken with the floor's
     design value and no other own capacitance, which errs by their share of the sensor.
     """
-    plain = sorted((sensor, one.crossing) for (r, sensor, guard), one in held.items() if r == range_name and guard == 0)
+    plain = sorted((sensor, one.crossing) for (r, sensor, guard, cancel), one in held.items()
+                   if r == range_name and guard == 0 and cancel)
     if len(plain) >= 2:
         (small, t_small), (large, t_large) = plain[0], plain[-1]
         return (large - small) * 1e-12 / (t_large - t_small)
@@ -214,26 +302,31 @@ def farads_per_second(range_name, held):
 
 
 def cancel_report(found, plan):
-    """Residual of each guard as a share of it, the ratio error at the small guard, and the count after
-    each mode change against the same conversion held."""
+    """Residual of each guard as a share of it, the guarded ratio errors, and each conversion after a
+    change of CANCEL against the same conversion held."""
     if len(found) != len(plan):
         raise MeasureError(f"{len(found)} conversions ran, the plan has {len(plan)}")
     lines, held = [], {}
-    for k, ((range_name, sensor, guard, changed), one) in enumerate(zip(plan, found), 1):
+    for k, (item, one) in enumerate(zip(plan, found), 1):
         if one.overflow:
-            raise MeasureError(f"conversion {k} ({range_name}, {sensor:g} pF, guard {guard:g} pF) overflowed")
+            raise MeasureError(f"conversion {k} ({item.describe()}) overflowed")
         lines += [f"count_{k} = {one.count}", f"crossing_{k}_us = {one.crossing * 1e6:.5f}",
                   f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}"]
-        if not changed:
-            held.setdefault((range_name, sensor, guard), one)
+        if not item.changed:
+            held.setdefault(item.key, one)
     lines.append(f"count_error_periods = {max(abs(one.count_error) for one in found):.4f}")
     lines.append(f"count_error_sense_periods = {max(abs(one.sense_error) for one in found):.4f}")
 
+    # RESIDUAL
     residuals = []
-    for (range_name, sensor, guard), one in held.items():
-        if guard == 0 or sensor == 0:
+    for (range_name, sensor, guard, cancel), one in held.items():
+        if guard == 0 or sensor == 0 or not cancel:
             continue
-        reference = held.get((range_name, sensor, 0.0))
+        if sensor not in RESIDUAL_SENSORS[range_name]:
+            if sensor in RATIO_SENSORS[range_name][:2]:
+                continue
+            raise MeasureError(f"{range_name} {sensor:g} pF with a {guard:g} pF guard is neither a residual nor a ratio point")
+        reference = held.get((range_name, sensor, 0.0, True))
         if reference is None:
             raise MeasureError(f"{range_name} {sensor:g} pF with a {guard:g} pF guard has no unguarded conversion")
         extra = (one.crossing - reference.crossing) * farads_per_second(range_name, held)
@@ -243,23 +336,30 @@ def cancel_report(found, plan):
     if residuals:
         lines.append(f"cancel_residual_pct = {max(residuals):.4f}")
 
-    for guard in sorted({guard for (_, _, guard) in held if guard > 0}):
-        trio = [held.get(("L", sensor, guard)) for sensor in (0.0, 10.0, 22.0)]
-        if all(trio):
-            empty, small, large = (one.crossing for one in trio)
-            lines.append(f"ratio_error_g{guard:g}_pct = {ratio_error_pct(empty, small, large, 10.0, 22.0):.4f}")
+    # GUARDED RATIOS
+    for range_name, (small, large, suffix) in RATIO_SENSORS.items():
+        for guard in sorted({guard for (r, _, guard, cancel) in held if r == range_name and guard > 0 and cancel}):
+            trio = [held.get((range_name, sensor, guard, True)) for sensor in (0.0, small, large)]
+            if all(trio):
+                empty, first, second = (one.crossing for one in trio)
+                error = ratio_error_pct(empty, first, second, small, large)
+                lines.append(f"ratio_error_g{guard:g}{suffix}_pct = {error:.4f}")
 
-    changes = []
+    # MODE CHANGES
+    crossing_changes, count_changes = [], []
     for k, (item, one) in enumerate(zip(plan, found)):
-        if not item[3]:
+        if not item.changed:
             continue
-        if k + 1 == len(plan) or plan[k + 1] != (*item[:3], False):
+        if k + 1 == len(plan) or plan[k + 1].key != item.key or plan[k + 1].changed:
             raise MeasureError(f"conversion {k + 1} after a mode change is not followed by the same conversion held")
         again = found[k + 1]
-        changes.append(abs(one.count - again.count))
-        lines.append(f"mode_change_{k + 1}_crossing_periods = {(one.crossing - again.crossing) / PERIOD:.4f}")
-    if changes:
-        lines.append(f"mode_change_periods = {max(changes)}")
+        difference = (one.crossing - again.crossing) / PERIOD
+        crossing_changes.append(abs(difference))
+        count_changes.append(abs(one.count - again.count))
+        lines.append(f"mode_change_{k + 1}_crossing_periods = {difference:.4f}")
+    if crossing_changes:
+        lines.append(f"mode_change_crossing_periods = {max(crossing_changes):.4f}")
+        lines.append(f"mode_change_counts = {max(count_changes)}")
     return lines
 
 
@@ -268,18 +368,23 @@ def main(argv=None):
     parser.add_argument("plan", help="conversions in order, for example L0,L10,L22")
     parser.add_argument("--file", default="conversion.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--shift", action="store_true", help="second conversion against the first, under ripple")
-    parser.add_argument("--cancel", action="store_true", help="a cancel-mode plan of R<pF>g<pF>[m] items")
+    parser.add_argument("--shift", action="store_true", help="later conversions against the first, under ripple")
+    parser.add_argument("--phases", help="ripple phases the rippled conversions must see, in degrees, for example 0,90,180,270")
+    parser.add_argument("--cancel", action="store_true", help="a cancel-mode plan of R<pF>g<pF>[m] and R<pF>n<pF>[m] items")
     args = parser.parse_args(argv)
     try:
         wave = read_wrdata(Path(args.dir) / args.file)
+        if args.cancel or args.phases:
+            check_starts(wave)
         found = conversions(wave)
         if args.cancel:
             plan = parse_cancel_plan(args.plan)
             lines = cancel_report(found, plan)
         else:
             lines = report(found, parse_plan(args.plan))
-        if args.shift:
+        if args.phases:
+            lines += ripple_report(ripple_shifts(found, wave), parse_phases(args.phases))
+        elif args.shift:
             shift, phase = ripple_shift(found, wave)
             lines += [f"shift_pct = {abs(shift):.4f}", f"signed_shift_pct = {shift:.4f}",
                       f"ripple_phase_seen_deg = {phase:.1f}"]
