@@ -43,7 +43,7 @@ $(LOGIC_BUILD)/antalon_logic_drivers.spice: syn/spice_netlist.py
 # GENERATED SEQUENCES
 # Benches that judge crossing times alone run the front end from the controls that the RTL gives
 # on their own pin schedule, without the clock and the cosim logic.
-SEQUENCED := ripple
+SEQUENCED := ripple cancel_ripple cancel_low cancel_high
 
 sequences: $(SEQUENCED:%=$(LOGIC_BUILD)/sequences/%.spice)
 

@@ -1,10 +1,12 @@
 * cancel_high: high range in cancel mode, empty pin, 100 pF and 220 pF with a 50 pF guard, and 220 pF without it
-.include $ROOT/tb/macro.spice
-.include $ROOT/tb/pins.spice
+.include $ROOT/tb/macro_sequenced.spice
+.include $ROOT/tb/analog_pins.spice
+.include $ROOT/build/sequences/cancel_high.spice
 
 vvdd vdd 0 {vdd}
 
 * START, RANGE AND CANCEL
+* The logic's RTL runs on these pins to make the controls in build/sequences/cancel_high.spice.
 * CANCEL is high from the reset on; the high range's precharge covers the first mode change. The
 * empty pin gets 6 us of charge, three times what SHIELD's slew gives it at ss_cold, and the other
 * STARTs leave room for the residual that the 5% limit allows with 5% and 2.5 us to spare.
@@ -34,12 +36,10 @@ vselect50 select50 0 pwl(0 1 601.8u 1 601.81u 0)
 
 .control
 set num_threads=1
-save v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(shield) v(vcm) v(vth) v(vdd)
-+ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 10n 818u
-let count = (v(count0) gt 0.9) + 2*(v(count1) gt 0.9) + 4*(v(count2) gt 0.9) + 8*(v(count3) gt 0.9) + 16*(v(count4) gt 0.9) + 32*(v(count5) gt 0.9) + 64*(v(count6) gt 0.9) + 128*(v(count7) gt 0.9) + 256*(v(count8) gt 0.9) + 512*(v(count9) gt 0.9) + 1024*(v(count10) gt 0.9) + 2048*(v(count11) gt 0.9)
+save v(fb) v(chg) v(trip) v(done) v(sense) v(shield) v(vcm) v(vth) v(vdd)
+tran 20n 818u
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(vcm) v(vth) count v(shield)
+wrdata conversion.txt v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(shield) v(vdd)
 .endc
 .end

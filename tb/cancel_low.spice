@@ -1,10 +1,12 @@
 * cancel_low: low range in cancel mode, guard on SHIELD, each change of CANCEL followed by the same conversion held
-.include $ROOT/tb/macro.spice
-.include $ROOT/tb/pins.spice
+.include $ROOT/tb/macro_sequenced.spice
+.include $ROOT/tb/analog_pins.spice
+.include $ROOT/build/sequences/cancel_low.spice
 
 vvdd vdd 0 {vdd}
 
 * START, RANGE AND CANCEL
+* The logic's RTL runs on these pins to make the controls in build/sequences/cancel_low.spice.
 * CANCEL is high from the reset on, so the first conversion follows a mode change. It falls before the
 * third conversion and rises again before the fifth, and each of those takes the long precharge.
 * Each START leaves room for the residual that the 5% limit allows (5% of the guard, and about 14% at the
@@ -51,12 +53,10 @@ vselect5 select5 0 pwl(0 0 718.5u 0 718.51u 1)
 
 .control
 set num_threads=1
-save v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(shield) v(vcm) v(vth) v(vdd)
-+ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 10n 854u
-let count = (v(count0) gt 0.9) + 2*(v(count1) gt 0.9) + 4*(v(count2) gt 0.9) + 8*(v(count3) gt 0.9) + 16*(v(count4) gt 0.9) + 32*(v(count5) gt 0.9) + 64*(v(count6) gt 0.9) + 128*(v(count7) gt 0.9) + 256*(v(count8) gt 0.9) + 512*(v(count9) gt 0.9) + 1024*(v(count10) gt 0.9) + 2048*(v(count11) gt 0.9)
+save v(fb) v(chg) v(trip) v(done) v(sense) v(shield) v(vcm) v(vth) v(vdd)
+tran 20n 854u
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(vcm) v(vth) count v(shield)
+wrdata conversion.txt v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(shield) v(vdd)
 .endc
 .end

@@ -1,6 +1,7 @@
 * cancel_ripple: 22 pF conversions in cancel mode with a 50 pF guard, a quiet one and four with a 13 MHz square ripple on VDD
-.include $ROOT/tb/macro.spice
-.include $ROOT/tb/pins.spice
+.include $ROOT/tb/macro_sequenced.spice
+.include $ROOT/tb/analog_pins.spice
+.include $ROOT/build/sequences/cancel_ripple.spice
 
 * SUPPLY AND RIPPLE
 * 100 mV peak to peak about vdd from 107.8 us on, after the quiet conversion, which takes the long
@@ -17,6 +18,7 @@ vcentre vdd_centre vdd_source pwl(0 0 107.2u 0 107.7u -50m)
 vripple vdd vdd_centre pulse(0 100m {ripple_delay} 1n 1n {ripple_period/2 - 1n} {ripple_period})
 
 * START, RANGE AND CANCEL
+* The logic's RTL runs on these pins to make the controls in build/sequences/cancel_ripple.spice.
 * The rippled STARTs are 61.25 us apart, 245 clock periods or 796.25 ripple periods, so each charge
 * starts 90 degrees later in the ripple than the one before. Each leaves room for a residual of 5% of
 * the guard with 5% and 2.5 us to spare.
@@ -35,12 +37,10 @@ cload shield 0 33p
 
 .control
 set num_threads=1
-save v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(shield) v(vcm) v(vth) v(vdd)
-+ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 10n 353u
-let count = (v(count0) gt 0.9) + 2*(v(count1) gt 0.9) + 4*(v(count2) gt 0.9) + 8*(v(count3) gt 0.9) + 16*(v(count4) gt 0.9) + 32*(v(count5) gt 0.9) + 64*(v(count6) gt 0.9) + 128*(v(count7) gt 0.9) + 256*(v(count8) gt 0.9) + 512*(v(count9) gt 0.9) + 1024*(v(count10) gt 0.9) + 2048*(v(count11) gt 0.9)
+save v(fb) v(chg) v(trip) v(done) v(sense) v(shield) v(vcm) v(vth) v(vdd)
+tran 20n 353u
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(clk) v(start) v(fb) v(chg) v(trip) v(done) v(ovf) v(sense) v(vcm) v(vth) count v(vdd)
+wrdata conversion.txt v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(shield) v(vdd)
 .endc
 .end

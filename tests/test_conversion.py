@@ -507,3 +507,19 @@ def test_wrong_phases_or_a_rippled_reference_fail():
     stepped["vdd"][(stepped["time"] > 6e-6) & (stepped["time"] < 6.5e-6)] -= 0.05
     with pytest.raises(MeasureError, match="quiet"):
         conversion.ripple_shifts(conversion.conversions(stepped), stepped)
+
+
+def test_generated_cancel_report_counts_whole_periods_of_the_crossings():
+    counted = cancel_conversions(change_us=0.3)
+    uncounted = [conversion.Conversion(one.start, one.crossing, one.sense_crossing, one.offset, None, False)
+                 for one in counted]
+    plan = conversion.parse_cancel_plan(PLAN)
+    lines = conversion.cancel_report(uncounted, plan)
+    found = figures_of([line for line in lines if not line.startswith("note:")])
+    assert not any(name.startswith("count") for name in found)
+    assert any(line.startswith("note:") for line in lines)
+    assert found["mode_change_crossing_periods"] == pytest.approx(0.3e-6 / PERIOD, rel=1e-6)
+    expected = max(abs(conversion.whole_periods(counted[k].crossing) - conversion.whole_periods(counted[k + 1].crossing))
+                   for k in (0, 2))
+    assert found["mode_change_counts"] == expected
+    assert conversion.whole_periods(2.6 * PERIOD) == 2 and conversion.whole_periods(2.4 * PERIOD) == 2

@@ -44,12 +44,14 @@ def test_dc_source_and_a_missing_one():
 # CONVERSION PLAN
 
 def test_plan_items():
-    plan = sequence.parse_plan("L22,H220g50,L0g50m,L22g50n")
+    plan = sequence.parse_plan("L22,H220g50,L0g50m,L22n50")
     assert [(one.high_range, one.cancel) for one in plan] == [(False, False), (True, True), (False, True), (False, False)]
     assert [one.sensor for one in plan] == pytest.approx([22e-12, 220e-12, 0.0, 22e-12])
     assert [one.guard for one in plan] == pytest.approx([0.0, 50e-12, 50e-12, 50e-12])
     with pytest.raises(SequenceError):
         sequence.parse_plan("L22,X5")
+    with pytest.raises(SequenceError):
+        sequence.parse_plan("L22g")
 
 
 def test_plan_from_the_configuration():
@@ -69,6 +71,14 @@ def test_trips_come_after_the_design_crossing_and_grow_with_the_guard():
 
 
 # RTL RECORD AND SOURCES
+
+def test_a_start_while_running_is_named():
+    steps = {"pre": [(0.0, 0), (2.75e-6, 1), (6.75e-6, 0)], "chg": [(0.0, 0), (23.1e-6, 1), (60e-6, 0)]}
+    events = [(0.0, "start", 0), (2.06e-6, "start", 1), (50e-6, "start", 1)]
+    (message,) = sequence.ignored_starts(events, steps)
+    assert "50.000 us" in message and "23.100 us" in message
+    assert sequence.ignored_starts(events[:2], steps) == []
+
 
 def test_changes_and_pwl_corners():
     steps, charges = sequence.changes("".join(f"0.000 {name} 0\n" for name in sequence.RECORDED)

@@ -368,16 +368,19 @@ def cancel_report(found, plan):
     change of CANCEL against the same conversion held."""
     if len(found) != len(plan):
         raise MeasureError(f"{len(found)} conversions ran, the plan has {len(plan)}")
+    counted = all(one.count is not None for one in found)
     lines, held = [], {}
     for k, (item, one) in enumerate(zip(plan, found), 1):
         if one.overflow:
             raise MeasureError(f"conversion {k} ({item.describe()}) overflowed")
-        lines += [f"count_{k} = {one.count}", f"crossing_{k}_us = {one.crossing * 1e6:.5f}",
-                  f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}"]
+        if counted:
+            lines.append(f"count_{k} = {one.count}")
+        lines += [f"crossing_{k}_us = {one.crossing * 1e6:.5f}", f"sense_crossing_{k}_us = {one.sense_crossing * 1e6:.5f}"]
         if not item.changed:
             held.setdefault(item.key, one)
-    lines.append(f"count_error_periods = {max(abs(one.count_error) for one in found):.4f}")
-    lines.append(f"count_error_sense_periods = {max(abs(one.sense_error) for one in found):.4f}")
+    if counted:
+        lines.append(f"count_error_periods = {max(abs(one.count_error) for one in found):.4f}")
+        lines.append(f"count_error_sense_periods = {max(abs(one.sense_error) for one in found):.4f}")
 
     # RESIDUAL
     residuals = []
@@ -417,12 +420,23 @@ def cancel_report(found, plan):
         again = found[k + 1]
         difference = (one.crossing - again.crossing) / PERIOD
         crossing_changes.append(abs(difference))
-        count_changes.append(abs(one.count - again.count))
+        if counted:
+            count_changes.append(abs(one.count - again.count))
+        else:
+            count_changes.append(abs(whole_periods(one.crossing) - whole_periods(again.crossing)))
         lines.append(f"mode_change_{k + 1}_crossing_periods = {difference:.4f}")
     if crossing_changes:
         lines.append(f"mode_change_crossing_periods = {max(crossing_changes):.4f}")
         lines.append(f"mode_change_counts = {max(count_changes)}")
+        if not counted:
+            lines.append("note: this deck runs without the logic, so its counts are the whole periods of each "
+                         "crossing time, as the logic counts them")
     return lines
+
+
+def whole_periods(crossing):
+    """The count that the logic gives for a crossing time: the falling edges passed before it."""
+    return int(np.floor(crossing / PERIOD))
 
 
 def main(argv=None):
@@ -437,7 +451,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         wave = read_wrdata(Path(args.dir) / args.file)
-        if args.cancel or args.phases:
+        if (args.cancel or args.phases) and not args.generated:
             check_starts(wave)
         found = generated_conversions(wave) if args.generated else conversions(wave)
         if args.generated and not args.cancel:

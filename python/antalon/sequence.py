@@ -16,16 +16,16 @@ OUTPUT_DELAY = 1.2e-9      # from an RTL event to the start of the cosim's outpu
 CONTROLS = ("pre", "fb", "fbl", "ref", "chg", "chgh", "cmp", "arm", "shield_on")
 RECORDED = (*CONTROLS, "done", "ovf", "trip")
 PINS = ("rst_n", "start", "range", "cancel")
-CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)(?:g(\d+(?:\.\d+)?)(m?)(n?))?")
+CANCEL_ITEM = re.compile(r"([LH])(\d+(?:\.\d+)?)(?:([gn])(\d+(?:\.\d+)?)m?)?")
 
 # TRIP PLACEMENT
 # Each charge ends on a trip that the RTL sees later than the transistors can: the design-value model's
-# crossing, stretched for the macro's own capacitance, the kick and the comparator's delay at every
+# crossing with margins for the macro's own capacitance, the kick and the comparator's delay at every
 # corner, and for the guard's residual. In cancel mode the guard may add what its 5% limit allows at
 # the reference sensor, growing as one over the sensor with the pin (the buffer's lag), up to half of
 # itself; on the pulled-down SHIELD it loads SENSE whole.
-STRETCH = 1.10
-LATE = 0.4e-6
+MARGIN = 1.5e-12
+LATE = 0.5e-6
 RESIDUAL_LIMIT = 0.05
 RESIDUAL_REFERENCE = {False: 10e-12, True: 220e-12}
 RESIDUAL_CAP = 0.5
@@ -133,16 +133,14 @@ def bench_plan(config_text, bench):
 
 
 def parse_plan(text):
-    """L22, L22g50 (cancel mode), L22g50m (after a mode change) or L22g50n (guard on the pulled-down SHIELD)."""
+    """L22, L22g50 (cancel mode) or L22n50 (the guard on the pulled-down SHIELD), with m after a change of mode."""
     plan = []
     for item in text.split(","):
         match = CANCEL_ITEM.fullmatch(item.strip())
         if not match:
-            raise SequenceError(f"plan item {item!r} is not R<pF>[g<pF>[m][n]]")
-        range_name, sensor, guard, _, normal = match.groups()
-        guarded = guard is not None
-        plan.append(Conversion(range_name == "H", float(sensor) * 1e-12, float(guard or 0) * 1e-12,
-                               guarded and not normal))
+            raise SequenceError(f"plan item {item!r} is not R<pF>, R<pF>g<pF>[m] or R<pF>n<pF>[m]")
+        range_name, sensor, mode, guard = match.groups()
+        plan.append(Conversion(range_name == "H", float(sensor) * 1e-12, float(guard or 0) * 1e-12, mode == "g"))
     return plan
 
 
@@ -156,8 +154,8 @@ def guard_allowance(conversion):
 
 def trip_delay(conversion):
     """Seconds from the charge start at which the RTL sees the trip."""
-    nominal = crossing_time(nominal_parameters(), conversion.sensor + guard_allowance(conversion), conversion.high_range)
-    return STRETCH * nominal + LATE
+    capacitance = conversion.sensor + guard_allowance(conversion) + MARGIN
+    return crossing_time(nominal_parameters(), capacitance, conversion.high_range) + LATE
 
 
 # RTL RUN
@@ -200,6 +198,21 @@ def changes(text):
         if not found or found[0][0] != 0.0:
             raise SequenceError(f"{name} has no level at time zero")
     return steps, charges
+
+
+def ignored_starts(events, steps):
+    """A START that rises while a conversion still runs is ignored by the sequencer: name each one."""
+    begun = [time for time, level in steps["pre"] if level]
+    charges = [time for time, level in steps["chg"] if level]
+    found = []
+    for time, pin, level in events:
+        if pin != "start" or not level or time == 0.0:
+            continue
+        if not any(time < began < time + 5 * 250e-9 for began in begun):
+            running = [charge for charge in charges if charge < time]
+            found.append(f"START at {time * 1e6:.3f} us came while a conversion ran"
+                         + (f" (its charge from {running[-1] * 1e6:.3f} us)" if running else ""))
+    return found
 
 
 # SPICE SOURCES
@@ -247,6 +260,9 @@ def generate(bench, out, root=ROOT, vvp=None):
     vvp = vvp or root / "build" / "antalon_sequence_tb.vvp"
     steps, charges = run_rtl(pin_events(deck_text, clock_text), delays, stop_time(deck_text),
                              Path(out).parent / f"{bench}_rtl", vvp)
+    ignored = ignored_starts(pin_events(deck_text, clock_text), steps)
+    if ignored:
+        raise SequenceError(f"{bench}: " + "; ".join(ignored))
     if charges != len(plan):
         raise SequenceError(f"{bench}: the RTL ran {charges} charges, the plan has {len(plan)}")
     Path(out).write_text(spice(steps, bench))
