@@ -33,7 +33,8 @@ RECORDS = {
     "kick-tail": [["kick_tail", "--corner", "tt,ss_cold,ff_hot"]],
     "cancel-sweep": [
         ["model_cancel_sweep", "--corner", "tt"],
-        ["cancel_ripple", "--corner", "tt,ss_cold,ff_hot", "--at", "ripple_phase=0,45,90,135,180,225,270,315"],
+        ["cancel_ripple", "--corner", "tt,ss_cold,ff_hot"],
+        ["cancel_ripple_offset", "--corner", "tt,ss_cold,ff_hot", "--at", "ripple_phase=45"],
     ],
     "mismatch-300": [
         ["offset", "stability", "--corner", "tt", "--samples", "300"],
