@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -86,7 +87,7 @@ def test_changes_and_pwl_corners():
     assert charges == 1
     assert [level for _, level in steps["chg"]] == [0, 1, 0]
     assert [time for time, _ in steps["chg"]] == pytest.approx([0.0, 1e-6, 3e-6])
-    assert sequence.pwl(steps["chg"]) == "0 0 1.0012e-06 0 1.0032e-06 {vdd} 3.0012e-06 {vdd} 3.0032e-06 0"
+    assert sequence.pwl(steps["chg"]) == "0 0 1.0016e-06 0 1.0036e-06 {vdd} 3.0016e-06 {vdd} 3.0036e-06 0"
 
 
 def test_garbled_records_fail():
@@ -102,19 +103,29 @@ def test_garbled_records_fail():
 
 
 # AGAINST THE COSIM LOGIC
-# Each generated sequence drives its own buffers beside the logic under d_cosim, which sees the
-# bench's pins and the trips that the RTL run saw. Every edge of every control must agree within 1 ns.
+# Each generated sequence runs beside the logic under d_cosim, which sees the bench's pins and the
+# trips that the RTL run saw. The bridge outputs, ahead of the kit's buffers that both drive alike,
+# must agree within 1 ns at every edge. The buffers are stood in for by resistors here, so that the
+# deck needs no transistor models.
+
+BUFFER_STAND_IN = """.subckt sky130_fd_sc_hd__buf_2 a vgnd vnb vpb vpwr x
+rstand a x 1meg
+.ends sky130_fd_sc_hd__buf_2"""
+
 
 def check_deck(bench):
     deck_text = (ROOT / "tb" / f"{bench}.spice").read_text()
     schedule = [line for line in sequence.source_lines(deck_text)
                 if line.split()[0].lower() in ("vstart", "vrange", "vcancel")]
+    cosim = (ROOT / "spice" / "antalon_logic_cosim.spice").read_text()
+    cosim = cosim.replace(".include $ROOT/build/antalon_logic_drivers.spice", BUFFER_STAND_IN)
     controls = " ".join(sequence.CONTROLS)
     generated = " ".join(f"g_{name}" for name in sequence.CONTROLS)
-    saved = " ".join(f"v({name}) v(g_{name})" for name in (*sequence.CONTROLS, "done"))
+    saved = " ".join(f"v(xlogic.{name}_cell) v(xsequence.{name}_cell)" for name in sequence.CONTROLS)
     return "\n".join([
         f"* sequence check: {bench} under d_cosim and from its generated controls",
-        ".include $ROOT/spice/antalon_logic_cosim.spice",
+        ".param vdd=1.8",
+        cosim,
         f".include $ROOT/build/sequences/{bench}.spice",
         ".include $ROOT/tb/clock.spice",
         "vvdd vdd 0 {vdd}",
@@ -129,12 +140,22 @@ def check_deck(bench):
         f"tran 10n {sequence.stop_time(deck_text):.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata check.txt {saved}",
+        f"wrdata check.txt {saved} v(done) v(g_done)",
         "let points = length(time)",
         "echo \"points = $&points\"",
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def check_run(deck, folder):
+    """ngspice on a deck that needs no kit, in folder; fails on a failed run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / deck.name
+    path.write_text("\n".join(record.inline(deck)) + "\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    failed = record.log_failures(result.stdout + result.stderr)
+    assert result.returncode == 0 and not failed, failed[:3] or result.stderr[-500:]
 
 
 @pytest.mark.parametrize("bench", GENERATED)
@@ -143,16 +164,17 @@ def test_generated_sequence_matches_the_cosim_logic(bench, tmp_path):
         pytest.fail(f"no generated sequence for {bench}; build it with make sequences")
     deck = tmp_path / "check.spice"
     deck.write_text(check_deck(bench))
-    record.run(deck, "tt", tmp_path / "run", timeout=900)
+    check_run(deck, tmp_path / "run")
     wave = read_wrdata(tmp_path / "run" / "check.txt")
+    pairs = [(f"xlogic.{name}_cell", f"xsequence.{name}_cell") for name in sequence.CONTROLS] + [("done", "g_done")]
     edges = 0
-    for name in (*sequence.CONTROLS, "done"):
+    for cosim, generated in pairs:
         for direction in ("rise", "fall"):
-            cosim = crossings(wave["time"], wave[name], 0.9, direction)
-            generated = crossings(wave["time"], wave[f"g_{name}"], 0.9, direction)
-            assert len(cosim) == len(generated), f"{bench}: {name} has {len(cosim)} {direction} edges under d_cosim, {len(generated)} generated"
-            if len(cosim):
-                worst = np.max(np.abs(cosim - generated))
-                assert worst < 1e-9, f"{bench}: {name} {direction} edges differ by up to {worst * 1e9:.2f} ns"
-            edges += len(cosim)
+            expected = crossings(wave["time"], wave[cosim], 0.9, direction)
+            found = crossings(wave["time"], wave[generated], 0.9, direction)
+            assert len(expected) == len(found), f"{bench}: {cosim} has {len(expected)} {direction} edges, {len(found)} generated"
+            if len(expected):
+                worst = np.max(np.abs(expected - found))
+                assert worst < 1e-9, f"{bench}: {cosim} {direction} edges differ by up to {worst * 1e9:.2f} ns"
+            edges += len(expected)
     assert edges > 10

@@ -12,7 +12,7 @@ from antalon.model import crossing_time, nominal_parameters
 ROOT = Path(__file__).resolve().parents[2]
 BRIDGE_DELAY = 0.2e-9      # adc_bridge delay of the cosim wrapper
 EDGE = 2e-9                # dac_bridge t_rise and t_fall
-OUTPUT_DELAY = 1.2e-9      # from an RTL event to the start of the cosim's output ramp, as measured beside it
+OUTPUT_DELAY = 1.6e-9      # about the middle of the 1.0 ns to 2.4 ns by which the cosim outputs follow an RTL event
 CONTROLS = ("pre", "fb", "fbl", "ref", "chg", "chgh", "cmp", "arm", "shield_on")
 RECORDED = (*CONTROLS, "done", "ovf", "trip")
 PINS = ("rst_n", "start", "range", "cancel")
