@@ -104,12 +104,20 @@ rsense_high sense_high_source sense_high_pin 1k
 vinput_high_meter sense_high_pin sense_high 0
 cload_high shield_high 0 {cl}
 
+* PAIR CURRENT
+* A copy steered wholly to its SENSE side, with SHIELD held 0.15 V below its input, sources the
+* pair's whole current into SHIELD, which is the most it can slew with.
+xshield_pair sense_pair fbk_pair shield_pair on_copy iref_copy vdd_copy vss antalon_shield
+vsense_pair sense_pair 0 1.2
+vfbk_pair fbk_pair 0 0.9
+vshield_pair shield_pair 0 1.05
+
 .control
 set num_threads=1
 save v(sense) v(shield) v(fbk) v(vcm) v(shield_on) v(sense_on) v(shield_on_copy) v(sense_off)
 + v(shield_off_copy) v(sense_low) v(shield_low) v(sense_top) v(shield_top) v(sense_high) v(shield_high)
 + i(vcopy_on_meter) i(vcopy_off_meter) i(vinput_on_meter) i(vinput_off_meter) i(vfloor_meter)
-+ i(vinput_low_meter) i(vinput_high_meter)
++ i(vinput_low_meter) i(vinput_high_meter) i(vshield_pair)
 
 * Each figure is kept in a variable as soon as its analysis ends, because ngspice numbers the plots.
 
@@ -121,6 +129,7 @@ let copies_closed = (abs(v(shield_on_copy) - v(sense_on)) lt 0.02) * (abs(v(shie
 let copy_off = v(shield_off_copy) lt 0.01
 let supply_on_ua = 1e6 * i(vcopy_on_meter)
 let supply_off_na = 1e9 * i(vcopy_off_meter)
+let pair_ua = 1e6 * i(vshield_pair)
 let leak_on_pa = 1e12 * vecmax(abs(i(vinput_low_meter)) + abs(i(vinput_high_meter)))
 let leak_off_pa = 1e12 * abs(i(vinput_off_meter))
 let load_cap = @cload[capacitance]
@@ -129,6 +138,7 @@ set copies_closed = "$&copies_closed"
 set copy_off = "$&copy_off"
 set supply_on_ua = "$&supply_on_ua"
 set supply_off_na = "$&supply_off_na"
+set pair_ua = "$&pair_ua"
 set leak_on_pa = "$&leak_on_pa"
 set leak_off_pa = "$&leak_off_pa"
 set load_cap = "$&load_cap"
@@ -204,6 +214,7 @@ if $loop_closed * $copies_closed * $copy_off gt 0
   echo "output_cap_pf = $output_cap_pf"
   echo "supply_on_ua = $supply_on_ua"
   echo "supply_off_na = $supply_off_na"
+  echo "pair_ua = $pair_ua"
   echo "input_cap_on_pf = $input_cap_on_pf"
   echo "input_cap_off_pf = $input_cap_off_pf"
   echo "floor_cap_pf = $floor_cap_pf"

@@ -283,12 +283,15 @@ def test_a_guard_without_gm_or_load_fails():
 
 
 def test_guard_parameters_from_the_shield_deck():
-    text = "gm_us = 120\ngain_ramp = 0.995\nsupply_on_ua = 9.5\n"
+    # the pair's current bounds the slew, not the supply current with the tail's diode branch
+    text = "gm_us = 120\ngain_ramp = 0.995\nsupply_on_ua = 9.73\npair_ua = 9.25\n"
     guard = model.guard_parameters(text)
-    assert (guard.gm, guard.gain, guard.source_limit, guard.sink_limit) == pytest.approx((120e-6, 0.995, 9.5e-6, 9.5e-6))
+    assert (guard.gm, guard.gain, guard.source_limit, guard.sink_limit) == pytest.approx((120e-6, 0.995, 9.25e-6, 9.25e-6))
     assert (guard.capacitance, guard.load) == (model.CANCEL_GUARD, model.CANCEL_LOAD)
     with pytest.raises(RunError):
         model.guard_parameters(text.replace("gain_ramp = 0.995\n", ""))
+    with pytest.raises(RunError):
+        model.guard_parameters(text.replace("pair_ua = 9.25\n", ""))
     with pytest.raises(ModelError):
         model.guard_parameters(text.replace("gm_us = 120", "gm_us = -120"))
 

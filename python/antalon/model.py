@@ -369,12 +369,12 @@ def delay_table(found):
 def guard_parameters(text, capacitance=CANCEL_GUARD, load=CANCEL_LOAD):
     """The driven shield from the shield deck's log, with the guard and load that a bench puts on it.
 
-    The single-stage buffer can source or sink at most its tail current, which the supply current
-    bounds from above. The ramp never slews it (its lag is a few mV against limit / gm of tens of mV),
-    so the bound stands for both limits.
+    The single-stage buffer can source or sink at most its pair's current, which the shield deck
+    gives from a copy steered wholly to one side. The tail's diode branch is in the supply current
+    but never reaches SHIELD, so the pair's current stands for both limits.
     """
-    found = figures(text, ("gm_us", "gain_ramp", "supply_on_ua"), "shield")
-    limit = found["supply_on_ua"] * 1e-6
+    found = figures(text, ("gm_us", "gain_ramp", "pair_ua"), "shield")
+    limit = found["pair_ua"] * 1e-6
     return Guard(capacitance=capacitance, load=load, gm=found["gm_us"] * 1e-6, gain=found["gain_ramp"],
                  source_limit=limit, sink_limit=limit)
 
