@@ -304,6 +304,35 @@ def test_block_decks_take_the_mode_where_they_declare_it(tmp_path):
     assert "cancel" not in model.block_deck(tmp_path / "plain.spice", tmp_path, "* header\n", "", True)
 
 
+def test_the_bench_runs_every_block_deck_once_and_the_charge_deck_in_both_modes():
+    decks = model.task_decks("bench")
+    names = [name for name, _, _ in decks]
+    assert len(names) == len(set(names)) == 8
+    modes = {name: cancel for name, _, cancel in decks}
+    assert modes["charge"] is False and modes[model.CANCEL_CHARGE] is True
+    assert {path for name, path, _ in decks if name.startswith("charge")} == {model.BLOCK_DECKS["charge"]}
+    assert {"conversion", "cancel_conversion", "shield", "isrc", "comparator", "switches"} <= set(names)
+    for task in model.CANCEL_TASKS:
+        assert dict((name, cancel) for name, _, cancel in model.task_decks(task))[model.CANCEL_CHARGE] is True
+    assert all(not cancel for _, _, cancel in model.task_decks("transfer"))
+
+
+def test_the_charge_deck_writes_each_mode_to_its_own_files():
+    deck = (Path(__file__).resolve().parents[1] / "tb/model/charge.spice").read_text()
+    for run in ("charge", model.CANCEL_CHARGE):
+        assert f"wrdata {run}_low.txt" in deck and f"wrdata {run}_high.txt" in deck
+
+
+def test_a_row_that_sets_cancel_is_refused(tmp_path, monkeypatch, capsys):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "h", "SIGNOFF_NETLIST": tmp_path / "n",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_CANCEL": "1"}.items():
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "h").write_text("* header\n")
+    (tmp_path / "n").write_text("")
+    assert model.main(["bench"]) == 1
+    assert "SIGNOFF_CANCEL" in capsys.readouterr().err
+
+
 def test_cancel_decks_carry_the_guard_the_model_assumes():
     deck = (Path(__file__).resolve().parents[1] / "tb/model/cancel_conversion.spice").read_text()
     assert f"cguard sense shield {model.CANCEL_GUARD * 1e12:g}p" in deck

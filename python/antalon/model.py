@@ -382,15 +382,17 @@ def guard_parameters(text, capacitance=CANCEL_GUARD, load=CANCEL_LOAD):
 def block_parameters(folder, texts, corner, cancel=False):
     """The model's parameters from the block decks' logs and files in folder.
 
-    In cancel mode the charge deck ran with the floor capacitor switched on and the buffer driving its
-    load, the pin's parasitic is all on the guard, and the shield deck gives the buffer's figures.
+    In cancel mode the charge deck's cancel run (floor capacitor switched on, the buffer driving its
+    load) gives the own capacitance and kick, the pin's parasitic is all on the guard, and the shield
+    deck gives the buffer's figures.
     """
     folder = Path(folder)
+    charge_run = CANCEL_CHARGE if cancel else "charge"
     grid = np.linspace(0.9, 1.2, 61)
     comparator = figures(texts["comparator"], ("trip_point_v", "slope_", "delay_"), "comparator")
     switches = figures(texts["switches"], ("sw_pre_ohm", "sw_fb_small_ohm", "sw_fb_large_ohm", "follower_gm_us",
                                            "slew_source_ua", "slew_sink_ua"), "switches")
-    charge = figures(texts["charge"], ("kick_low_fc", "kick_high_fc"), "charge")
+    charge = figures(texts[charge_run], ("kick_low_fc", "kick_high_fc"), charge_run)
     figures(texts["isrc"], ("current_ratio",), "isrc")
     slopes, delays = delay_table(comparator)
     largest = 10e-12 if cancel else 5e-12
@@ -405,8 +407,8 @@ def block_parameters(folder, texts, corner, cancel=False):
     parameters = Parameters(
         vcm=vcm, vth=vth, pin_capacitance=PIN_CAPACITANCE,
         current={False: current_curve(folder / "isrc_low.txt"), True: current_curve(folder / "isrc_high.txt")},
-        macro_capacitance={False: capacitance_curve(folder / "charge_low.txt", grid, largest),
-                           True: capacitance_curve(folder / "charge_high.txt", grid, largest)},
+        macro_capacitance={False: capacitance_curve(folder / f"{charge_run}_low.txt", grid, largest),
+                           True: capacitance_curve(folder / f"{charge_run}_high.txt", grid, largest)},
         kick_charge={False: charge["kick_low_fc"] * 1e-15, True: charge["kick_high_fc"] * 1e-15},
         delay_slopes=slopes, delays=delays, settling=settling,
         source=f"block simulations at {corner}")
@@ -423,8 +425,32 @@ BLOCK_DECKS = {
     "charge": "tb/model/charge.spice",
     "switches": "tb/model/switches.spice",
 }
-CONVERSION_DECK = "tb/model/conversion.spice"
-CANCEL_DECKS = {"cancel_conversion": "tb/model/cancel_conversion.spice", "shield": "tb/shield.spice"}
+CONVERSION_DECKS = {"conversion": "tb/model/conversion.spice", "cancel_conversion": "tb/model/cancel_conversion.spice"}
+SHIELD_DECK = "tb/shield.spice"
+CANCEL_CHARGE = "charge_cancel"   # the charge deck's run in cancel mode
+
+
+def task_decks(task):
+    """Name, path and mode of every deck a task runs, longest first, so that three at a time pack well.
+
+    The bench takes both modes from one set of runs: only the charge deck declares the mode, so it
+    alone runs twice.
+    """
+    normal = [("comparator", BLOCK_DECKS["comparator"], False), ("charge", BLOCK_DECKS["charge"], False),
+              ("isrc", BLOCK_DECKS["isrc"], False), ("switches", BLOCK_DECKS["switches"], False)]
+    cancel = [("comparator", BLOCK_DECKS["comparator"], False), ("shield", SHIELD_DECK, False),
+              (CANCEL_CHARGE, BLOCK_DECKS["charge"], True), ("isrc", BLOCK_DECKS["isrc"], False),
+              ("switches", BLOCK_DECKS["switches"], False)]
+    if task == "bench":
+        return [("cancel_conversion", CONVERSION_DECKS["cancel_conversion"], True),
+                ("comparator", BLOCK_DECKS["comparator"], False),
+                ("conversion", CONVERSION_DECKS["conversion"], False),
+                ("shield", SHIELD_DECK, False), (CANCEL_CHARGE, BLOCK_DECKS["charge"], True),
+                ("charge", BLOCK_DECKS["charge"], False), ("isrc", BLOCK_DECKS["isrc"], False),
+                ("switches", BLOCK_DECKS["switches"], False)]
+    if task in CANCEL_TASKS:
+        return cancel
+    return normal
 
 
 def block_deck(path, root, header, netlist, cancel):
@@ -438,11 +464,11 @@ def transistor_crossing(folder, name="conversion"):
     try:
         found = conversions(read_wrdata(folder / f"{name}.txt"), require_sense=False)
     except MeasureError as error:
-        raise ModelError(f"conversion: {error}") from None
+        raise ModelError(f"{name}: {error}") from None
     if len(found) != 1:
-        raise ModelError(f"conversion: {len(found)} conversions ran, one was planned")
+        raise ModelError(f"{name}: {len(found)} conversions ran, one was planned")
     if found[0].overflow:
-        raise ModelError("conversion: the 22 pF conversion overflowed")
+        raise ModelError(f"{name}: the 22 pF conversion overflowed")
     return found[0]
 
 
@@ -502,21 +528,23 @@ def cancel_bench_lines(parameters, measured, corner):
     unguarded = crossing_time(replace(parameters, guard=replace(parameters.guard, capacitance=0.0)), AGREEMENT_SENSOR, False)
     guard = parameters.guard
     levels = np.linspace(parameters.vcm, parameters.vth, 61)
-    return [f"crossing_error_pct = {100.0 * abs(model / measured.crossing - 1.0):.4f}",
-            f"model_crossing_us = {model * 1e6:.5f}",
-            f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
-            f"model_count = {count_of(model)[0]}",
-            f"transistor_count = {measured.count}",
-            f"model_residual_pct = {100.0 * (model - unguarded) * float(parameters.current[False].at(parameters.vth)) / (parameters.vth - parameters.vcm) / guard.capacitance:.4f}",
+    residual = (100.0 * (model - unguarded) * float(parameters.current[False].at(parameters.vth))
+                / (parameters.vth - parameters.vcm) / guard.capacitance)
+    return [f"cancel_crossing_error_pct = {100.0 * abs(model / measured.crossing - 1.0):.4f}",
+            f"cancel_model_crossing_us = {model * 1e6:.5f}",
+            f"cancel_transistor_crossing_us = {measured.crossing * 1e6:.5f}",
+            f"cancel_model_count = {count_of(model)[0]}",
+            f"cancel_transistor_count = {measured.count}",
+            f"cancel_model_residual_pct = {residual:.4f}",
             f"shield_gm_us = {guard.gm * 1e6:.2f}",
             f"shield_gain = {guard.gain:.5f}",
             f"shield_source_ua = {guard.source_limit * 1e6:.3f}",
             f"shield_sink_ua = {guard.sink_limit * 1e6:.3f}",
             f"macro_capacitance_cancel_ff = {1e15 * float(np.mean(parameters.macro_capacitance[False].at(levels))):.2f}",
             f"kick_cancel_fc = {1e15 * parameters.kick_charge[False]:.2f}",
-            f"note: the model with parameters from block simulations at {corner} in cancel mode, "
-            f"{guard.capacitance * 1e12:g} pF guard and {guard.load * 1e12:g} pF load, against the transistor "
-            "conversion of 22 pF on the low range in the same run"]
+            f"note: the cancel_ figures come from the model with parameters from block simulations at {corner} "
+            f"in cancel mode, {guard.capacitance * 1e12:g} pF guard and {guard.load * 1e12:g} pF load, against "
+            "the transistor conversion of 22 pF on the low range in the same run"]
 
 
 def transfer_rows(parameters):
@@ -609,9 +637,13 @@ def write_cancel_sweep(parameters, path, corner):
             "crossing time's change with the guard, over its slope in sensor capacitance, as a share of the guard"]
 
 
+TASKS = ("bench", "transfer", "calibration", "cancel-sweep")
+CANCEL_TASKS = ("cancel-sweep",)
+
+
 def main_options(argv):
     parser = argparse.ArgumentParser(description="the converter's model with parameters from block decks")
-    parser.add_argument("task", nargs="?", default="bench", choices=("bench", "transfer", "calibration", "cancel-sweep"))
+    parser.add_argument("task", nargs="?", default="bench", choices=TASKS)
     return parser.parse_args(argv)
 
 
@@ -628,34 +660,35 @@ def main(argv=None):
     except OSError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+
+    # Every task picks its own modes, so a row that sets cancel would be judged on the wrong run.
     try:
-        requested = cancel_requested(os.environ)
+        if cancel_requested(os.environ):
+            print("model: SIGNOFF_CANCEL is 1, but every task sets its own modes; drop cancel from the row",
+                  file=sys.stderr)
+            return 1
     except RunError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    cancel = (requested and args.task == "bench") or args.task == "cancel-sweep"
+
     root = Path.cwd()
-    decks = dict(BLOCK_DECKS)
-    if args.task == "cancel-sweep":
-        decks = {"shield": CANCEL_DECKS["shield"], **decks}
-    elif cancel:
-        decks = {**CANCEL_DECKS, **decks}
-    elif args.task == "bench":
-        decks = {"conversion": CONVERSION_DECK, **decks}
     try:
         texts = run_decks({name: block_deck(root / path, root, header, netlist, cancel)
-                           for name, path in decks.items()}, folder, CORES)
-        parameters, trip_point = block_parameters(folder, texts, corner, cancel)
-        if args.task == "cancel-sweep":
-            lines = write_cancel_sweep(parameters, folder / "cancel_sweep.csv", corner)
-        elif cancel:
-            lines = cancel_bench_lines(parameters, transistor_crossing(folder, "cancel_conversion"), corner)
-        elif args.task == "bench":
+                           for name, path, cancel in task_decks(args.task)}, folder, CORES)
+        if args.task in CANCEL_TASKS:
+            parameters, _ = block_parameters(folder, texts, corner, cancel=True)
+        else:
+            parameters, trip_point = block_parameters(folder, texts, corner)
+        if args.task == "bench":
+            guarded, _ = block_parameters(folder, texts, corner, cancel=True)
             lines = bench_lines(parameters, trip_point, transistor_crossing(folder), corner)
+            lines += cancel_bench_lines(guarded, transistor_crossing(folder, "cancel_conversion"), corner)
         elif args.task == "transfer":
             lines = write_transfer(parameters, folder / "transfer.csv", corner)
-        else:
+        elif args.task == "calibration":
             lines = write_calibration(parameters, folder / "calibration.csv", corner)
+        else:
+            lines = write_cancel_sweep(parameters, folder / "cancel_sweep.csv", corner)
     except (RunError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@
 .param high_range=0
 * cancel = 1 switches the floor on and drives SHIELD into the 33 pF guard load
 .param cancel=0
+.csparam cancel={cancel}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -84,10 +85,19 @@ foreach range 0 1
   let supply = v(vdd)[final]
   let levels = (v(ref)[final] gt 0.9 * supply) and (v(cmp)[final] gt 0.9 * supply) and (v(chg)[final] gt 0.9 * supply) and (v(arm)[final] gt 0.9 * supply)
   let range_ok = abs(v(chgh)[final] / supply - v(range_flag)[0]) lt 0.1
+  * each mode its own files, so that the model bench can run both side by side
   if $range = 0
-    wrdata charge_low.txt v(sense) i(vsense)
+    if cancel = 0
+      wrdata charge_low.txt v(sense) i(vsense)
+    else
+      wrdata charge_cancel_low.txt v(sense) i(vsense)
+    end
   else
-    wrdata charge_high.txt v(sense) i(vsense)
+    if cancel = 0
+      wrdata charge_high.txt v(sense) i(vsense)
+    else
+      wrdata charge_cancel_high.txt v(sense) i(vsense)
+    end
   end
   set result = $curplot
   setplot $state
