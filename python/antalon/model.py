@@ -304,6 +304,125 @@ def calibration(parameters):
     return counts, rows
 
 
+# THREE-TERM CALIBRATION
+# The guard's lag adds a charge Cg S tau that falls as the sensor grows, so its crossing time
+# carries a term in 1 / C besides the line. With x = C + C0:
+#
+#     t = alpha x + beta / x,  so  t x = alpha x^2 + beta
+#
+# t x is a quadratic in C whose second divided difference over the references is alpha, and whose
+# first divided difference over the first two is alpha (C1 + C2 + 2 C0). With a and b the second
+# divided differences of t C and t, and p and q the first ones of t C and t:
+#
+#     alpha = a + b C0,  p + q C0 = alpha (C1 + C2 + 2 C0)
+#     2 b C0^2 + (2 a + b (C1 + C2) - q) C0 + a (C1 + C2) - p = 0
+#
+# A reading solves alpha x^2 - t x + beta = 0 on the rising side of t(x), above x = sqrt(beta / alpha).
+# The empty pin can sit below that when SHIELD slews (high range, large guard), and then reads
+# wrongly, but it is never read.
+
+def divided_differences(points, values):
+    """First divided difference over the first two points and second over all three."""
+    (c1, c2, c3), (f1, f2, f3) = points, values
+    first = (f2 - f1) / (c2 - c1)
+    return first, ((f3 - f2) / (c3 - c2) - first) / (c3 - c1)
+
+
+def checked_references(references, times):
+    references, times = tuple(float(c) for c in references), tuple(float(t) for t in times)
+    if len(references) != 3 or len(times) != 3:
+        raise ModelError("a calibration takes exactly three references and three crossing times")
+    if not all(math.isfinite(value) for value in (*references, *times)):
+        raise ModelError("a calibration reference or time is not a number")
+    if references[0] < 0 or any(b <= a for a, b in zip(references, references[1:])):
+        raise ModelError("the references must rise from the empty pin (0) or above, none equal")
+    if times[0] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ModelError("the crossing times must be positive and rise with the references")
+    return references, times
+
+
+@dataclass(frozen=True)
+class GuardFit:
+    alpha: float     # s/F
+    beta: float      # s F
+    offset: float    # C0, F
+
+    def time(self, capacitance):
+        x = capacitance + self.offset
+        return self.alpha * x + self.beta / x
+
+    def reading(self, time):
+        discriminant = time * time - 4 * self.alpha * self.beta
+        if discriminant < 0:
+            raise ModelError(f"a crossing of {time * 1e6:.4f} us is below the calibration's least time")
+        return (time + math.sqrt(discriminant)) / (2 * self.alpha) - self.offset
+
+
+def guard_fit(references, times):
+    """t = alpha (C + C0) + beta / (C + C0) through three references, the empty pin being 0."""
+    references, times = checked_references(references, times)
+    p, a = divided_differences(references, [c * t for c, t in zip(references, times)])
+    q, b = divided_differences(references, times)
+    span = references[0] + references[1]
+    square, linear, constant = 2 * b, 2 * a + b * span - q, a * span - p
+    discriminant = linear * linear - 4 * square * constant
+    if discriminant < 0 or linear == 0:
+        raise ModelError("the references fit no t = alpha (C + C0) + beta / (C + C0)")
+
+    # The root near -constant / linear, because b is small and the other root runs off to infinity
+    # as b goes to zero.
+    offset = -2 * constant / (linear + math.copysign(math.sqrt(discriminant), linear))
+    alpha = a + b * offset
+    lowest = references[0] + offset
+    if alpha <= 0 or lowest <= 0:
+        raise ModelError("the three-term fit gives no positive slope or C + C0")
+    beta = lowest * (times[0] - alpha * lowest)
+    fit = GuardFit(alpha, beta, offset)
+    if any(abs(fit.time(c) / t - 1) > 1e-9 for c, t in zip(references, times)):
+        raise ModelError("the three-term fit does not pass through its references")
+    return fit
+
+
+@dataclass(frozen=True)
+class InverseFit:
+    """C = a + b t + c / t, a first-order inverse of the same form."""
+    constant: float
+    slope: float
+    inverse: float
+
+    def reading(self, time):
+        return self.constant + self.slope * time + self.inverse / time
+
+
+def inverse_fit(references, times):
+    references, times = checked_references(references, times)
+    matrix = np.array([[1.0, t, 1.0 / t] for t in times])
+    scale = np.array([1.0, 1.0 / times[-1], times[0]])
+    scaled = matrix * scale
+    if np.linalg.cond(scaled) > 1e12:
+        raise ModelError("the references fit no C = a + b t + c / t")
+    solution = np.linalg.solve(scaled, np.array(references)) * scale
+    return InverseFit(*(float(value) for value in solution))
+
+
+@dataclass(frozen=True)
+class TimeTrim:
+    """The empty pin subtracted and the gain trimmed at one reference, on crossing times."""
+    empty: float
+    seconds_per_farad: float
+
+    def reading(self, time):
+        return (time - self.empty) / self.seconds_per_farad
+
+
+def time_trim(empty, reference_time, reference):
+    if not all(math.isfinite(value) for value in (empty, reference_time, reference)):
+        raise ModelError("a trim time or reference is not a number")
+    if reference <= 0 or not 0 < empty < reference_time:
+        raise ModelError("the trim needs a positive reference whose crossing comes after the empty pin's")
+    return TimeTrim(empty, (reference_time - empty) / reference)
+
+
 # BLOCK DECK OUTPUTS
 
 def current_curve(path):
@@ -637,8 +756,167 @@ def write_cancel_sweep(parameters, path, corner):
             "crossing time's change with the guard, over its slope in sensor capacitance, as a share of the guard"]
 
 
-TASKS = ("bench", "transfer", "calibration", "cancel-sweep")
-CANCEL_TASKS = ("cancel-sweep",)
+CALIBRATION_GUARDS = (5e-12, 10e-12, 50e-12)
+CALIBRATION_POINTS = {
+    "low": (10e-12, 15e-12, 22e-12, 33e-12, 47e-12, 68e-12, 100e-12, 150e-12, 220e-12, 250e-12),
+    "high": (100e-12, 150e-12, 220e-12, 330e-12, 470e-12, 680e-12, 1e-9, 1.5e-9, 2.2e-9, 3.3e-9, 4e-9),
+}
+CALIBRATION_REFERENCES = {
+    "low": ((0.0, 10e-12, 100e-12), (10e-12, 47e-12, 220e-12)),
+    "high": ((0.0, 220e-12, 1e-9),),
+}
+FORMS = ("three_term", "inverse", "trim")
+
+
+def picofarads(capacitance):
+    return f"{capacitance * 1e12:g}"
+
+
+def reference_name(references):
+    return "/".join(picofarads(c) for c in references)
+
+
+def calibration_readers(references, times, empty):
+    """The three forms fitted on one set of references; the trim takes the empty pin and the last one."""
+    fit = guard_fit(references, [times[c] for c in references])
+    inverse = inverse_fit(references, [times[c] for c in references])
+    trimmed = time_trim(empty, times[references[-1]], references[-1])
+    return {"three_term": fit.reading, "inverse": inverse.reading, "trim": trimmed.reading}
+
+
+def reading_errors(readers, times, points):
+    """Each form's reading error in % at every point, from crossing times."""
+    return {form: [100.0 * (reader(times[c]) / c - 1.0) for c in points] for form, reader in readers.items()}
+
+
+def cancel_calibration_times(parameters):
+    """Model crossing times in cancel mode: (range, guard) -> capacitance -> seconds, empty pin at 0."""
+    found = {}
+    for name, points in CALIBRATION_POINTS.items():
+        high_range = name == "high"
+        wanted = sorted({0.0, *points, *(c for references in CALIBRATION_REFERENCES[name] for c in references)})
+        for guard in CALIBRATION_GUARDS:
+            guarded = replace(parameters, guard=replace(parameters.guard, capacitance=guard, load=CANCEL_LOAD))
+            found[name, guard] = {c: crossing_time(guarded, c, high_range) for c in wanted}
+    return found
+
+
+def calibration_summary(times, fitted=None):
+    """Worst reading error of each form over the range's span, per range, guard and reference set.
+
+    times maps (range, guard) to capacitance and seconds. With fitted, the forms are fitted on those
+    times (another corner's) and read on these, which carries a fit to another corner.
+    """
+    fitted = fitted or times
+    rows = []
+    for name, points in CALIBRATION_POINTS.items():
+        for guard in CALIBRATION_GUARDS:
+            own, trimmed = times[name, guard], fitted[name, guard]
+            for references in CALIBRATION_REFERENCES[name]:
+                readers = calibration_readers(references, trimmed, trimmed[0.0])
+                errors = reading_errors(readers, own, points)
+                rows.append((name, guard, references, {form: max(errors[form], key=abs) for form in FORMS}))
+    return rows
+
+
+def write_cancel_calibration(parameters, path, corner):
+    times = cancel_calibration_times(parameters)
+    lines = [f"# generated by python/antalon/model.py cancel-calibration: model with parameters from block "
+             f"simulations at {corner}, cancel mode, {picofarads(CANCEL_LOAD)} pF guard load",
+             "corner,range,guard_pf,references_pf,capacitance_pf,crossing_us,three_term_pct,inverse_pct,trim_pct"]
+    for name, points in CALIBRATION_POINTS.items():
+        for guard in CALIBRATION_GUARDS:
+            own = times[name, guard]
+            for references in CALIBRATION_REFERENCES[name]:
+                errors = reading_errors(calibration_readers(references, own, own[0.0]), own, points)
+                for index, capacitance in enumerate((0.0, *points)):
+                    values = ",".join(f"{errors[form][index - 1]:.5f}" if index else "" for form in FORMS)
+                    lines.append(f"{corner},{name},{picofarads(guard)},{reference_name(references)},"
+                                 f"{picofarads(capacitance)},{own[capacitance] * 1e6:.7f},{values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+    figures_out = [f"cancel_calibration_points = {len(lines) - 2}"]
+    worst = {}
+    for name, guard, references, errors in calibration_summary(times):
+        for form in FORMS:
+            key = f"{name}_{reference_name(references).replace('/', '_')}_{form}_pct"
+            worst[key] = max(worst.get(key, 0.0), abs(errors[form]))
+    figures_out += [f"{key} = {value:.4f}" for key, value in worst.items()]
+    figures_out += [f"shield_gm_us = {parameters.guard.gm * 1e6:.2f}", f"shield_gain = {parameters.guard.gain:.5f}",
+                    f"shield_source_ua = {parameters.guard.source_limit * 1e6:.3f}",
+                    f"note: model with parameters from block simulations at {corner} in cancel mode, guards of 5, "
+                    "10 and 50 pF with 33 pF of load; each figure is the worst reading error over the guards, from "
+                    "crossing times (no count quantisation), fitted and read at this corner"]
+    return figures_out
+
+
+def calibration_records(records):
+    """(corner, range, guard) -> capacitance -> seconds, from the rows of the cancel-calibration CSV."""
+    # the CSV's picofarads back to the planned values, so that they key the same points
+    planned = {}
+    for name, points in CALIBRATION_POINTS.items():
+        for capacitance in (0.0, *points, *(c for references in CALIBRATION_REFERENCES[name] for c in references)):
+            planned[name, picofarads(capacitance)] = capacitance
+    guards = {picofarads(guard): guard for guard in CALIBRATION_GUARDS}
+    times = {}
+    for record in records:
+        try:
+            guard = guards[picofarads(float(record["guard_pf"]) * 1e-12)]
+            capacitance = planned[record["range"], picofarads(float(record["capacitance_pf"]) * 1e-12)]
+        except (KeyError, ValueError):
+            raise ModelError(f"a calibration row has no planned range, guard or capacitance: {record}") from None
+        key = (record["corner"], record["range"], guard)
+        seconds = float(record["crossing_us"]) * 1e-6
+        known = times.setdefault(key, {})
+        if capacitance in known and known[capacitance] != seconds:
+            raise ModelError(f"{key[0]} {key[1]} range, {picofarads(key[2])} pF guard: two times at "
+                             f"{picofarads(capacitance)} pF")
+        known[capacitance] = seconds
+    corners = {}
+    for (corner, name, guard), found in times.items():
+        corners.setdefault(corner, {})[name, guard] = found
+    return corners
+
+
+def buffer_drift_times(parameters, fitted_corner="tt"):
+    """Crossing times of the fitted corner's model with each other corner's buffer (gm, gain, pair
+    current) in place of its own, which moves the lag alone."""
+    if fitted_corner not in parameters:
+        raise ModelError(f"no {fitted_corner} parameters to carry a fit from")
+    base = parameters[fitted_corner]
+    return {corner: cancel_calibration_times(replace(base, guard=found.guard))
+            for corner, found in parameters.items() if corner != fitted_corner}
+
+
+def calibration_drift_rows(records, buffers=None, fitted_corner="tt"):
+    """Per corner and case: each form's worst error fitted and read at that corner, the forms fitted
+    at fitted_corner and read there, and, where buffers holds the corner's times from
+    buffer_drift_times, the forms fitted at fitted_corner and read with that corner's buffer alone."""
+    corners = calibration_records(records)
+    if fitted_corner not in corners:
+        raise ModelError(f"the calibration record has no {fitted_corner} rows")
+    fitted = corners[fitted_corner]
+    order = [fitted_corner] + [corner for corner in corners if corner != fitted_corner]
+    rows = []
+    for corner in order:
+        times = corners[corner]
+        own = calibration_summary(times)
+        carried = calibration_summary(times, fitted)
+        if buffers is None:
+            moved = [None] * len(own)
+        elif corner == fitted_corner:
+            moved = [errors for _, _, _, errors in own]
+        else:
+            if corner not in buffers:
+                raise ModelError(f"no buffer-only times for {corner}")
+            moved = [errors for _, _, _, errors in calibration_summary(buffers[corner], fitted)]
+        for (name, guard, references, errors), (_, _, _, across), alone in zip(own, carried, moved):
+            rows.append((corner, name, guard, references, errors, across, alone))
+    return rows
+
+
+TASKS = ("bench", "transfer", "calibration", "cancel-sweep", "cancel-calibration")
+CANCEL_TASKS = ("cancel-sweep", "cancel-calibration")
 
 
 def main_options(argv):
@@ -687,8 +965,10 @@ def main(argv=None):
             lines = write_transfer(parameters, folder / "transfer.csv", corner)
         elif args.task == "calibration":
             lines = write_calibration(parameters, folder / "calibration.csv", corner)
-        else:
+        elif args.task == "cancel-sweep":
             lines = write_cancel_sweep(parameters, folder / "cancel_sweep.csv", corner)
+        else:
+            lines = write_cancel_calibration(parameters, folder / "cancel_calibration.csv", corner)
     except (RunError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
