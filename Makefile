@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RECORD = PYTHONPATH=python $(PYTHON) -m antalon.record
 
-.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high shield-transient kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration cancel-sweep gds layout-png plots clean
+.PHONY: all setup test convert gmid flow runs sw-ron powerup settle-low settle-high shield-transient kick-tail crossings slow-ramps mismatch-300 model-transfer model-calibration cancel-sweep cancel-calibration gds layout-png plots clean
 
 all: cosim drivers synth gds
 
@@ -77,4 +77,9 @@ plots: all layout-png
 # the model's residual against the guard and its load at tt, and eight ripple phases with the 50 pF
 # guard at the three corners
 cancel-sweep: all
+	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)
+
+# the three-term calibration's error against the guard at the three corners, beside the first-order
+# inverse and the plain trim, and the three-term fit of tt read at the other two
+cancel-calibration: all
 	PYTHONPATH=python $(PYTHON) -m antalon.records $@ -j $(JOBS)
