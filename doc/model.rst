@@ -34,7 +34,7 @@ came in time. Both read 4095 with OVF. ``tests/test_model.py`` holds the cases o
 testbench, whose trip table the model writes.
 
 In cancel mode the guard Cg joins SENSE to SHIELD, and the buffer drives SHIELD into its load C_L
-with a current gm (A V_SENSE - V_SHIELD), limited to its tail current:
+with a current gm (A V_SENSE - V_SHIELD), limited to its pair's current:
 
     (C_s + Cg) dV_SENSE/dt - Cg dV_SHIELD/dt = I(V_SENSE)
     -Cg dV_SENSE/dt + (C_L + Cg) dV_SHIELD/dt = i_buffer
@@ -43,10 +43,13 @@ The model steps this pair by backward Euler, because a fast buffer makes it stif
 settled at A V_SENSE. On a steady ramp of slope S SHIELD lags by C_L S / gm, so the guard adds
 Cg (C_L S / gm + (1 - A) 0.3 V) of charge. The pin's parasitic is all on the guard (no 5 pF to
 ground), the own capacitance and kick come from the charge deck run in cancel mode (floor switched
-on), gm and A from the ``shield`` bench, and precharge and auto-zero see Cg (1 - A) besides C_s.
-The model bench at ``cancel = 1`` compares this with a 22 pF conversion with a 50 pF guard and a
-33 pF load (``tb/model/cancel_conversion.spice``), which is the row ``model_cancel_agreement``, and
-``make cancel-sweep`` sweeps the residual against Cg and C_L.
+on), gm, A and the current limit from ``tb/shield.spice``, and precharge and auto-zero see
+Cg (1 - A) besides C_s. The current limit is the pair's current (``pair_ua``), not the buffer's
+supply current, because the tail's diode branch never reaches SHIELD. In the model bench at tt
+(schematic of antalon_shield) they are 9.34 uA and 9.73 uA. The
+model bench compares this with a 22 pF conversion with a 50 pF guard and a 33 pF load
+(``tb/model/cancel_conversion.spice``) and prints it as ``cancel_crossing_error_pct``, which is the
+row ``model_cancel_agreement``. ``make cancel-sweep`` sweeps the residual against Cg and C_L.
 
 Calibration subtracts the empty pin and trims the gain at one reference:
 C = (N - N_empty) C_ref / (N_ref - N_empty). The smaller of the two counts is taken as the empty
@@ -67,10 +70,12 @@ capacitance or settling terms.
 Parameters
 ----------
 
-The bench ``model`` in ``signoff/antalon.toml`` runs five decks side by side, at most three at a
-time, on the netlists that signoff hands it: the extracted antalon_ota, antalon_isrc and antalon_sw
-with the estimated wiring of antalon_afe, and the schematic of antalon_comp_out. No parameter is
-carried over from an earlier run. The block decks wire the leaves as antalon_afe does, which
+The bench ``model`` in ``signoff/antalon.toml`` runs eight decks, at most three at a time, on the
+netlists that signoff hands it: the extracted antalon_ota, antalon_isrc and antalon_sw with the
+estimated wiring of antalon_afe, and the schematics of antalon_comp_out and antalon_shield. One run
+a corner gives both modes. Only the charge deck declares the mode (``.param cancel``), so it runs
+twice, and each of its runs writes its own files. The other block decks, the shield deck and both
+transistor conversions run once. No parameter is carried over from an earlier run. The block decks wire the leaves as antalon_afe does, which
 ``tests/test_wiring.py`` checks, and hold their controls from bench sources.
 
 .. list-table::
@@ -99,9 +104,15 @@ carried over from an earlier run. The block decks wire the leaves as antalon_afe
      - sw_pre at 1 mV across it from 0.9 V to 1.2 V (mean taken), each sw_fb at VCM with the OTA
        output held 1 mV above SENSE, gm from 1 mV of SENSE around VCM, and the limits at 100 mV
        either side
-   * - Transistor crossing time
-     - ``tb/model/conversion.spice``
-     - The macro with its logic under d_cosim, 22 pF on the low range, SENSE starting at 1.2 V
+   * - gm, A and the current limit of the guard buffer
+     - ``tb/shield.spice``
+     - gm from the broken loop with two guard loads, A as the least small-signal gain of copies at
+       0.9 V and 1.2 V, and the pair's current as what a copy steered wholly to its SENSE side
+       sources into SHIELD held at 1.05 V
+   * - Transistor crossing times
+     - ``tb/model/conversion.spice``, ``tb/model/cancel_conversion.spice``
+     - The macro with its logic under d_cosim, 22 pF on the low range, SENSE starting at 1.2 V, the
+       second in cancel mode with a 50 pF guard and a 33 pF load
 
 Figures
 -------
@@ -176,6 +187,101 @@ calibration at the three corners in ``doc/runs/model-calibration.md`` and
 ``doc/runs/model-calibration.csv`` (``make model-calibration``). Both come from the model with
 parameters from block simulations of the extracted core.
 
+In cancel mode the model bench at tt (``signoff sim signoff/antalon.toml model --corner tt``, block
+decks and conversion on the extracted antalon_ota, antalon_isrc and antalon_sw with schematic
+antalon_comp_out and antalon_shield) gave 33.537 us in the model against 33.508 us on the
+transistors for 22 pF with the 50 pF guard, so ``cancel_crossing_error_pct`` was 0.088%.
+
+Cancel-mode calibration
+-----------------------
+
+In cancel mode SHIELD lags SENSE by C_L S / gm, and Cg takes a charge that falls as the sensor
+grows. The crossing time then carries a term in 1 / C besides the line, which neither the
+empty-pin subtraction nor a trim at one reference removes. The model fits
+
+    t = alpha (C + C0) + beta / (C + C0)
+
+through three references. With x = C + C0, t x = alpha x^2 + beta is a quadratic in C, so its
+second divided difference over the references is alpha and its first over the first two
+references is alpha (C1 + C2 + 2 C0). With a and b the second divided differences of t C and t,
+and p and q the first ones:
+
+    2 b C0^2 + (2 a + b (C1 + C2) - q) C0 + a (C1 + C2) - p = 0
+
+The root near -(a (C1 + C2) - p) / (2 a + b (C1 + C2) - q) is taken, because the other one runs off
+to infinity as beta goes to zero. Then alpha = a + b C0, and beta follows from the first reference.
+A reading solves alpha x^2 - t x + beta = 0 on the rising side of t(x):
+C = (t + sqrt(t^2 - 4 alpha beta)) / (2 alpha) - C0. References that do not rise, or times that do
+not rise with them, are refused (``guard_fit`` in ``python/antalon/model.py``).
+
+The form C = a + b t + c / t through the same points is only a first-order inverse. On a
+synthetic curve with C0 = 5.2 pF and beta / alpha = 13 pF^2, fitted through 0, 10 and 250 pF, it
+gives c / alpha = -24.7 pF^2 and leaves 22 pF 1.08% high, while the three-term fit reads it exactly
+(``tests/test_model.py``).
+
+``make cancel-calibration`` reads 10 pF to 250 pF on the low range (references at the empty pin,
+10 pF and 100 pF, and a second set at 10 pF, 47 pF and 220 pF) and 100 pF to 4 nF on the high range
+(the empty pin, 220 pF and 1 nF), for Cg = 5, 10 and 50 pF with C_L = 33 pF. The figures below are
+the worst errors of ``doc/runs/cancel-calibration.md`` over tt, ss_cold and ff_hot, from the model
+with parameters from the block decks at each corner (extracted antalon_ota, antalon_isrc and
+antalon_sw, schematics of antalon_comp_out and antalon_shield). They come from crossing times, so
+the count's quantisation is not in them. The trim subtracts the empty pin and trims at the set's
+largest reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, references
+     - Cg
+     - Three-term
+     - a + b t + c / t
+     - Empty pin and trim
+   * - low, 0/10/100 pF
+     - 5 pF
+     - 0.034%
+     - 0.035%
+     - 1.27%
+   * - low, 0/10/100 pF
+     - 50 pF
+     - 0.135%
+     - 0.542%
+     - 12.46%
+   * - low, 10/47/220 pF
+     - 50 pF
+     - 0.040%
+     - 0.083%
+     - 13.45%
+   * - high, 0/220/1000 pF
+     - 5 pF
+     - 0.112%
+     - 0.119%
+     - 1.12%
+   * - high, 0/220/1000 pF
+     - 50 pF
+     - 0.148%
+     - 0.145%
+     - 6.23%
+
+What the three-term fit leaves at small guards (about 0.03% on the low range and 0.1% on the high
+range) is the same at Cg = 5 pF and 10 pF, so it comes from the other terms of the model, mostly
+the comparator's delay, which grows as the ramp slows.
+
+A fit holds at its own temperature only. Fitted at tt and read on the whole ss_cold or ff_hot
+model, the three-term fit errs by -5.6% to +6.1% on the low range even at Cg = 5 pF, because those
+corners also take the kit's low and high capacitor corners, which move the MIM floor (the charge
+deck's own capacitance in cancel mode is 5.37 pF at tt, 5.95 pF at ss_cold and 4.82 pF at
+ff_hot). Read on the tt model with only the buffer of ss_cold or ff_hot (gm of 137.8 uS and
+104.0 uS against 118.8 uS), the lag alone moves the low-range reading by up to 1.00% at
+Cg = 50 pF (ff_hot) and 0.10% at 5 pF, and the high-range reading by up to 0.21%.
+
+With the pair's current as its limit, SHIELD slews in the model on the high-range empty pin with
+Cg = 5 pF. The limit adds 2.6 ns to its 1.018 us crossing at tt (2.9 ns at ss_cold, 1.9 ns at
+ff_hot), against 0.4 ns with the supply current as the limit. With 10 pF and 50 pF the model does
+not reach the limit, and the empty pin takes 1.19 us and 1.97 us at tt. At 50 pF the empty pin lies
+on the falling side of the fitted t(x) (C0 = 6.24 pF against the curve's minimum at 6.58 pF, tt),
+so it would read back as 0.70 pF, but it is only a reference and is never read. From 100 pF to
+4 nF the fit still leaves at most 0.148%.
+
 Planted fault
 -------------
 
@@ -206,6 +312,10 @@ point but uses it only as the start of its delays. We applied the patch to a cop
      - 59.5% (20.93 us against 33.37 us)
      - 0.051%
      - 1.091 V
+
+On the revision that runs both modes from one set of block decks we applied the patch to a copy
+again and ran the model bench at tt only. ``crossing_error_pct`` was 74.16% (19.45 us against
+33.87 us), and ``cancel_crossing_error_pct`` 72.3%.
 
 The slip that the design review named for this fault ties the gate of sw_ref's VTH-side pfet off, so that VTH
 reaches the OTA through the nfet alone. We ran it at tt on the extracted core and rejected it. The
