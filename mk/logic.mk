@@ -43,7 +43,7 @@ $(LOGIC_BUILD)/antalon_logic_drivers.spice: syn/spice_netlist.py
 # GENERATED SEQUENCES
 # Benches that judge crossing times alone run the front end from the controls that the RTL gives
 # on their own pin schedule, without the clock and the cosim logic.
-SEQUENCED := ripple cancel_ripple cancel_low cancel_high
+SEQUENCED := ripple cancel_ripple cancel_low cancel_high model/conversion model/cancel_conversion
 
 sequences: $(SEQUENCED:%=$(LOGIC_BUILD)/sequences/%.spice)
 
@@ -51,6 +51,10 @@ $(LOGIC_BUILD)/antalon_sequence_tb.vvp: tb/logic/antalon_sequence_tb.sv $(LOGIC_
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s antalon_sequence_tb -o $@ $^
 
+# the model bench's decks name their conversion here, the sign-off benches in their post
+$(LOGIC_BUILD)/sequences/model/conversion.spice: PLAN = --plan L22
+$(LOGIC_BUILD)/sequences/model/cancel_conversion.spice: PLAN = --plan L22g50m
+
 $(LOGIC_BUILD)/sequences/%.spice: tb/%.spice tb/clock.spice signoff/antalon.toml python/antalon/sequence.py python/antalon/model.py $(LOGIC_BUILD)/antalon_sequence_tb.vvp
 	@mkdir -p $(@D)
-	PYTHONPATH=python $(PYTHON) -m antalon.sequence $* $@
+	PYTHONPATH=python $(PYTHON) -m antalon.sequence $* $@ $(PLAN)

@@ -177,4 +177,4 @@ def test_generated_sequence_matches_the_cosim_logic(bench, tmp_path):
                 worst = np.max(np.abs(expected - found))
                 assert worst < 1e-9, f"{bench}: {cosim} {direction} edges differ by up to {worst * 1e9:.2f} ns"
             edges += len(expected)
-    assert edges > 10
+    assert edges >= 8, f"{bench}: {edges} edges, fewer than one conversion gives"

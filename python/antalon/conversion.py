@@ -92,8 +92,10 @@ def conversions(wave, require_sense=True):
     return found
 
 
-def generated_conversions(wave):
-    """Every conversion of a deck whose controls come from a run of the RTL, with no clock.
+def generated_conversions(wave, require_sense=True):
+    """Every conversion of a deck whose controls come from a run of the RTL, with no clock. Without
+    require_sense, a trip before SENSE reaches VTH plus the offset keeps its crossing time and gets no
+    SENSE crossing (nan).
 
     The charge starts on the falling edge of the bench clock's grid that precedes CHG's rise. The
     charge is not stopped by the trip here, so a trip after CHG falls means that the generated
@@ -130,9 +132,10 @@ def generated_conversions(wave):
         window = (time > start) & (time < trip + 2e-6)
         above = wave["sense"][window] - wave["vth"][window] - offset
         rise = crossings(time[window], above, 0.0, "rise")
-        if not len(rise):
+        if not len(rise) and require_sense:
             raise MeasureError(f"conversion {k + 1}: SENSE never reached VTH plus the offset")
-        found.append(Conversion(start, trip - start, float(rise[0]) - start, offset, None, False))
+        sense_time = float(rise[0]) - start if len(rise) else np.nan
+        found.append(Conversion(start, trip - start, sense_time, offset, None, False))
     return found
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from antalon.conversion import conversions
+from antalon.conversion import generated_conversions
 from antalon.power import CANCEL_PARAMETER, mode_deck
 from antalon.power import cancel_mode as cancel_requested
 from antalon.record import RunError, figures, run_decks, signoff_deck
@@ -581,13 +581,11 @@ def block_deck(path, root, header, netlist, cancel):
 
 def transistor_crossing(folder, name="conversion"):
     try:
-        found = conversions(read_wrdata(folder / f"{name}.txt"), require_sense=False)
+        found = generated_conversions(read_wrdata(folder / f"{name}.txt"), require_sense=False)
     except MeasureError as error:
         raise ModelError(f"{name}: {error}") from None
     if len(found) != 1:
         raise ModelError(f"{name}: {len(found)} conversions ran, one was planned")
-    if found[0].overflow:
-        raise ModelError(f"{name}: the 22 pF conversion overflowed")
     return found[0]
 
 
@@ -623,7 +621,6 @@ def bench_lines(parameters, trip_point, measured, corner):
              f"model_crossing_us = {model * 1e6:.5f}",
              f"transistor_crossing_us = {measured.crossing * 1e6:.5f}",
              f"model_count = {model_count}",
-             f"transistor_count = {measured.count}",
              f"model_delay_ns = {comparator_delay(parameters, trip_slope(parameters, AGREEMENT_SENSOR, False)) * 1e9:.1f}"]
     if math.isfinite(measured.sense_crossing):
         lines.append(f"transistor_delay_ns = {(measured.crossing - measured.sense_crossing) * 1e9:.1f}")
@@ -653,7 +650,6 @@ def cancel_bench_lines(parameters, measured, corner):
             f"cancel_model_crossing_us = {model * 1e6:.5f}",
             f"cancel_transistor_crossing_us = {measured.crossing * 1e6:.5f}",
             f"cancel_model_count = {count_of(model)[0]}",
-            f"cancel_transistor_count = {measured.count}",
             f"cancel_model_residual_pct = {residual:.4f}",
             f"shield_gm_us = {guard.gm * 1e6:.2f}",
             f"shield_gain = {guard.gain:.5f}",

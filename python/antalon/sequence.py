@@ -252,15 +252,16 @@ def stop_time(deck_text):
     raise SequenceError("the deck has no tran line")
 
 
-def generate(bench, out, root=ROOT, vvp=None):
+def generate(bench, out, root=ROOT, vvp=None, plan_text=None):
+    """Controls of tb/BENCH.spice, its conversions from the plan given or its post in the configuration."""
     deck_text = (root / "tb" / f"{bench}.spice").read_text()
     clock_text = (root / "tb" / "clock.spice").read_text()
-    plan = bench_plan((root / "signoff" / "antalon.toml").read_text(), bench)
+    plan = parse_plan(plan_text) if plan_text else bench_plan((root / "signoff" / "antalon.toml").read_text(), bench)
     delays = [trip_delay(conversion) for conversion in plan]
     vvp = vvp or root / "build" / "antalon_sequence_tb.vvp"
-    steps, charges = run_rtl(pin_events(deck_text, clock_text), delays, stop_time(deck_text),
-                             Path(out).parent / f"{bench}_rtl", vvp)
-    ignored = ignored_starts(pin_events(deck_text, clock_text), steps)
+    events = pin_events(deck_text, clock_text)
+    steps, charges = run_rtl(events, delays, stop_time(deck_text), Path(out).parent / f"{Path(bench).name}_rtl", vvp)
+    ignored = ignored_starts(events, steps)
     if ignored:
         raise SequenceError(f"{bench}: " + "; ".join(ignored))
     if charges != len(plan):
@@ -271,11 +272,12 @@ def generate(bench, out, root=ROOT, vvp=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="front-end controls of a bench from a run of the logic's RTL")
-    parser.add_argument("bench")
+    parser.add_argument("bench", help="the deck under tb/, without .spice")
     parser.add_argument("out")
+    parser.add_argument("--plan", help="its conversions, where no sign-off bench posts them, for example L22")
     args = parser.parse_args(argv)
     try:
-        generate(args.bench, args.out)
+        generate(args.bench, args.out, plan_text=args.plan)
     except (SequenceError, OSError, subprocess.SubprocessError) as error:
         print(f"sequence: {error}", file=sys.stderr)
         return 1
