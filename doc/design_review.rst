@@ -11,7 +11,9 @@ had no part in the model, the logic's bench and reset test, the flow and the dat
 them with the specification and the plan, worked cases by hand and reran the model bench at tt and
 ff_hot. Findings 28 to 32 come from a review of the plan of the parasitic-cancel mode before it was
 designed, by a reviewer who had no part in it and worked the cases by hand. Findings 33 to 38 come
-from a reviewer who had no part in the built design, read all of it and ran no simulation. Every
+from a reviewer who had no part in the built design, read all of it and ran no simulation. Findings
+39 to 43 come from a reviewer who had no part in the cancel mode as built and worked its cases by
+hand, and 44 to 48 from a second reviewer of the plan's changes that followed. Every
 finding was fixed or is stated below with its figure, and no limit was eased. The last column
 names the test or run that covers the finding today.
 
@@ -332,6 +334,92 @@ names the test or run that covers the finding today.
      - low
      - Power-up recorded at tt, ss_cold and ff_hot, the worst stated; the text corrected.
      - ``make powerup`` (``doc/runs/powerup.md``).
+   * - 39
+     - The guard's lag reads as a term in one over the sensor, which neither the empty-pin
+       subtraction nor a two-point trim removes. 22 pF over 10 pF with a 50 pF guard read 4.35% to
+       7.26% off over the corners, and on the high range SHIELD slews at the empty pin.
+     - high
+     - The cancel-mode ratio error is stated per guard, range and corner in the datasheet from the
+       benches. The model gains a calibration that fits t = alpha (C + C0) + beta / (C + C0) from the
+       empty pin and two references and reads C from the quadratic, and takes the guard's slew from
+       the pair's current. The large-guard ratio rows stay pending until the guard loop loses its lag.
+     - Project rows ``cancel_ratio_error_large`` and ``cancel_ratio_error_large_high`` (in
+       ``signoff/pending``), ``cancel_ratio_error``; ``make cancel-calibration``
+       (``doc/runs/cancel-calibration.md``).
+   * - 40
+     - ``cancel_mode_change`` judged whole counts, so it passed any shift under a period, against a
+       budget of about 0.08 period, and no bench converted after CANCEL falls.
+     - medium
+     - The row judges the crossing difference at 0.1 period, and the count difference is printed.
+       cancel_low holds pairs after CANCEL rises, after it falls (the guard on the pulled-down
+       SHIELD) and after it falls and rises again between two conversions.
+     - ``cancel_mode_change`` on cancel_low at every corner.
+   * - 41
+     - cancel_low's START schedule, not its limit, decided whether the bench gave figures: a buffer
+       at half its current lost the second START.
+     - medium
+     - STARTs are spaced for the residual that the 5% limit allows, and a START that comes while a
+       conversion runs is named and fails the bench.
+     - ``tests/test_sequence.py`` (a START while running); cancel_low with the buffer's tail halved
+       (``doc/runs/cancel-low-half-tail.md``).
+   * - 42
+     - The cancel benches repeated simulations and their CPU time was under-counted: the cancel power
+       run re-simulated the logic windows, and each cancel ripple run the same quiet conversion.
+     - medium
+     - One power run holds one set of logic windows and an analog deck for each mode; one
+       cancel_ripple deck a corner holds the quiet conversion and four rippled ones; every bench is
+       timed alone.
+     - ``.ci/run``'s step times; ``doc/runs/ci_time.txt``.
+   * - 43
+     - Centring the count on SENSE left the locked function row at 0.938 period at ff_hot, at the
+       edge of its limit.
+     - medium
+     - A fixed delay of about 0.16 period in the trip's path, with project rows on both count errors
+       at 0.9 period. Not built in this revision.
+     - Listed in ``signoff/pending`` (``count_margin``).
+   * - 44
+     - A margin of 0.15 period on both count errors is out of reach with the half-period grid,
+       and shortening the comparator's delay would need four times its wu / dV.
+     - high
+     - Rows at 0.9 period with the fixed delay of finding 43, 220 pF on the high range named as the
+       binding ramp. Not built in this revision.
+     - Listed in ``signoff/pending`` (``count_margin``).
+   * - 45
+     - The named levers alone would not bring CI under 150 CPU-minutes, and a third of the printed
+       figure lay outside what single bench runs showed.
+     - high
+     - ``.ci/run`` prints the wall and CPU time of each step. The benches that judge crossing times
+       alone run from generated controls without the clock, with a largest step of 20 ns, and the
+       scatter that leaves is recorded beside each bench's CPU time.
+     - ``.ci/run``; ``doc/runs/ci_time.txt``.
+   * - 46
+     - The fit a + b t + c / t is a first-order inverse only: at Cg = 50 pF it leaves 22 pF 1.08%
+       high.
+     - medium
+     - The three-term fit t = alpha (C + C0) + beta / (C + C0), read from the quadratic.
+     - ``tests/test_model.py``; ``make cancel-calibration``, which prints both forms' residuals.
+   * - 47
+     - A generated sequence can't follow the sequencer's history and the trip: the long precharge
+       after any change of CANCEL, and a charge that ends on the trip.
+     - medium
+     - Each generated bench's controls come from a run of the RTL on the bench's own START, RANGE
+       and CANCEL, with each trip placed after the model's crossing with margins for every corner.
+       Every generated sequence is held to the cosim logic within 1 ns, the post fails when a
+       transistor trip comes after its generated charge end, and no row that judges a count uses a
+       generated sequence.
+     - ``tests/test_sequence.py`` on every generated deck, cancel_low's toggle included; the
+       conversion post (``tests/test_conversion.py``).
+   * - 48
+     - No bench could judge the high-range large-guard row: cancel_high held only 220 pF with and
+       without the guard.
+     - medium
+     - cancel_high holds the empty pin and 100 pF with the guard beside 220 pF with and without it,
+       and its post forms the high-range guarded ratio.
+     - cancel_high at every corner (``cancel_ratio_error_large_high``).
+
+Lesser points of the same review were mended beside them: the shield bench takes the floor
+plate's leakage from a transient, because the MIM blocks DC at an operating point; cancel_ripple's
+quiet conversion trips before VDD's centre step; and the model's guard slews at the pair's current.
 
 The crossings that the specification's ranges allow (ff and ss at 1.71 V and 85 C, ff at 1.71 V and
 -40 C, ss at 1.89 V and 85 C, and passives against transistors) are run by ``make crossings`` on the
