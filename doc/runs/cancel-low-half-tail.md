@@ -39,3 +39,24 @@ The former schedule's second START at 78.06 us would have come while that conver
 and the sequencer ignores a START then. With the new schedule the least time from a DONE to the
 next START is 3.06 us, after the unguarded 10 pF conversion, whose charge the tail does not touch.
 After the empty pin with the 50 pF guard it is 7.81 us, against 9.56 us as drawn.
+
+## Again on the deck without the clock
+
+cancel_low then moved to controls generated from a run of the logic's RTL, with the trips placed
+after the model's crossing with room for the residual that the limit allows, and gained the pair
+after CANCEL falls and rises again. We repeated the run in the same way: a throw-away copy of the
+project (with `make sequences` built, without .git), xtail20 to xtail38 deleted from its
+spice/antalon_shield.spice, and `signoff sim signoff/antalon.toml cancel_low --corner tt -j 1`. It took
+175 s of CPU time and gave all 13 conversions and every figure. "As drawn" is the same deck in the
+project at tt, run the same way.
+
+| Figure | Tail halved | As drawn |
+|---|---|---|
+| crossing_1_us (empty pin, 50 pF guard, after the mode change) | 10.626 | 8.966 |
+| cancel_residual_pct (row at most 5) | 3.3426 | 1.8384 |
+| ratio_error_g5_pct (row at most 1.5) | 1.2007 | 0.5999 |
+| ratio_error_g50_pct (row at most 1.5, pending) | 9.1096 | 5.8306 |
+| mode_change_crossing_periods (row at most 0.1) | 0.0008 | 0.0016 |
+
+The stretch row cancel_residual_low_stretch (2%) is missed with the tail halved, as expected, and
+every row with a limit that gates is met by the figures above except the pending large-guard ratio.
