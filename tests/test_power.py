@@ -39,14 +39,52 @@ def test_scaling_follows_each_phase():
     assert longer > power.logic_current(CURRENTS, 135, conversion_time(135))
 
 
-def test_known_supply_power():
-    analog = {"analog_current_ua": 25.0, "conversion_us": conversion_time(135) * 1e6, "count": 135}
+def analog_figures(current_ua, count):
+    return {"analog_current_ua": current_ua, "conversion_us": conversion_time(count) * 1e6, "count": count}
+
+
+def test_known_supply_power_of_both_modes():
+    analog = {False: analog_figures(25.0, 135), True: analog_figures(35.0, 200)}
     lines = power.report(analog, {phase: CURRENTS[phase] * 1e6 for phase in power.PHASES}, VDD)
-    found = power.figures("\n".join(lines), ("supply_power_uw", "analog_power_uw", "logic_power_uw"), "report")
+    names = ("supply_power_uw", "analog_power_uw", "logic_power_uw", "cancel_power_uw", "cancel_analog_power_uw",
+             "cancel_logic_power_uw", "logic_current_charge_ua")
+    found = power.figures("\n".join(lines), names, "report")
     assert found["analog_power_uw"] == pytest.approx(45.0, rel=1e-6)
     assert found["logic_power_uw"] == pytest.approx(1.8 * 3.0887, rel=1e-3)
     assert found["supply_power_uw"] == pytest.approx(45.0 + 1.8 * 3.0887, rel=1e-3)
-    assert any("scaled" in line and "=" not in line for line in lines)
+    # 192 cycles at 2 uA, 512 at 3 uA, 202.5 at 5 uA and 4 at 1 uA, over 910.5 cycles
+    cancel_logic = 1.8 * (2 * 192 + 3 * 512 + 5 * 202.5 + 1 * 4) / 910.5
+    assert found["cancel_analog_power_uw"] == pytest.approx(63.0, rel=1e-6)
+    assert found["cancel_logic_power_uw"] == pytest.approx(cancel_logic, rel=1e-3)
+    assert found["cancel_power_uw"] == pytest.approx(63.0 + cancel_logic, rel=1e-3)
+    assert found["logic_current_charge_ua"] == pytest.approx(5.0, rel=1e-6)
+    notes = [line for line in lines if line.startswith("note:")]
+    assert any("scaled" in line and "count 135" in line and "count 200" in line for line in notes)
+    assert any("cancel mode's flags" in line and "normal-mode figure" in line for line in notes)
+
+
+def test_modes_are_not_swapped():
+    analog = {False: analog_figures(25.0, 135), True: analog_figures(35.0, 135)}
+    lines = power.report(analog, {phase: CURRENTS[phase] * 1e6 for phase in power.PHASES}, VDD)
+    found = power.figures("\n".join(lines), ("supply_power_uw", "cancel_power_uw"), "report")
+    assert found["cancel_power_uw"] - found["supply_power_uw"] == pytest.approx(18.0, rel=1e-6)
+    analog = {False: analog_figures(35.0, 135), True: analog_figures(25.0, 135)}
+    found = power.figures("\n".join(power.report(analog, {phase: CURRENTS[phase] * 1e6 for phase in power.PHASES}, VDD)),
+                          ("supply_power_uw", "cancel_power_uw"), "report")
+    assert found["supply_power_uw"] - found["cancel_power_uw"] == pytest.approx(18.0, rel=1e-6)
+
+
+def test_garbled_mode_figures_fail():
+    logic = {phase: CURRENTS[phase] * 1e6 for phase in power.PHASES}
+    good = analog_figures(25.0, 135)
+    with pytest.raises(PowerError, match="power_analog_cancel"):
+        power.report({False: good}, logic, VDD)
+    with pytest.raises(PowerError, match="power_analog_cancel: count"):
+        power.report({False: good, True: dict(good, count=135.5)}, logic, VDD)
+    with pytest.raises(PowerError, match="power_analog: current"):
+        power.report({False: dict(good, analog_current_ua=-25.0), True: good}, logic, VDD)
+    with pytest.raises(PowerError, match="charge window"):
+        power.report({False: good, True: good}, dict(logic, charge=0.0), VDD)
 
 
 def test_conversion_that_does_not_fit_the_count_fails():
@@ -154,11 +192,12 @@ def test_state_lines_need_every_flop():
 
 ANALOG_DECK = """* stand-in analog deck
 .param cancel=0
-vload load 0 1
+vload load 0 {{1 + cancel}}
 rload load 0 1k
 .control
 op
-echo "analog_current_ua = 25.0"
+let analog_current_ua = 15 + 10 * v(load)
+echo "analog_current_ua = $&analog_current_ua"
 echo "conversion_us = {conversion_us}"
 echo "count = 135"
 .endc
@@ -199,39 +238,42 @@ def stand_in_project(tmp_path, monkeypatch, analog_deck, logic_figures):
 
 def test_command_on_stand_in_decks(tmp_path, monkeypatch, capsys):
     run, checked = stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
-                                    good_logic_figures("charge"))
+                                    good_logic_figures("charge", cancel=True))
     assert power.main() == 0
-    found = power.figures(capsys.readouterr().out, ("supply_power_uw", "logic_power_uw"), "command")
-    # 25 uA analog and 5 uA of logic in every window
+    names = ("supply_power_uw", "logic_power_uw", "cancel_power_uw", "cancel_analog_power_uw")
+    found = power.figures(capsys.readouterr().out, names, "command")
+    # 25 uA analog in the normal mode, 35 uA in cancel mode, and 5 uA of logic in every window
     assert found["supply_power_uw"] == pytest.approx(1.8 * 30.0, rel=1e-6)
     assert found["logic_power_uw"] == pytest.approx(1.8 * 5.0, rel=1e-6)
-    assert checked == [(phase, False) for phase in power.PHASES]
-    assert all((run / f"power_logic_{phase}.log").is_file() for phase in power.PHASES)
-    for phase in power.PHASES:
-        assert f"* {phase.upper()}\n" in (run / f"power_logic_{phase}.spice").read_text()
-    assert ".param cancel=0" in (run / "power_analog.spice").read_text()
-
-
-def test_command_in_cancel_mode(tmp_path, monkeypatch, capsys):
-    run, checked = stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
-                                    good_logic_figures("charge", cancel=True))
-    monkeypatch.setenv("SIGNOFF_CANCEL", "1")
-    assert power.main() == 0
-    assert "in cancel mode" in capsys.readouterr().out
+    assert found["cancel_analog_power_uw"] == pytest.approx(1.8 * 35.0, rel=1e-6)
+    assert found["cancel_power_uw"] == pytest.approx(1.8 * 40.0, rel=1e-6)
     assert checked == [(phase, True) for phase in power.PHASES]
-    assert ".param cancel=1" in (run / "power_analog.spice").read_text()
+    assert ".param cancel=0" in (run / "power_analog.spice").read_text()
+    assert ".param cancel=1" in (run / "power_analog_cancel.spice").read_text()
     for phase in power.PHASES:
+        assert (run / f"power_logic_{phase}.log").is_file()
         deck = (run / f"power_logic_{phase}.spice").read_text()
         assert f"* {phase.upper()}, CANCEL MODE" in deck and ".param cancel=1" in deck
         assert ".ic v(xcopy.xlogic.xflop_shield_on.a_1108_47#)=1.8" in deck
+        assert ".ic v(xcopy.xlogic.xflop_cancel_sync.a_1108_47#)=1.8" in deck
 
 
-def test_command_fails_on_a_garbled_mode(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("text", ["1", "0", "on"])
+def test_command_fails_when_a_row_sets_the_mode(tmp_path, monkeypatch, capsys, text):
     stand_in_project(tmp_path, monkeypatch, ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6),
-                     good_logic_figures("charge"))
-    monkeypatch.setenv("SIGNOFF_CANCEL", "on")
+                     good_logic_figures("charge", cancel=True))
+    monkeypatch.setenv("SIGNOFF_CANCEL", text)
     assert power.main() != 0
-    assert "supply_power_uw" not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert "power_uw" not in captured.out and "SIGNOFF_CANCEL" in captured.err
+
+
+def test_command_fails_on_a_garbled_cancel_figure(tmp_path, monkeypatch, capsys):
+    deck = ANALOG_DECK.format(conversion_us=conversion_time(135) * 1e6).replace(
+        'echo "count = 135"', 'if v(load) gt 1.5\n  echo "count = 13x5"\nelse\n  echo "count = 135"\nend')
+    stand_in_project(tmp_path, monkeypatch, deck, good_logic_figures("charge", cancel=True))
+    assert power.main() != 0
+    assert "power_analog_cancel: unparsed" in capsys.readouterr().err
 
 
 def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
@@ -252,7 +294,7 @@ def test_windows_run_beside_the_analog_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(record.subprocess, "Popen", Recorded)
     assert power.main() == 0
     starts = [name for kind, name in events if kind == "start"]
-    assert len(starts) == 1 + len(power.PHASES)
+    assert len(starts) == 2 + len(power.PHASES)
     assert events[:len(starts)] == [("start", name) for name in starts]
 
 
@@ -271,7 +313,7 @@ def test_a_failed_window_ends_the_other_runs(tmp_path, monkeypatch):
 
     monkeypatch.setattr(record.subprocess, "Popen", Recorded)
     assert power.main() != 0
-    assert len(started) == 1 + len(power.PHASES)
+    assert len(started) == 2 + len(power.PHASES)
     assert all(process.poll() is not None for process in started)
 
 

@@ -36,6 +36,9 @@ STATES = {
 
 # In cancel mode the CANCEL synchroniser and the buffer enable are high through every window.
 CANCEL_MODE = {"cancel_meta": 1, "cancel_sync": 1, "shield_on": 1}
+MODES = (False, True)
+ANALOG_DECKS = {False: "power_analog", True: "power_analog_cancel"}
+ANALOG_FIGURES = ("analog_current_ua", "conversion_us", "count")
 
 # Storage nodes of the kit's flops with the clock low: the slave of a rising-edge flop holds, and
 # a falling-edge flop's master holds while its slave follows.
@@ -146,8 +149,8 @@ def cancel_mode(environment):
     return value == 1.0
 
 
-def run(root, folder, header, netlist, vdd, cancel=False):
-    """The analog deck and the four logic windows, each its own ngspice run, all side by side."""
+def run(root, folder, header, netlist, vdd):
+    """An analog deck for each mode and the four logic windows, each its own ngspice run, all side by side."""
     cells = root / "build" / "antalon_logic_cells.spice"
     if not cells.is_file():
         raise PowerError(f"no {cells}; build it with make -f mk/logic.mk synth")
@@ -155,43 +158,61 @@ def run(root, folder, header, netlist, vdd, cancel=False):
 
     # One logic copy a run, because ngspice sets up four copies of the kit's cells many times slower
     # than one. Each window's flop states go into its own deck as .ic lines.
-    decks = {"power_analog": mode_deck(root / "tb" / "power_analog.spice", root, header, netlist, cancel)}
+    analog_deck = root / "tb" / "power_analog.spice"
+    decks = {ANALOG_DECKS[cancel]: mode_deck(analog_deck, root, header, netlist, cancel) for cancel in MODES}
+
+    # Both modes share one set of windows, held in cancel mode. The normal mode's windows would differ
+    # only in the static levels of the CANCEL synchroniser and SHIELD_ON.
     for phase in PHASES:
-        states = state_lines(flop_types, vdd, phase, cancel)
+        states = state_lines(flop_types, vdd, phase, cancel=True)
         decks[f"power_logic_{phase}"] = mode_deck(root / "tb" / "power_logic.spice", root,
-                                                  header.rstrip() + "\n" + states, "", cancel)
+                                                  header.rstrip() + "\n" + states, "", True)
 
     texts = run_decks(decks, folder)
 
     logic = {}
     for phase in PHASES:
         logic[phase] = figures(texts[f"power_logic_{phase}"], LOGIC_FIGURES, f"power_logic {phase}")
-        check_state(phase, logic[phase], cancel)
-    analog = figures(texts["power_analog"], ("analog_current_ua", "conversion_us", "count"), "power_analog")
+        check_state(phase, logic[phase], cancel=True)
+    analog = {cancel: figures(texts[ANALOG_DECKS[cancel]], ANALOG_FIGURES, ANALOG_DECKS[cancel]) for cancel in MODES}
     return analog, {phase: found["logic_current_ua"] for phase, found in logic.items()}
 
 
-def report(analog, logic, vdd, cancel=False):
+def mode_power(analog, currents, vdd, source):
+    """Analog and logic power of one mode's conversion, in uW."""
     count = analog["count"]
     if abs(count - round(count)) > 1e-6:
-        raise PowerError(f"power_analog: count {count} is not an integer")
+        raise PowerError(f"{source}: count {count} is not an integer")
+    if analog["analog_current_ua"] <= 0 or analog["conversion_us"] <= 0:
+        raise PowerError(f"{source}: current and conversion time must be positive")
+    average = logic_current(currents, int(round(count)), analog["conversion_us"] * 1e-6)
+    return vdd * analog["analog_current_ua"], vdd * average * 1e6
+
+
+def report(analog, logic, vdd):
+    missing = [ANALOG_DECKS[cancel] for cancel in MODES if cancel not in analog]
+    if missing:
+        raise PowerError(f"no figures from {', '.join(missing)}")
     currents = {phase: logic[phase] * 1e-6 for phase in PHASES}
     for phase, current in currents.items():
         if current <= 0:
             raise PowerError(f"power_logic: the {phase} window drew {current * 1e6:.4f} uA")
-    if analog["analog_current_ua"] <= 0 or analog["conversion_us"] <= 0:
-        raise PowerError("power_analog: current and conversion time must be positive")
-    average = logic_current(currents, int(round(count)), analog["conversion_us"] * 1e-6)
-    analog_power = vdd * analog["analog_current_ua"]
-    logic_power = vdd * average * 1e6
+    analog_power, logic_power = mode_power(analog[False], currents, vdd, ANALOG_DECKS[False])
+    cancel_analog, cancel_logic = mode_power(analog[True], currents, vdd, ANALOG_DECKS[True])
+    conversions = ", ".join(f"{name} count {int(round(analog[cancel]['count']))} in {analog[cancel]['conversion_us']:.3f} us"
+                            for cancel, name in ((False, "normal mode"), (True, "cancel mode")))
     return [
         f"supply_power_uw = {analog_power + logic_power:.4f}",
         f"analog_power_uw = {analog_power:.4f}",
         f"logic_power_uw = {logic_power:.4f}",
+        f"cancel_power_uw = {cancel_analog + cancel_logic:.4f}",
+        f"cancel_analog_power_uw = {cancel_analog:.4f}",
+        f"cancel_logic_power_uw = {cancel_logic:.4f}",
         *(f"logic_current_{phase}_ua = {currents[phase] * 1e6:.4f}" for phase in PHASES),
-        "note: the logic power is scaled from transistor-level windows of each phase by the phase lengths "
-        f"of this conversion (count {int(round(count))}, {analog['conversion_us']:.3f} us), "
-        f"{'in cancel mode' if cancel else 'in the normal mode'}",
+        "note: the logic power of each mode is scaled from transistor-level windows of each phase by the "
+        f"phase lengths of that mode's conversion ({conversions})",
+        "note: the windows hold the cancel mode's flags (CANCEL synchroniser and SHIELD_ON high), so the "
+        "normal-mode figure uses windows that differ from the normal mode's own only in those static levels",
     ]
 
 
@@ -207,10 +228,12 @@ def main():
     except (OSError, ValueError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
+    if "SIGNOFF_CANCEL" in os.environ:
+        print("power: SIGNOFF_CANCEL is set, but the bench runs both modes itself and prints each", file=sys.stderr)
+        return 1
     try:
-        cancel = cancel_mode(os.environ)
-        analog, logic = run(Path.cwd(), folder, header, netlist, vdd, cancel)
-        lines = report(analog, logic, vdd, cancel)
+        analog, logic = run(Path.cwd(), folder, header, netlist, vdd)
+        lines = report(analog, logic, vdd)
     except (RunError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
