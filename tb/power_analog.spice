@@ -22,7 +22,7 @@ csensor sense 0 220p
 .control
 set num_threads=1
 save v(done) i(vvdd) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 10n 220u
+tran 20n 220u
 meas tran done_time when v(done)=0.9 rise=1
 meas tran supply_current avg i(vvdd) from=2.06u to=$&done_time
 let analog_current_ua = -supply_current*1e6

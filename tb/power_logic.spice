@@ -59,17 +59,17 @@ rrange range_source range 100
 vcancel cancel_source 0 {cancel*vdd}
 rcancel cancel_source cancel 100
 * the latch sets after the window, so a copy in the charge phase also shows its count stopping
-vtrip trip_source 0 pwl(0 0 4.56u 0 4.562u {vdd})
+vtrip trip_source 0 pwl(0 0 2.56u 0 2.562u {vdd})
 rtrip trip_source trip 100
 
 .control
 set num_threads=1
 save i(vsupply) v(clk) v(vdd) pre fb fbl chg arm shield_on c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 done ovf
-tran 50n 5.6u
+tran 50n 3.6u
 
 * WINDOW CURRENT
-* sixteen clock periods, starting two periods after the operating point
-meas tran supply_current avg i(vsupply) from=0.5u to=4.5u
+* eight clock periods, starting two periods after the operating point
+meas tran supply_current avg i(vsupply) from=0.5u to=2.5u
 let logic_current_ua = -1e6 * supply_current
 print logic_current_ua
 
@@ -79,9 +79,9 @@ print logic_current_ua
 let bits = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11)) / v(vdd)
 let flags = (v(pre) + 2*v(fb) + 4*v(fbl) + 8*v(chg) + 16*v(arm) + 32*v(done) + 64*v(ovf) + 128*v(shield_on)) / v(vdd)
 meas tran count_start find bits at=0.6u
-meas tran count_end find bits at=4.6u
-meas tran flags_end find flags at=4.6u
-meas tran count_after_trip find bits at=5.4u
-meas tran flags_after_trip find flags at=5.4u
+meas tran count_end find bits at=2.6u
+meas tran flags_end find flags at=2.6u
+meas tran count_after_trip find bits at=3.4u
+meas tran flags_after_trip find flags at=3.4u
 .endc
 .end

@@ -10,11 +10,11 @@ PRECHARGE_CYCLES = 192
 AUTOZERO_CYCLES = 512
 CHARGE_TAIL = 2.5          # periods from the last counted edge to DONE, synchroniser included
 OTHER_CYCLES_MAX = 8       # START synchroniser and the two gaps, about 4.3 periods
-WINDOW_CYCLES = 16
+WINDOW_CYCLES = 8
 PHASES = ("precharge", "autozero", "charge", "done")
 FLAGS = {"precharge": 1, "autozero": 2 + 4, "charge": 8 + 16, "done": 32}   # pre fb fbl chg arm done ovf shield_on
 SHIELD_FLAG = 128
-# Steps of COUNT and the flags after the latch sets at 4.56 us, read at 5.4 us. The charge stops one
+# Steps of COUNT and the flags after the latch sets at 2.56 us, read at 3.4 us. The charge stops one
 # step later, once the falling-edge flop and then the rising-edge flop of TRIP have seen it.
 AFTER_TRIP = {"precharge": (3, 1), "autozero": (3, 2 + 4), "charge": (1, 32), "done": (0, 32)}
 LOGIC_FIGURES = ("logic_current_ua", "count_start", "count_end", "flags_end", "count_after_trip", "flags_after_trip")
