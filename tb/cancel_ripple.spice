@@ -31,8 +31,10 @@ vrange range_source 0 0
 vcancel cancel_source 0 {vdd}
 
 * SENSOR, GUARD AND LOAD
+* the sign-off's guard is 50 pF; the recorded sweep repeats the deck at 5 pF
+.param guard=50p
 csensor sense 0 22p
-cguard sense shield 50p
+cguard sense shield {guard}
 cload shield 0 33p
 
 .control

@@ -35,6 +35,8 @@ RECORDS = {
         ["model_cancel_sweep", "--corner", "tt"],
         ["cancel_ripple", "--corner", "tt,ss_cold,ff_hot"],
         ["cancel_ripple_offset", "--corner", "tt,ss_cold,ff_hot", "--at", "ripple_phase=45"],
+        ["cancel_ripple", "--corner", "tt,ss_cold,ff_hot", "--at", "guard=5e-12"],
+        ["cancel_ripple_offset", "--corner", "tt,ss_cold,ff_hot", "--at", "ripple_phase=45", "--at", "guard=5e-12"],
     ],
     "mismatch-300": [
         ["offset", "stability", "--corner", "tt", "--samples", "300"],
