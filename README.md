@@ -134,37 +134,35 @@ Only a run whose last line reads SIGNOFF PASS is signed off. A failing row liste
 `signoff/pending` makes the run end SIGNOFF OPEN instead. The project's own open items, under keys
 without a colon, are printed there too but judged by no check.
 
-| Bench | Rows | Runs in a sign-off | CPU of one run at tt | CPU of its runs |
-|---|---|---|---|---|
-| power | supply_power | tt | 726 s | 726 s |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | not measured alone | |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high | 3 corners | 278 s | 833 s |
-| model | model_agreement, model_calibration | 3 corners | 73 s | 218 s |
-| ripple | ripple_shift | 3 corners, 8 ripple phases each | 92 s | 2,201 s |
-| conv_low | function_tt, function, ratio_error_low | 3 corners | 68 s | 204 s |
-| offset | residual_offset, residual_offset_every_sample, clamp_current | 3 corners, 30 samples and the nominal run each | 5.8 s | 539 s |
-| isrc | current_ratio | 3 corners, 30 samples each | 4.7 s | 423 s |
-| stability | follower_pm, follower_pm_mismatch, follower_pm_high | 3 corners, 30 samples at 5 pF, 3 values of csense on each range | 1.6 s | 173 s |
-| logic | logic_bench, logic_reset | once (RTL) | about 2 s | |
-| cancel_low | cancel_residual_low, cancel_ratio_error, cancel_mode_change | 3 corners | 353 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 1,060 s |
-| cancel_high | cancel_residual_high | 3 corners | 268 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 800 s |
-| cancel_ripple | cancel_ripple_shift | 3 corners, 4 ripple phases each | 155 s (wall of a single signoff sim on the shared machine, schematic buffer) | about 1,860 s |
-| power (cancel = 1) | cancel_power | tt | not timed alone | |
-| model (cancel = 1) | model_cancel_agreement | 3 corners | not timed alone | |
-| shield | shield_pm, shield_pm_load | 3 corners, 30 samples at 10 pF and 2 loads | about 8 s | about 750 s |
-| stability (cancel = 1) | cancel_follower_pm | 3 corners, 8 guard and load cases | about 2 s | about 50 s |
+| Bench | Rows | Runs in a sign-off | Clock | CPU of one run at tt | CPU of its runs |
+|---|---|---|---|---|---|
+| power | supply_power, cancel_power | tt, both modes in one run | logic under d_cosim | 776 s | 776 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high, count_error_sense_high | 3 corners | logic under d_cosim | 514 s | 1,542 s |
+| cancel_ripple | cancel_ripple_shift | 3 corners, 4 ripple phases in one run | generated | 325 s | 975 s |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | | not measured alone | |
+| model | model_agreement, model_calibration, model_cancel_agreement | 3 corners, both modes in one run | generated | 149 s | 447 s |
+| conv_low | function_tt, function, ratio_error_low, count_error_sense | 3 corners | logic under d_cosim | 146 s | 438 s |
+| cancel_low | cancel_residual_low, cancel_ratio_error, cancel_ratio_error_large, cancel_mode_change | 3 corners | generated | 138 s | 414 s |
+| cancel_high | cancel_residual_high, cancel_ratio_error_large_high | 3 corners | generated | 111 s | 333 s |
+| ripple | ripple_shift | 3 corners, 8 ripple phases each | generated | 78 s | 1,870 s |
+| offset | residual_offset, residual_offset_every_sample, clamp_current | 3 corners, 30 samples and the nominal run each | | 5.8 s | 539 s |
+| isrc | current_ratio | 3 corners, 30 samples each | | 4.7 s | 423 s |
+| stability | follower_pm, follower_pm_mismatch, follower_pm_high, cancel_follower_pm | 3 corners, 30 samples at 5 pF, 3 values of csense on each range, 8 guard and load cases | | 1.6 s | 211 s |
+| shield | shield_pm, shield_pm_load | 3 corners, 30 samples at 10 pF and 2 loads | | about 8 s | about 770 s |
+| logic | logic_bench, logic_reset | once (RTL) | | about 2 s | |
 
 The benches start in this order, longest single runs first, because the sign-off keeps its runs in
-the order of the `[[bench]]` blocks. Each CPU time is the user and system time of one bench run
-alone with `signoff sim` on the extracted core, divided by the runs it made, on this 8-core machine
-(`doc/runs/ci_time.txt` gives the calls and the time before each change). The power bench runs its
-analog deck and its four logic windows as five ngspice processes side by side, the model bench up
-to three decks at once, and the flow two threads. With the planted faults (about 390 s) and the
-project's tests (about 250 s, nearly all of it the IREF-open conversion), the sign-off of
-`signoff/antalon.toml` and `make test` hold about 6,000 CPU-seconds plus the flow's, against about
-7,600 before the offset bench and the IREF-open test were shortened. Inside the CI run below, with
-eight runs at once, a run of conv_low, conv_high, ripple or offset took 1.2 to 1.7 times its CPU
-time alone.
+the order of the `[[bench]]` blocks. Each CPU time is the user and system time of one `signoff sim`
+at tt on the extracted core, divided by the runs it made, on this 8-core machine
+(`doc/runs/ci_time.txt` gives the calls and the times before each change). The benches marked
+"generated" judge crossing times alone, so they run the front end from controls that a run of the
+logic's RTL gives on their own START, RANGE and CANCEL, through the kit's buf_2 on VDD, without the
+clock and with steps of up to 20 ns (`python/antalon/sequence.py`, built by `make sequences`). A
+test holds every generated sequence to the logic under d_cosim within 1 ns, and the conversion post
+fails when a transistor trip comes after its generated charge end. The rows that judge a count keep
+the whole circuit with its logic under d_cosim. The power bench runs its two analog decks and four
+logic windows as six ngspice processes side by side, the model bench up to three decks at once,
+and the flow two threads.
 
 The clean-clone CI run of the revision that added the parasitic-cancel mode took 2164 s of spec runs
 and 111 s of planted-fault runs on `signoff/antalon.toml` and ended SIGNOFF PASS on both
@@ -203,9 +201,9 @@ comparator already showed a trip when the latch was armed (no IREF, bias not set
 | `layout/` | the gdstk script of the drawn core and the script of its picture |
 | `rtl/` | sequencer, counter and top of the logic, and the d_cosim wrapper |
 | `syn/` | Yosys script and the generator of the logic's transistor netlist |
-| `tb/` | sign-off benches; `tb/core/` holds the benches of the drawn blocks alone, `tb/model/` the block decks of the model bench, `tb/logic/` the logic's self-checking testbench and reset test, `tb/runs/` the decks and configuration of recorded runs outside CI |
+| `tb/` | sign-off benches; `tb/core/` holds the benches of the drawn blocks alone, `tb/model/` the block decks of the model bench, `tb/logic/` the logic's self-checking testbench, reset test and the testbench that gives the generated controls, `tb/runs/` the decks and configuration of recorded runs outside CI |
 | `flow/` | the script, configuration and constraints that run the kit's stock OpenROAD flow on the logic |
-| `python/antalon/` | the converter's model, and the measurement, run and plot scripts used by the benches and the records |
+| `python/antalon/` | the converter's model, the generator of the benches' controls from the logic's RTL, and the measurement, run and plot scripts used by the benches and the records |
 | `gmid/` | gm/ID sweep script and its generated tables |
 | `tests/` | the project's tests; `tests/cases/` holds decks written here, `tests/faults/` the planted faults |
 | `doc/` | the datasheet and its plots, block notes, the model and layout notes, the design review, recorded results and notes of design failures |
@@ -218,7 +216,7 @@ pass or not:
 | Target | Run | Corner | Netlists |
 |---|---|---|---|
 | `make crossings` | stability (5 pF and 225 pF, both ranges), isrc, offset and conv_low at the crossings of the supply, temperature and process ranges: ff and ss at 1.71 V and 85 C, ff at 1.71 V and -40 C, ss at 1.89 V and 85 C, ss with res and cap low, ff with res and cap high | six crossings | extracted core |
-| `make slow-ramps` | 22 pF and 150 pF on the low range and 1 nF on the high range, with each conversion's comparator delay | tt, ss_cold, ff_hot | extracted core |
+| `make slow-ramps` | 22 pF, 150 pF and 255 pF on the low range and 1 nF and 4 nF on the high range, with each conversion's comparator delay and its count against SENSE's crossing | tt, ss_cold, ff_hot | extracted core |
 | `make mismatch-300` | offset and stability benches with 300 mismatch samples | tt | extracted core |
 | `make sw-ron` | on-resistance of every switch over 0.85 V to 1.25 V | ss_cold | extracted core |
 | `make powerup` | bias settling after VDD ramps up with IREF applied | tt, ss_cold, ff_hot | extracted core |
@@ -227,6 +225,8 @@ pass or not:
 | `make kick-tail` | the high-range kick at the charge start that the empty pin's short charge misses, with the error it leaves at 100 pF and 220 pF | tt, ss_cold, ff_hot | extracted core |
 | `make model-transfer` | the model's transfer curve and ratio error from the empty pin to 4095 counts on both ranges | tt | model, parameters from the extracted core |
 | `make model-calibration` | the model's 1.5 nF and 2.2 nF readings after the empty-pin and 3.3 nF trim | tt, ss_cold, ff_hot | model, parameters from the extracted core |
+| `make cancel-sweep` | the model's residual against the guard and its load, and the cancel ripple at eight phases with a 50 pF and a 5 pF guard | tt for the model, tt, ss_cold, ff_hot for the ripple | model, parameters from the extracted core; extracted core |
+| `make cancel-calibration` | the model's three-term calibration of the cancel mode against the guard, on both ranges, beside the first-order inverse and the plain trim, and a calibration made at tt carried to the other corners | tt, ss_cold, ff_hot | model, parameters from the extracted core |
 
 At every crossing each row that the four benches print was met (`doc/runs/crossings.md`): the
 follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF), the count error
