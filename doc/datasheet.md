@@ -174,7 +174,7 @@ Both grow as the sensor shrinks relative to the guard. The table gives the resid
 | Residual of the guard, low range | 10 pF and 22 pF, Cg = 5 pF and 50 pF, C_L = 33 pF | at most 5% of Cg | 2.11% | ff_hot |
 | Residual of the guard, high range | 220 pF, Cg = 50 pF, C_L = 33 pF | at most 5% of Cg | 1.28% | ff_hot |
 | Ratio error in cancel mode | 22 pF over 10 pF, Cg = 5 pF, empty pin subtracted | at most 1.5% | 0.760% | ff_hot |
-| First conversion after CANCEL rises | empty pin and 22 pF, Cg = 50 pF, against CANCEL held | at most 1 count | 0 counts | every corner |
+| First conversion after a change of CANCEL | empty pin and 22 pF after CANCEL rises, 22 pF after it falls and after it falls and rises again, Cg = 50 pF, crossing against CANCEL held | at most 0.1 period | see the CI run | |
 | Crossing shift under supply ripple | 22 pF, Cg = 50 pF, four phases | at most 1% | 0.106% | ff_hot |
 | Follower phase margin | empty pin, Cg 0 to 50 pF, C_L 10 pF and 33 pF | at least 60 degrees | 66.0 degrees | ss_cold |
 | Guard buffer phase margin | C_L 10 pF, 30 samples at each corner; and 33 pF | at least 60 degrees | 81.8 degrees | ff_hot |
@@ -188,13 +188,32 @@ the buffer 118.8 uS of gm, a gain of 0.9956 over the ramp, 9.7 uA when on and 0.
 0.7 mV of the 13 MHz ripple (`doc/antalon_shield.rst`, `make shield-transient`).
 
 
-Calibration in cancel mode is that of the normal mode, with the empty pin taken in cancel mode
-(its charge is the floor and the guard's residual). A guard that is large against the sensor leaves
-a residual that changes with the sensor, so for Cg above about 10 pF use a two-point trim with two
-reference capacitors near the ends of the range in use. With the buffer's figures of the shield bench
-at tt (gm 118.8 uS, gain 0.9956) and a 33 pF guard load, the model puts the error of the 22 pF over
-10 pF ratio after the empty-pin subtraction at 0.62% for Cg = 5 pF, 1.24% for 10 pF and 5.8% for
-50 pF (a calculation with `python/antalon/model.py` at those figures, not a kept record).
+The buffer's lag reads as a term in one over the sensor, which neither the empty-pin subtraction
+nor a two-point trim removes. The ratio error of cancel mode, empty pin subtracted and before any
+trim, was measured per guard, range and corner with C_L = 33 pF (cancel_low and cancel_high of
+`signoff/antalon.toml`, `signoff sim` of this revision on the extracted core with the guard buffer's
+schematic, one run a corner):
+
+| Ratio | Cg | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 22 pF over 10 pF, low range | 5 pF | 0.60% | 0.40% | 0.73% |
+| 22 pF over 10 pF, low range | 50 pF | 5.83% | 4.47% | 7.28% |
+| 220 pF over 100 pF, high range | 50 pF | 3.57% | 3.51% | 4.05% |
+
+The rows at Cg = 50 pF (cancel_ratio_error_large and cancel_ratio_error_large_high, at most 1.5%)
+are not met and stay in `signoff/pending`. On the high range SHIELD also slews at the empty pin,
+which crosses at about 2 us against 0.83 us in the normal mode.
+
+Calibrate in cancel mode with the empty pin and two reference capacitors: fit
+t = alpha (C + C0) + beta / (C + C0) through the three readings and read C from the quadratic
+(`guard_fit` in `python/antalon/model.py`). In the model with each corner's block parameters
+(`make cancel-calibration`, `doc/runs/cancel-calibration.md`) this leaves at most 0.135% from
+10 pF to 250 pF on the low range (references at the empty pin, 10 pF and 100 pF) and 0.148% from
+100 pF to 4 nF on the high range (the empty pin, 220 pF and 1 nF) with Cg = 50 pF, against 12.5%
+and 6.2% for the empty pin with a one-point trim and 0.54% for a fit of a + b t + c / t. A
+calibration holds at its own temperature and corner only: carried from tt to ss_cold or ff_hot it
+errs by up to 6%, mostly because the floor capacitor follows the process, and by up to 1.0% from
+the buffer's lag alone.
 
 ## Electrical characteristics
 
