@@ -519,6 +519,7 @@ def test_generated_cancel_report_counts_whole_periods_of_the_crossings():
     assert not any(name.startswith("count") for name in found)
     assert any(line.startswith("note:") for line in lines)
     assert found["mode_change_crossing_periods"] == pytest.approx(0.3e-6 / PERIOD, rel=1e-6)
+    assert found["mode_change_sense_periods"] == pytest.approx(0.3e-6 / PERIOD, rel=1e-6)
     expected = max(abs(conversion.whole_periods(counted[k].crossing) - conversion.whole_periods(counted[k + 1].crossing))
                    for k in (0, 2))
     assert found["mode_change_counts"] == expected

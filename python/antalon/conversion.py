@@ -414,7 +414,7 @@ def cancel_report(found, plan):
                 lines.append(f"ratio_error_g{guard:g}{suffix}_pct = {error:.4f}")
 
     # MODE CHANGES
-    crossing_changes, count_changes = [], []
+    crossing_changes, sense_changes, count_changes = [], [], []
     for k, (item, one) in enumerate(zip(plan, found)):
         if not item.changed:
             continue
@@ -423,6 +423,7 @@ def cancel_report(found, plan):
         again = found[k + 1]
         difference = (one.crossing - again.crossing) / PERIOD
         crossing_changes.append(abs(difference))
+        sense_changes.append(abs(one.sense_crossing - again.sense_crossing) / PERIOD)
         if counted:
             count_changes.append(abs(one.count - again.count))
         else:
@@ -430,6 +431,7 @@ def cancel_report(found, plan):
         lines.append(f"mode_change_{k + 1}_crossing_periods = {difference:.4f}")
     if crossing_changes:
         lines.append(f"mode_change_crossing_periods = {max(crossing_changes):.4f}")
+        lines.append(f"mode_change_sense_periods = {max(sense_changes):.4f}")
         lines.append(f"mode_change_counts = {max(count_changes)}")
         if not counted:
             lines.append("note: this deck runs without the logic, so its counts are the whole periods of each "
