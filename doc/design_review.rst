@@ -352,7 +352,9 @@ names the test or run that covers the finding today.
      - medium
      - The row judges the crossing difference at 0.1 period, and the count difference is printed.
        cancel_low holds pairs after CANCEL rises, after it falls (the guard on the pulled-down
-       SHIELD) and after it falls and rises again between two conversions.
+       SHIELD) and after it falls and rises again between two conversions. Without the clock the
+       latch's crossing carries the quantisation of the 20 ns step, so the difference of SENSE's own
+       crossings is printed beside it (0.029 period at ff_hot where the latch's reads 0.080).
      - ``cancel_mode_change`` on cancel_low at every corner.
    * - 41
      - cancel_low's START schedule, not its limit, decided whether the bench gave figures: a buffer
