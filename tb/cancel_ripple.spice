@@ -40,7 +40,7 @@ cload shield 0 33p
 .control
 set num_threads=1
 save v(fb) v(chg) v(trip) v(done) v(sense) v(shield) v(vcm) v(vth) v(vdd)
-tran 20n 353u
+tran 20n 348.5u
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(shield) v(vdd)

@@ -33,7 +33,7 @@ csensor sense 0 22p
 .control
 set num_threads=1
 save v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(vdd)
-tran 20n 116u
+tran 20n 115.2u
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(fb) v(chg) v(trip) v(done) v(sense) v(vcm) v(vth) v(vdd)
