@@ -137,7 +137,7 @@ without a colon, are printed there too but judged by no check.
 | Bench | Rows | Runs in a sign-off | Clock | CPU of one run at tt | CPU of its runs |
 |---|---|---|---|---|---|
 | power | supply_power, cancel_power | tt, both modes in one run | logic under d_cosim | 776 s | 776 s |
-| conv_high | count_error_high, ratio_error_high, trim_carry_high, count_error_sense_high | 3 corners | logic under d_cosim, steps of up to 20 ns | 437 s | 1,311 s |
+| conv_high | count_error_high, ratio_error_high, trim_carry_high, count_error_sense_high | 3 corners | logic under d_cosim, steps of up to 20 ns | about 437 s | about 1,311 s |
 | cancel_ripple | cancel_ripple_shift | 3 corners, 4 ripple phases in one run | generated | 325 s | 975 s |
 | flow | flow_violations, flow_setup_slack, flow_hold_slack | once (the kit's slow and fast cell corners) | | not measured alone | |
 | model | model_agreement, model_calibration, model_cancel_agreement | 3 corners, both modes in one run | generated | 149 s | 447 s |
