@@ -2,13 +2,13 @@
 # (then its extracted netlist); kept whether the rows pass or not
 
 ## signoff sim tb/runs/records.toml conv_slow --corner tt,ss_cold,ff_hot -j 3
-exit status 0, 4.7 minutes on 3 cores
+exit status 0, 21.7 minutes on 3 cores
 
 ```
-conv_slow tt: count_1=132, overflow_1=0, crossing_1_us=32.89, sense_crossing_1_us=32.747, stored_offset_1_mv=-0.0315, comparator_delay_1_ns=142.6, count_2=744, overflow_2=0, crossing_2_us=186.01, sense_crossing_2_us=185.72, stored_offset_2_mv=-0.0352, comparator_delay_2_ns=287.4, count_3=602, overflow_3=0, crossing_3_us=150.43, sense_crossing_3_us=150.15, stored_offset_3_mv=-0.052, comparator_delay_3_ns=275.8, count_error_low_periods=0.4398, count_error_sense_low_periods=1.1211, count_error_periods=0.2984, count_error_sense_periods=1.4016
-conv_slow ss_cold: count_1=132, overflow_1=0, crossing_1_us=32.958, sense_crossing_1_us=32.81, stored_offset_1_mv=-0.03, comparator_delay_1_ns=147.8, count_2=745, overflow_2=0, crossing_2_us=186.35, sense_crossing_2_us=186.06, stored_offset_2_mv=-0.029, comparator_delay_2_ns=291.4, count_3=603, overflow_3=0, crossing_3_us=150.69, sense_crossing_3_us=150.42, stored_offset_3_mv=-0.0459, comparator_delay_3_ns=272.5, count_error_low_periods=0.4188, count_error_sense_low_periods=0.7612, count_error_periods=0.2253, count_error_sense_periods=1.3152
-conv_slow ff_hot: count_1=131, overflow_1=0, crossing_1_us=32.836, sense_crossing_1_us=32.692, stored_offset_1_mv=-0.0275, comparator_delay_1_ns=143.3, count_2=743, overflow_2=0, crossing_2_us=185.7, sense_crossing_2_us=185.41, stored_offset_2_mv=-0.0402, comparator_delay_2_ns=290.1, count_3=601, overflow_3=0, crossing_3_us=150.17, sense_crossing_3_us=149.9, stored_offset_3_mv=-0.0571, comparator_delay_3_ns=275.5, count_error_low_periods=0.3421, count_error_sense_low_periods=1.3645, count_error_periods=0.3018, count_error_sense_periods=1.4036
-Not a sign-off. Schematic of antalon_comp_out; runs in build/records/slow-ramps-1/spec
+conv_slow tt: count_1=133, overflow_1=0, crossing_1_us=33.293, sense_crossing_1_us=33.148, stored_offset_1_mv=-0.041, comparator_delay_1_ns=145.5, count_error_1_periods=-0.1725, count_error_sense_1_periods=0.4094, count_2=745, overflow_2=0, crossing_2_us=186.43, sense_crossing_2_us=186.14, stored_offset_2_mv=-0.0385, comparator_delay_2_ns=293.2, count_error_2_periods=-0.7143, count_error_sense_2_periods=0.4585, count_3=1247, overflow_3=0, crossing_3_us=311.99, sense_crossing_3_us=311.63, stored_offset_3_mv=-0.0372, comparator_delay_3_ns=356.1, count_error_3_periods=-0.9507, count_error_sense_3_periods=0.4736, count_4=601, overflow_4=0, crossing_4_us=150.48, sense_crossing_4_us=150.2, stored_offset_4_mv=-0.053, comparator_delay_4_ns=276.6 and 14 more
+conv_slow ss_cold: count_1=133, overflow_1=0, crossing_1_us=33.405, sense_crossing_1_us=33.257, stored_offset_1_mv=-0.0315, comparator_delay_1_ns=147.7, count_error_1_periods=-0.619, count_error_sense_1_periods=-0.0281, count_2=747, overflow_2=0, crossing_2_us=186.79, sense_crossing_2_us=186.5, stored_offset_2_mv=-0.0291, comparator_delay_2_ns=296.7, count_error_2_periods=-0.1756, count_error_sense_2_periods=1.0114, count_3=1250, overflow_3=0, crossing_3_us=312.57, sense_crossing_3_us=312.2, stored_offset_3_mv=-0.0292, comparator_delay_3_ns=366, count_error_3_periods=-0.2821, count_error_sense_3_periods=1.182, count_4=603, overflow_4=0, crossing_4_us=150.75, sense_crossing_4_us=150.48, stored_offset_4_mv=-0.0457, comparator_delay_4_ns=278.5 and 14 more
+conv_slow ff_hot: count_1=133, overflow_1=0, crossing_1_us=33.389, sense_crossing_1_us=33.244, stored_offset_1_mv=-0.0446, comparator_delay_1_ns=145.4, count_error_1_periods=-0.5561, count_error_sense_1_periods=0.0256, count_2=746, overflow_2=0, crossing_2_us=186.66, sense_crossing_2_us=186.37, stored_offset_2_mv=-0.0401, comparator_delay_2_ns=291.3, count_error_2_periods=-0.6527, count_error_sense_2_periods=0.5124, count_3=1248, overflow_3=0, crossing_3_us=312.05, sense_crossing_3_us=311.7, stored_offset_3_mv=-0.037, comparator_delay_3_ns=348.3, count_error_3_periods=-0.1821, count_error_sense_3_periods=1.2111, count_4=601, overflow_4=0, crossing_4_us=150.29, sense_crossing_4_us=150.01, stored_offset_4_mv=-0.0587, comparator_delay_4_ns=278.5 and 14 more
+Not a sign-off. Schematic of antalon_comp_out, antalon_shield, sky130_fd_sc_hd__buf_2; runs in build/records/slow-ramps-1/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
