@@ -79,13 +79,14 @@ The datasheet, `doc/datasheet.md`, gives these figures with their conditions, th
 the calibration procedure and the main curves. The rows not met and the open items are listed in
 `signoff/pending`.
 
-The comparator decides 143 ns to 148 ns after SENSE crosses at 22 pF on the low range, 287 ns to
-291 ns at 150 pF and 273 ns to 276 ns at 1 nF on the high range (`make slow-ramps`, extracted core,
-the three corners, recorded before the count was centred). Since the trip is sampled on the falling
-edges the count lies between one period below the latch's crossing and the crossing itself, and
-centres on SENSE's own crossing for delays near half a period. `make slow-ramps` has not been rerun
-on the centred count, so the error against SENSE at 150 pF, 255 pF and the nF span is not stated
-here.
+The comparator decides 145 ns to 148 ns after SENSE crosses at 22 pF on the low range, 291 ns to
+297 ns at 150 pF, 348 ns to 366 ns at 255 pF, 277 ns to 279 ns at 1 nF and 464 ns to 492 ns at 4 nF
+on the high range (`make slow-ramps`, extracted core with the schematic output stage and guard
+buffer, tt, ss_cold and ff_hot, `doc/runs/slow-ramps.md`). Since the trip is sampled on the falling
+edges, the count lies between one period below the latch's crossing and the crossing itself (-0.95
+to -0.02 period in that record), and against SENSE's own crossing it lies within 0.41 period at
+22 pF but up to 1.01 periods at 150 pF (ss_cold), 1.21 at 255 pF (ff_hot), 1.10 at 1 nF (ss_cold)
+and 1.54 at 4 nF (tt), because the delay grows as the ramp slows.
 
 ## Drawn core
 

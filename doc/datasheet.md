@@ -246,19 +246,20 @@ from the model with parameters from block simulations of that extracted core at 
 | Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 68.6 degrees | ss_cold | extracted core |
 | Follower phase margin, high range | 5 pF to 4 nF, both sw_fb closed | at least 60 degrees | 70.9 degrees | ss_cold, 5 pF | extracted core |
 | Supply power | 220 pF high-range conversion | at most 75 uW | 47.6 uW | tt | extracted core, logic part scaled from transistor-level windows |
-| Comparator delay at 22 pF, low range | after SENSE crosses | | 143 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
-| Comparator delay at slow ramps | 150 pF low range, 1 nF high range | | up to 291 ns | three corners | extracted core (`make slow-ramps`) |
+| Comparator delay at 22 pF, low range | after SENSE crosses | | 145 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
+| Comparator delay at slow ramps | 150 pF and 255 pF low range, 1 nF and 4 nF high range | | up to 297 ns, 366 ns, 279 ns and 492 ns | three corners | extracted core (`make slow-ramps`) |
 | IREF pin voltage | 1 uA | | 0.264 V | ss_cold | extracted core |
 | Logic testbench failures | 30 sensors from the model, 16 sequence cases | 0 | 0 | RTL | RTL in Icarus |
 | Unknown outputs after reset | through the first conversion | 0 | 0 | RTL | RTL in Icarus |
 | Logic timing at 4 MHz | slow and fast cell corners, 5% derate, routed | slack at least 0 ns | 72.3 ns setup, 0.12 ns hold | ss_100C_1v60, ff_n40C_1v95 | the flow's routed layout of the logic |
 | Routing violations of the logic | | 0 | 0 | | the flow's routed layout |
 
-The count now lies between one period below the latch's decision and the decision itself, and within
+The count lies between one period below the latch's decision and the decision itself, and within
 0.49 periods of SENSE's own crossing on the conversions of conv_low and conv_high at every corner
-(rows count_error_sense and count_error_sense_high). The slow-ramp record, which showed up to
-1.40 periods from SENSE's crossing at 150 pF and 1 nF, was made before the count was centred and
-has not been rerun.
+(rows count_error_sense and count_error_sense_high, clean-clone CI run of the revision that added
+the cancel mode). At slower ramps the comparator's delay grows, and the count lies up to 1.01
+periods from SENSE's crossing at 150 pF, 1.21 at 255 pF, 1.10 at 1 nF and 1.54 at 4 nF (`make
+slow-ramps` on the centred count, extracted core, three corners).
 
 Not characterised: noise (ngspice's devices are silent in transient), antenna and density rules,
 and the macro-level wiring between the drawn cells, which is estimated.
