@@ -168,9 +168,9 @@ Budget against figures with no mismatch, cl = 10 pF unless the line says otherwi
      - shield
    * - Input leakage on / off, pA
      - at most 10 at ff_hot
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - 0 / 0.86
+     - 0 / 0.65
+     - 0 / 11.9
      - shield
    * - Phase margin at 10 pF / 33 pF, degrees
      - at least 60
@@ -208,9 +208,13 @@ buffer's own phase margin is at least 82.1 degrees (ff_low_cold, 10 pF) and the 
 cancel mode at least 63.8 degrees (ss_cold_passives_low, Cg = 5 pF, cl = 10 pF), where the floor's
 MIM is at its low value.
 
-The input leakage reads zero because the kit's models carry no gate current, and SENSE touches only
-the pair's gates and the MIM's top plate. The floor switch's junction leaks into the floating
-plate, not into SENSE.
+The input leakage with the buffer on reads zero because the kit's models carry no gate current, and
+SENSE touches only the pair's gates and the MIM's top plate. With the buffer off the MIM blocks DC,
+but the floating plate is left at 0.4 V to 0.65 V when SHIELD is pulled down after CANCEL falls,
+and as the switch's junction and channel discharge it, the MIM carries that current into SENSE.
+The shield bench reads it over a 2 us transient from 0.65 V (the figures above, nominal runs at
+10 pF, ``signoff sim`` of the shield bench). At ff_hot it is 11.9 pA, over the 10 pA budget (see the
+failure note on the floor plate's leakage).
 
 The follower's worst case in cancel mode is Cg = 5 pF with cl = 10 pF (66.0 degrees at ss_cold),
 against 69.4 degrees with no guard and 74.0 degrees at Cg = 50 pF there. By hand analysis the guard

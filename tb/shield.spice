@@ -86,6 +86,9 @@ vsense_off sense_off_source 0 dc 0.9 ac 1
 rsense_off sense_off_source sense_off_pin 1k
 vinput_off_meter sense_off_pin sense_off 0
 cload_off shield_off_copy 0 {cl}
+* The plate is left at 0.4 V to 0.65 V when SHIELD is pulled down after CANCEL falls, and its
+* switch and junction leak most from the top of that range.
+.ic v(xshield_off.plate)=0.65
 
 xshield_low sense_low shield_low shield_low on_copy iref_copy vdd_copy vss antalon_shield
 vsense_low sense_low_source 0 dc 0.85 ac 1
@@ -121,17 +124,20 @@ save v(sense) v(shield) v(fbk) v(vcm) v(shield_on) v(sense_on) v(shield_on_copy)
 
 * Each figure is kept in a variable as soon as its analysis ends, because ngspice numbers the plots.
 
-* OPERATING POINT
-* leakage at the ends of the input range
-op
-let loop_closed = (abs(v(shield) - v(sense)) lt 0.02) * (abs(v(sense) - 0.9) lt 0.01) * (v(shield_on) gt 1.5)
-let copies_closed = (abs(v(shield_on_copy) - v(sense_on)) lt 0.02) * (abs(v(shield_high) - v(sense_high)) lt 0.02)
-let copy_off = v(shield_off_copy) lt 0.01
-let supply_on_ua = 1e6 * i(vcopy_on_meter)
-let supply_off_na = 1e9 * i(vcopy_off_meter)
-let pair_ua = 1e6 * i(vshield_pair)
-let leak_on_pa = 1e12 * vecmax(abs(i(vinput_low_meter)) + abs(i(vinput_high_meter)))
-let leak_off_pa = 1e12 * abs(i(vinput_off_meter))
+* OPERATING POINT AND LEAKAGE
+* The DC figures are read at the transient's first point, its operating point. The MIM blocks DC,
+* so the off copy's leakage into SENSE is the plate's discharge seen through it, averaged once the
+* input has settled.
+tran 100n 2u 0 100n
+let loop_closed = (abs(v(shield)[0] - v(sense)[0]) lt 0.02) * (abs(v(sense)[0] - 0.9) lt 0.01) * (v(shield_on)[0] gt 1.5)
+let copies_closed = (abs(v(shield_on_copy)[0] - v(sense_on)[0]) lt 0.02) * (abs(v(shield_high)[0] - v(sense_high)[0]) lt 0.02)
+let copy_off = v(shield_off_copy)[0] lt 0.01
+let supply_on_ua = 1e6 * i(vcopy_on_meter)[0]
+let supply_off_na = 1e9 * i(vcopy_off_meter)[0]
+let pair_ua = 1e6 * i(vshield_pair)[0]
+let leak_on_pa = 1e12 * (abs(i(vinput_low_meter)[0]) + abs(i(vinput_high_meter)[0]))
+meas tran leak_off avg i(vinput_off_meter) from=0.5u to=2u
+let leak_off_pa = 1e12 * abs(leak_off)
 let load_cap = @cload[capacitance]
 set loop_closed = "$&loop_closed"
 set copies_closed = "$&copies_closed"
