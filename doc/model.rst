@@ -111,8 +111,9 @@ transistor conversions run once. No parameter is carried over from an earlier ru
        sources into SHIELD held at 1.05 V
    * - Transistor crossing times
      - ``tb/model/conversion.spice``, ``tb/model/cancel_conversion.spice``
-     - The macro with its logic under d_cosim, 22 pF on the low range, SENSE starting at 1.2 V, the
-       second in cancel mode with a 50 pF guard and a 33 pF load
+     - The front end with the controls that a run of the logic's RTL gives (no clock, steps of up
+       to 20 ns), 22 pF on the low range, SENSE starting at 1.2 V, the second in cancel mode with a
+       50 pF guard and a 33 pF load
 
 Figures
 -------
