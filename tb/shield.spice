@@ -52,21 +52,16 @@ cbreak fbk probe 1
 vprobe probe 0 dc 0 ac 1
 
 * BUDGET COPIES
-* Buffers closed as followers on a second current source give the figures that the broken loop
-* can't. One is on and one off, each with its own supply and input ammeters, at 0.9 V; three more
-* sit at 0.85 V, 1.2 V and 1.3 V for the ramp's gain and the range. Gain is each copy's own
-* small-signal gain at 10 Hz, because the difference of two copies' outputs would carry their
-* offsets. The copies share nothing with the front end, so the AC sources on their inputs leave the
-* loop's AC run alone. The reference MIM
-* copies the floor capacitor on the same input as the buffer that is on, so that the floor's own
-* current can be taken off the input current.
+* Buffers closed as followers give the figures that the broken loop can't. One is on and one off,
+* each with its own supply and input ammeters, at 0.9 V; three more sit at 0.85 V, 1.2 V and 1.3 V
+* for the ramp's gain and the range. Gain is each copy's own small-signal gain at 10 Hz, because the
+* difference of two copies' outputs would carry their offsets. The reference MIM copies the floor
+* capacitor on the same input as the buffer that is on, so that the floor's own current can be
+* taken off the input current.
+* The copies' IREF line is an ideal copy of the front end's, so the AC sources on their inputs
+* leave the loop's AC run and each other alone without a second current source.
 vcopy_supply vdd_copy 0 {vdd}
-iiref_copy iref_copy 0 1u
-riref_copy iref_copy 0 100meg
-ciref_copy iref_copy 0 2p
-xisrc_copy iref_copy out_copy 0 0 ibias_copy vdd_copy vss antalon_isrc
-vout_copy out_copy 0 1.05
-vibias_copy ibias_copy 0 0.6
+eiref_copy iref_copy 0 iref 0 1
 von_copy on_copy 0 {vdd}
 
 vcopy_on_meter vdd_copy vdd_on 0
@@ -86,6 +81,9 @@ vsense_off sense_off_source 0 dc 0.9 ac 1
 rsense_off sense_off_source sense_off_pin 1k
 vinput_off_meter sense_off_pin sense_off 0
 cload_off shield_off_copy 0 {cl}
+* The floor plate can be left at about 0.4 V to 0.65 V when SHIELD is pulled down after CANCEL
+* falls. It starts at the top of that range, where it leaks most.
+.ic v(xshield_off.plate)=0.65
 
 xshield_low sense_low shield_low shield_low on_copy iref_copy vdd_copy vss antalon_shield
 vsense_low sense_low_source 0 dc 0.85 ac 1
@@ -106,6 +104,10 @@ cload_high shield_high 0 {cl}
 
 .control
 set num_threads=1
+* Every follower in the deck defeats a direct Newton solve of the operating point, so each analysis
+* goes straight to gmin stepping. Each AC run also keeps its operating point, as the plot before its
+* own.
+option noopiter keepopinfo
 save v(sense) v(shield) v(fbk) v(vcm) v(shield_on) v(sense_on) v(shield_on_copy) v(sense_off)
 + v(shield_off_copy) v(sense_low) v(shield_low) v(sense_top) v(shield_top) v(sense_high) v(shield_high)
 + i(vcopy_on_meter) i(vcopy_off_meter) i(vinput_on_meter) i(vinput_off_meter) i(vfloor_meter)
@@ -113,16 +115,21 @@ save v(sense) v(shield) v(fbk) v(vcm) v(shield_on) v(sense_on) v(shield_on_copy)
 
 * Each figure is kept in a variable as soon as its analysis ends, because ngspice numbers the plots.
 
+* BROKEN LOOP AND INPUT CAPACITANCE
+* The input capacitance is read at 10 kHz, far inside the follower's bandwidth, so the gate sees
+* SHIELD follow.
+ac dec 40 10 1g
+
 * OPERATING POINT
-* leakage at the ends of the input range
-op
+* read from the AC run's own operating point
+setplot previous
 let loop_closed = (abs(v(shield) - v(sense)) lt 0.02) * (abs(v(sense) - 0.9) lt 0.01) * (v(shield_on) gt 1.5)
 let copies_closed = (abs(v(shield_on_copy) - v(sense_on)) lt 0.02) * (abs(v(shield_high) - v(sense_high)) lt 0.02)
 let copy_off = v(shield_off_copy) lt 0.01
 let supply_on_ua = 1e6 * i(vcopy_on_meter)
 let supply_off_na = 1e9 * i(vcopy_off_meter)
+* leakage at the ends of the input range
 let leak_on_pa = 1e12 * vecmax(abs(i(vinput_low_meter)) + abs(i(vinput_high_meter)))
-let leak_off_pa = 1e12 * abs(i(vinput_off_meter))
 let load_cap = @cload[capacitance]
 set loop_closed = "$&loop_closed"
 set copies_closed = "$&copies_closed"
@@ -130,13 +137,9 @@ set copy_off = "$&copy_off"
 set supply_on_ua = "$&supply_on_ua"
 set supply_off_na = "$&supply_off_na"
 set leak_on_pa = "$&leak_on_pa"
-set leak_off_pa = "$&leak_off_pa"
 set load_cap = "$&load_cap"
+setplot next
 
-* BROKEN LOOP AND INPUT CAPACITANCE
-* The input capacitance is read at 10 kHz, far inside the follower's bandwidth, so the gate sees
-* SHIELD follow.
-ac dec 40 10 1g
 let loop_gain = -v(shield) / v(fbk)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
@@ -186,12 +189,32 @@ set floor_cap_pf = "$&floor_cap_pf"
 * with 10 pF more guard load gives gm from the difference, free of the output's own capacitance.
 let wider_cap = $load_cap + 10e-12
 alter cload = $&wider_cap
+* The copies that are on are switched off for this run, which reads only the front end, because
+* their followers cost its operating point many gmin steps.
+alter von_copy dc=0
 ac lin 1 100e3 100e3
 let inverse_wider = imag(v(fbk) / (-v(shield)))
 let gm_us = 1e6 * 2 * pi * 100e3 * 10e-12 / (inverse_wider - $inverse_100k)
 let output_cap_pf = 1e12 * (gm_us * 1e-6 * $inverse_100k / (2 * pi * 100e3) - $load_cap)
 set gm_us = "$&gm_us"
 set output_cap_pf = "$&output_cap_pf"
+
+* LEAKAGE
+* The MIM blocks DC, so the off copy's leakage into SENSE is the plate's discharge seen through it,
+* averaged once the input has settled. The front end is switched off as well, which leaves this
+* run's operating point little to solve. The run uses Gear, because with the front end on
+* trapezoidal steps took thousands of iterations at some corners.
+alter vvdd dc=0
+alter iiref dc=0
+alter vvcm dc=0
+alter vvth dc=0
+alter vpre dc=0
+alter vshield_on dc=0
+option method=gear
+tran 1u 3u 0 1u
+meas tran off_input_current avg i(vinput_off_meter) from=1u to=3u
+let leak_off_pa = 1e12 * abs(off_input_current)
+set leak_off_pa = "$&leak_off_pa"
 
 * FIGURES
 * The loop must have closed at the operating point (SENSE held at VCM, SHIELD within 20 mV of it),
