@@ -100,11 +100,14 @@ their extracted netlists with the estimated wiring of antalon_afe. The runs are:
   buffer's loop at fbk with an inductor and a capacitor. gm is taken from the imaginary part of the
   inverse loop gain at 100 kHz with cl and with 10 pF more, so the output's own capacitance drops
   out. The other figures come from copies of the buffer beside the front end, closed as followers
-  on their own current source at 0.85 V, 0.9 V, 1.2 V and 1.3 V, one of them off. Input
-  capacitance is read at 10 kHz through an ammeter in the copy's input, less a reference copy of
-  the floor MIM on the same input. Gain is each copy's own small-signal gain at 10 Hz, and the
-  figure is the lower of the two ends (0.9 V and 1.2 V for the ramp, 0.85 V and 1.3 V for the
-  range).
+  at 0.85 V, 0.9 V, 1.2 V and 1.3 V, one of them off. Their IREF line is an ideal copy of the front
+  end's, so their AC sources don't reach the loop or each other. Input capacitance is read at
+  10 kHz through an ammeter in the copy's input, less a reference copy of the floor MIM on the same
+  input. Gain is each copy's own small-signal gain at 10 Hz, and the figure is the lower of the two
+  ends (0.9 V and 1.2 V for the ramp, 0.85 V and 1.3 V for the range). The off copy's leakage is
+  the average input current of a 3 us transient from 1 us on, with its floor plate started at
+  0.65 V, the top of the 0.4 V to 0.65 V that the plate can be left at when SHIELD is pulled down
+  after CANCEL falls.
 - **transient**: ``tb/runs/shield_transient.spice`` (``make shield-transient``), the buffer and a
   current source alone. ``on`` rises at 2 us into 83 pF with SENSE at VCM through 1 kOhm, and the
   slew time runs to SHIELD within 1 mV of its level at 19.9 us. At 20 us a bench switch leaves cl
@@ -168,9 +171,9 @@ Budget against figures with no mismatch, cl = 10 pF unless the line says otherwi
      - shield
    * - Input leakage on / off, pA
      - at most 10 at ff_hot
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - 0 / 0.86
+     - 0 / 0.65
+     - 0 / 11.9
      - shield
    * - Phase margin at 10 pF / 33 pF, degrees
      - at least 60
@@ -208,9 +211,14 @@ buffer's own phase margin is at least 82.1 degrees (ff_low_cold, 10 pF) and the 
 cancel mode at least 63.8 degrees (ss_cold_passives_low, Cg = 5 pF, cl = 10 pF), where the floor's
 MIM is at its low value.
 
-The input leakage reads zero because the kit's models carry no gate current, and SENSE touches only
-the pair's gates and the MIM's top plate. The floor switch's junction leaks into the floating
-plate, not into SENSE.
+With the buffer on, the input leakage reads zero because the kit's models carry no gate current and
+the floor's plate is held at vss. With the buffer off, the floor switch and its junction discharge
+the floating plate, and SENSE supplies that current through the MIM until the plate reaches vss.
+From 0.65 V this is 11.9 pA at ff_hot, over the 10 pA budget, and 10.4 pA to 13.0 pA over the 30
+samples. A scratch copy of the bench with the plate started at 0.4 V read 9.2 pA. It is a gain
+term that falls as the plate discharges, at first about 2.8 V/s at ff_hot (11.9 pA into 4.2 pF).
+The bench used to read this leakage at an operating point, where the MIM blocks DC, and printed
+zero.
 
 The follower's worst case in cancel mode is Cg = 5 pF with cl = 10 pF (66.0 degrees at ss_cold),
 against 69.4 degrees with no guard and 74.0 degrees at Cg = 50 pF there. By hand analysis the guard
@@ -234,7 +242,8 @@ Mismatch
 
 The shield_pm row runs the shield bench with 30 samples at each corner (``signoff sim
 signoff/antalon.toml shield``, signoff's seeds, cl = 10 pF). Every sample's figures were read from
-its run log:
+its run log. Since the copies are biased from the front end's IREF line, they draw other samples
+than in the earlier run, while the loop's own figures are unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -252,21 +261,25 @@ its run log:
      - 133.1 to 144.1
      - 101.1 to 107.8
    * - Supply current on, uA
-     - 9.57 to 9.93
-     - 9.52 to 9.91
-     - 9.61 to 9.96
+     - 9.54 to 9.94
+     - 9.48 to 9.93
+     - 9.59 to 9.96
    * - Supply current off, nA
      - 0.022 to 0.023
      - 0.013
-     - 0.047 to 0.054
+     - 0.047 to 0.053
    * - Gain over the ramp
-     - 0.9954 to 0.9956
-     - 0.9949 to 0.9950
+     - 0.9955 to 0.9956
+     - 0.9949 to 0.9951
      - 0.9956 to 0.9958
    * - Input capacitance off, pF
-     - 0.400 to 0.402
+     - 0.400 to 0.403
      - 0.360
-     - 0.595 to 0.604
+     - 0.596 to 0.602
+   * - Input leakage off, pA
+     - 0.81 to 0.90
+     - 0.65
+     - 10.4 to 13.0
 
 The supply current rests on the ratio of 38 tail units to one diode unit, and its widest sample is
 9.96 uA at ff_hot, so the 10 uA budget is met with little margin. gm at ff_hot follows the same
