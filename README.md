@@ -149,7 +149,7 @@ without a colon, are printed there too but judged by no check.
 | offset | residual_offset, residual_offset_every_sample, clamp_current | 3 corners, 30 samples and the nominal run each | | 5.8 s | 539 s |
 | isrc | current_ratio | 3 corners, 30 samples each | | 4.7 s | 423 s |
 | stability | follower_pm, follower_pm_mismatch, follower_pm_high, cancel_follower_pm | 3 corners, 30 samples at 5 pF, 3 values of csense on each range, 8 guard and load cases | | 1.6 s | 211 s |
-| shield | shield_pm, shield_pm_load | 3 corners, 30 samples at 10 pF and 2 loads | | about 8 s | about 770 s |
+| shield | shield_pm, shield_pm_load | 3 corners, 30 samples at 10 pF and 2 loads | | about 4.6 s | 440 s |
 | logic | logic_bench, logic_reset | once (RTL) | | about 2 s | |
 
 The benches start in this order, longest single runs first, because the sign-off keeps its runs in
