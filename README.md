@@ -31,7 +31,9 @@ the empty pin see the load of the normal mode.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/antalon.toml` that `.ci/run` made
-on a clean clone of this revision, which ended SIGNOFF PASS. antalon_ota, antalon_isrc and
+on a clean clone of this revision. It ended SIGNOFF OPEN: every row was met except the two
+large-guard ratio rows of the cancel mode, which are listed in `signoff/pending` and so gate
+nothing, and `signoff/antalon_core.toml` ended SIGNOFF PASS. antalon_ota, antalon_isrc and
 antalon_sw are simulated as the netlists that Magic extracts from the drawn core, with the estimated
 wiring between them; antalon_comp_out and the guard buffer antalon_shield are their schematics with
 junction areas and estimated wire loads, and the logic runs under d_cosim behind the kit's buf_2
@@ -44,32 +46,34 @@ and ff_hot (ff, 1.89 V, 85 C) and over the parameters and samples that the row s
 |---|---|---|---|---|
 | function_tt: count against crossing time, low range | at most 1 period | 0.753 periods | tt | extracted core, schematic guard buffer |
 | function: the same at every corner | at most 1 period | 0.938 periods | ff_hot | extracted core, schematic guard buffer |
-| count_error_high: count against crossing time, high range | at most 1 period | 0.644 periods | ss_cold | extracted core, schematic guard buffer |
-| count_error_sense, count_error_sense_high: count against SENSE's own crossing (project rows) | at most 1 period | 0.492 and 0.444 periods | ff_hot | extracted core, schematic guard buffer |
+| count_error_high: count against crossing time, high range | at most 1 period | 0.648 periods | ss_cold | extracted core, schematic guard buffer |
+| count_error_sense, count_error_sense_high: count against SENSE's own crossing (project rows) | at most 1 period | 0.492 and 0.443 periods | ff_hot | extracted core, schematic guard buffer |
 | ratio_error_low: 22 pF over 10 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.094% | ff_hot | extracted core, schematic guard buffer |
-| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.053% | ss_cold | extracted core, schematic guard buffer |
+| ratio_error_high: 220 pF over 100 pF, empty pin subtracted | at most 1.5% (stretch 0.7%) | 0.081% | ss_cold | extracted core, schematic guard buffer |
 | current_ratio: high to low current, 3 sigma of 30 samples at each corner | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core, schematic guard buffer |
 | residual_offset: after auto-zero, 3 sigma of 30 samples | -1 mV to 1 mV | -0.087 mV to -0.024 mV | tt | extracted core, schematic guard buffer |
-| ripple_shift: 22 pF crossing under 13 MHz supply ripple | at most 1% | 0.131% | ff_hot, phase 225 degrees | extracted core, schematic guard buffer |
+| ripple_shift: 22 pF crossing under 13 MHz supply ripple, eight phases | at most 1% | 0.165% | ff_hot, phase 225 degrees | extracted core, schematic guard buffer, controls generated from the RTL |
 | follower_pm: 5 pF to 225 pF | at least 60 degrees | 69.4 degrees | ss_cold, 5 pF | extracted core, schematic guard buffer |
-| supply_power: 220 pF high-range conversion | at most 75 uW | 47.6 uW | tt | extracted core, schematic guard buffer; the logic part is scaled from transistor-level windows of each phase |
+| supply_power: 220 pF high-range conversion | at most 75 uW | 47.7 uW | tt | extracted core, schematic guard buffer; the logic part is scaled from transistor-level windows of each phase |
 | trim_carry_high: 100 pF and 220 pF with the low range's trim (project row) | at most 1 | 0.154 | ss_cold | extracted core, schematic guard buffer |
 | clamp_current: OTA clamp at the static trip point (project row) | at most 12 nA | 0.97 nA | ff_hot | extracted core, schematic guard buffer |
 | follower_pm_mismatch: 5 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 68.6 degrees | ss_cold, sample 21 | extracted core, schematic guard buffer |
 | residual_offset_every_sample: every one of 30 samples at each corner (project row) | -1 mV to 1 mV | -0.108 mV to 0.013 mV | ss_cold, sample 11 | extracted core, schematic guard buffer |
 | follower_pm_high: high range, 5 pF to 4 nF (project row) | at least 60 degrees | 70.9 degrees | ss_cold, 5 pF | extracted core, schematic guard buffer |
-| model_agreement: model against transistors, 22 pF crossing time | within 1% | 0.265% | ff_hot | model, against the extracted core, schematic guard buffer |
+| model_agreement: model against transistors, 22 pF crossing time | within 1% | 0.256% | ff_hot | model, against the extracted core, schematic guard buffer, controls generated from the RTL |
 | model_calibration: 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim, high range | within 0.5% | 0.061% | ff_hot | model, parameters from the extracted core, schematic guard buffer |
-| cancel_residual_low: a 5 pF and a 50 pF guard on 10 pF and 22 pF, share of the guard (project row) | at most 5% (stretch 2%) | 2.11% (stretch missed) | ff_hot | extracted core, schematic guard buffer |
-| cancel_residual_high: a 50 pF guard on 220 pF (project row) | at most 5% | 1.28% | ff_hot | extracted core, schematic guard buffer |
-| cancel_ratio_error: 22 pF over 10 pF with a 5 pF guard (project row) | at most 1.5% | 0.760% | ff_hot | extracted core, schematic guard buffer |
-| cancel_mode_change: first conversion after CANCEL rises against the held one (project row) | at most 1 period | 0 periods | every corner | extracted core, schematic guard buffer |
-| cancel_ripple_shift: 22 pF with a 50 pF guard, four phases (project row) | at most 1% | 0.106% | ff_hot, phase 90 degrees | extracted core, schematic guard buffer |
+| cancel_residual_low: a 5 pF and a 50 pF guard on 10 pF and 22 pF, share of the guard (project row) | at most 5% (stretch 2%) | 2.34% (stretch missed) | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_residual_high: a 50 pF guard on 220 pF (project row) | at most 5% | 1.34% | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_ratio_error: 22 pF over 10 pF with a 5 pF guard (project row) | at most 1.5% | 0.727% | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_ratio_error_large: 22 pF over 10 pF with a 50 pF guard (project row, pending) | at most 1.5% | 7.28% (not met) | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_ratio_error_large_high: 220 pF over 100 pF with a 50 pF guard (project row, pending) | at most 1.5% | 4.05% (not met) | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_mode_change: crossing of the first conversion after CANCEL rises, falls, and falls and rises again, against the same conversion held (project row) | at most 0.1 period | 0.080 period, one 20 ns step (SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_ripple_shift: 22 pF with a 50 pF guard, four phases in one run (project row) | at most 1% | 0.162% | ss_cold | extracted core, schematic guard buffer, controls generated from the RTL |
 | cancel_follower_pm: empty pin, guard 0 to 50 pF, load 10 pF and 33 pF (project row) | at least 60 degrees | 66.0 degrees | ss_cold, Cg 5 pF, C_L 10 pF | extracted core, schematic guard buffer |
 | shield_pm: guard buffer into 10 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 81.8 degrees | ff_hot, sample 26 | extracted core, schematic guard buffer |
 | shield_pm_load: guard buffer into 10 pF and 33 pF (project row) | at least 60 degrees | 82.1 degrees | ff_hot, 10 pF | extracted core, schematic guard buffer |
 | cancel_power: 220 pF high-range conversion in cancel mode, 33 pF guard load (project row) | at most 75 uW | 65.4 uW | tt | extracted core, schematic guard buffer; logic part scaled |
-| model_cancel_agreement: model against transistors in cancel mode, 50 pF guard (project row) | within 1% | 0.094% | ff_hot | model, against the extracted core, schematic guard buffer |
+| model_cancel_agreement: model against transistors in cancel mode, 50 pF guard (project row) | within 1% | 0.097% | ff_hot | model, against the extracted core, schematic guard buffer, controls generated from the RTL |
 | logic_bench: failures of the self-checking testbench around the model | 0 | 0 | RTL | RTL in Icarus |
 | logic_reset: unknown outputs after reset and through the first conversion | 0 | 0 | RTL | RTL in Icarus |
 | flow_violations: after detailed routing | 0 | 0 | | the stock OpenROAD flow's routed layout |
@@ -165,11 +169,12 @@ the whole circuit with its logic under d_cosim. The power bench runs its two ana
 logic windows as six ngspice processes side by side, the model bench up to three decks at once,
 and the flow two threads.
 
-The clean-clone CI run of the revision that added the parasitic-cancel mode took 2164 s of spec runs
-and 111 s of planted-fault runs on `signoff/antalon.toml` and ended SIGNOFF PASS on both
-configurations, with the project's tests (168 passed, 9.5 minutes) beside the sign-off. `.ci/run`
-printed a wall time of 38 min 22 s and a CPU time of 274 min 28 s, which is over the 150-minute
-budget; `signoff/pending` lists it.
+The clean-clone CI run of this revision, with an empty HOME, printed a wall time of 26 min 19 s
+and a CPU time of 174 min 35 s. Of that, `signoff run signoff/antalon.toml` (its spec runs took
+1425 s of wall time and its four planted faults 126 s) with the project's tests beside it took
+172 min 09 s, `signoff/antalon_core.toml` 2 min 16 s, and the set-up and build 10 s; the tests alone
+took 460 CPU-s (213 passed). That is 100 minutes under the 274 min 28 s of the run before, but over
+the 150-minute budget, and `signoff/pending` lists it.
 
 `signoff/antalon_core.toml` judges the drawn cells alone: DRC, LVS, extraction, and one row on each
 block from a bench under `tb/core/` that holds only that block, plus the planted layout fault.

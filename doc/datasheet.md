@@ -171,19 +171,24 @@ Both grow as the sensor shrinks relative to the guard. The table gives the resid
 
 | Figure | Condition | Limit | Figure | Worst at |
 |---|---|---|---|---|
-| Residual of the guard, low range | 10 pF and 22 pF, Cg = 5 pF and 50 pF, C_L = 33 pF | at most 5% of Cg | 2.11% | ff_hot |
-| Residual of the guard, high range | 220 pF, Cg = 50 pF, C_L = 33 pF | at most 5% of Cg | 1.28% | ff_hot |
-| Ratio error in cancel mode | 22 pF over 10 pF, Cg = 5 pF, empty pin subtracted | at most 1.5% | 0.760% | ff_hot |
-| First conversion after a change of CANCEL | empty pin and 22 pF after CANCEL rises, 22 pF after it falls and after it falls and rises again, Cg = 50 pF, crossing against CANCEL held | at most 0.1 period | see the CI run | |
-| Crossing shift under supply ripple | 22 pF, Cg = 50 pF, four phases | at most 1% | 0.106% | ff_hot |
+| Residual of the guard, low range | 10 pF and 22 pF, Cg = 5 pF and 50 pF, C_L = 33 pF | at most 5% of Cg | 2.34% | ff_hot |
+| Residual of the guard, high range | 220 pF, Cg = 50 pF, C_L = 33 pF | at most 5% of Cg | 1.34% | ff_hot |
+| Ratio error in cancel mode | 22 pF over 10 pF, Cg = 5 pF, empty pin subtracted | at most 1.5% | 0.727% | ff_hot |
+| First conversion after a change of CANCEL | empty pin and 22 pF after CANCEL rises, 22 pF after it falls and after it falls and rises again, Cg = 50 pF, crossing against CANCEL held | at most 0.1 period | 0.080 period (one 20 ns step of the bench; SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls |
+| Crossing shift under supply ripple | 22 pF, Cg = 50 pF, four phases | at most 1% | 0.162% | ss_cold |
 | Follower phase margin | empty pin, Cg 0 to 50 pF, C_L 10 pF and 33 pF | at least 60 degrees | 66.0 degrees | ss_cold |
 | Guard buffer phase margin | C_L 10 pF, 30 samples at each corner; and 33 pF | at least 60 degrees | 81.8 degrees | ff_hot |
-| Supply power | 220 pF high-range conversion, C_L = 33 pF | at most 75 uW | 65.4 uW (47.6 uW with CANCEL = 0) | tt |
-| Model against transistors | 22 pF, Cg = 50 pF | within 1% | 0.094% | ff_hot |
+| Supply power | 220 pF high-range conversion, C_L = 33 pF | at most 75 uW | 65.4 uW (47.7 uW with CANCEL = 0) | tt |
+| Model against transistors | 22 pF, Cg = 50 pF | within 1% | 0.097% | ff_hot |
 
 The figures come from the sign-off run `signoff run signoff/antalon.toml` in the clean-clone CI run
-of this revision (extracted core, the guard buffer as its schematic). At tt the shield bench gives
-the buffer 118.8 uS of gm, a gain of 0.9956 over the ramp, 9.7 uA when on and 0.02 nA when off, and
+of this revision (extracted core, the guard buffer as its schematic). The conversions of this table
+run from controls generated from a run of the logic's RTL, without the clock, with steps of up to
+20 ns (see the CI time note for the scatter that leaves). Over eight ripple phases in
+`make cancel-sweep` the crossing shifted by at most 0.167% with a 50 pF guard and 0.172% with
+5 pF (extracted core, three corners). At tt the shield bench gives
+the buffer 118.8 uS of gm, a gain of 0.9956 over the ramp, 9.7 uA when on and 0.02 nA when off (with 11.9 pA into SENSE at ff_hot from the floor's plate
+after CANCEL falls, over the 10 pA budget and listed in `signoff/pending`), and
 0.13 pF (on) and 0.40 pF (off) on SENSE; SHIELD slews from VSS to VCM into 83 pF in 13 us and takes
 0.7 mV of the 13 MHz ripple (`doc/antalon_shield.rst`, `make shield-transient`).
 
@@ -192,7 +197,7 @@ The buffer's lag reads as a term in one over the sensor, which neither the empty
 nor a two-point trim removes. The ratio error of cancel mode, empty pin subtracted and before any
 trim, was measured per guard, range and corner with C_L = 33 pF (cancel_low and cancel_high of
 `signoff/antalon.toml`, `signoff sim` of this revision on the extracted core with the guard buffer's
-schematic, one run a corner):
+schematic, the clean-clone CI run of this revision):
 
 | Ratio | Cg | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -230,22 +235,22 @@ from the model with parameters from block simulations of that extracted core at 
 | Characteristic | Condition | Limit | Figure | Corner | Source |
 |---|---|---|---|---|---|
 | Count against crossing time, low range | empty pin, 10 pF, 22 pF | at most 1 period | 0.938 periods | ff_hot | extracted core |
-| Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.644 periods | ss_cold | extracted core |
+| Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.648 periods | ss_cold | extracted core |
 | Ratio error, low range | 22 pF over 10 pF, empty pin subtracted, before trim | at most 1.5% | 0.094% | ff_hot | extracted core |
-| Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.053% | ss_cold | extracted core |
+| Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.081% | ss_cold | extracted core |
 | Ratio error over the spans | 10 pF to 250 pF low, 100 pF to 4 nF high | | 0.21% low, 0.28% high | tt | model (`make model-transfer`) |
 | Carried trim, high range | 100 pF and 220 pF with the low range's trim | within 2% plus quantisation | 0.154 of that allowance | ss_cold | extracted core |
 | Calibrated reading, high range | 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim | within 0.5% | 0.061% | ff_hot | model |
-| Model against transistors | 22 pF crossing time, low range | within 1% | 0.265% | ff_hot | model and extracted core |
+| Model against transistors | 22 pF crossing time, low range | within 1% | 0.256% | ff_hot | model and extracted core |
 | High-to-low current ratio | 3 sigma of 30 samples | 7.84 to 8.16 | 7.955 to 8.039 | ss_cold | extracted core |
 | Residual offset at SENSE after auto-zero | 3 sigma of 30 samples, no trim | -1 mV to 1 mV | -0.087 mV to -0.024 mV | tt | extracted core |
 | Residual offset, every sample | 30 samples at each corner | -1 mV to 1 mV | -0.108 mV to 0.013 mV | ss_cold | extracted core |
 | SENSE step at the charge start | low range, empty pin, 30 samples at each corner | | 2.01 mV to 2.92 mV | ff_hot for the largest | extracted core (offset bench, `signoff sim signoff/antalon.toml offset`) |
-| Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.131% | ff_hot | extracted core |
+| Crossing shift under supply ripple | 100 mV peak to peak at 13 MHz, 1 ns edges, 22 pF, worst of 8 phases | at most 1% | 0.165% | ff_hot | extracted core |
 | Follower phase margin, low range | 5 pF to 225 pF | at least 60 degrees | 69.4 degrees | ss_cold, 5 pF | extracted core |
 | Follower phase margin, every sample | 5 pF, 30 samples at each corner | at least 60 degrees | 68.6 degrees | ss_cold | extracted core |
 | Follower phase margin, high range | 5 pF to 4 nF, both sw_fb closed | at least 60 degrees | 70.9 degrees | ss_cold, 5 pF | extracted core |
-| Supply power | 220 pF high-range conversion | at most 75 uW | 47.6 uW | tt | extracted core, logic part scaled from transistor-level windows |
+| Supply power | 220 pF high-range conversion | at most 75 uW | 47.7 uW | tt | extracted core, logic part scaled from transistor-level windows |
 | Comparator delay at 22 pF, low range | after SENSE crosses | | 145 ns to 148 ns | three corners | extracted core (`make slow-ramps`) |
 | Comparator delay at slow ramps | 150 pF and 255 pF low range, 1 nF and 4 nF high range | | up to 297 ns, 366 ns, 279 ns and 492 ns | three corners | extracted core (`make slow-ramps`) |
 | IREF pin voltage | 1 uA | | 0.264 V | ss_cold | extracted core |
