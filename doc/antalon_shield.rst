@@ -235,7 +235,8 @@ extracted core).
 
 The two cores add their gates to the IREF line, so the bias settles more slowly after power-up:
 IREF and the OTA bias reach 1 mV of their final values 20.5 us after VDD at tt, against 17.3 us
-before (``make powerup``, extracted core).
+before (``make powerup``, extracted core, with the record's ideal 1 uA current source on IREF; a
+real sink settles later).
 
 Mismatch
 --------

@@ -62,7 +62,7 @@ Other benches use the model's design values through this entry point:
    from antalon.model import nominal_parameters, crossing_time, count_of
    parameters = nominal_parameters()            # 0.25 uA and 2 uA, VCM 0.9 V, VTH 1.2 V, 5 pF pin
    t = crossing_time(parameters, 22e-12, False)  # 32.4 us
-   count, overflow = count_of(t)                 # 130, False
+   count, overflow = count_of(t)                 # 129, False
 
 ``nominal_parameters`` holds design values and no simulation. It has no delay, fixed charge, own
 capacitance or settling terms.
@@ -131,55 +131,60 @@ block simulations' own figures, all on the extracted core. The runs were
      - tt
      - ss_cold
      - ff_hot
-   * - Model crossing time, 22 pF, low range
-     - 32.892 us
-     - 32.950 us
-     - 32.833 us
-   * - Transistor crossing time (extracted core)
-     - 32.890 us
-     - 32.960 us
-     - 32.843 us
+   * - Model crossing time, 22 pF, low range (``model_crossing_us``)
+     - 33.284 us
+     - 33.350 us
+     - 33.239 us
+   * - Transistor crossing time, extracted core (``transistor_crossing_us``)
+     - 33.266 us
+     - 33.409 us
+     - 33.325 us
    * - ``crossing_error_pct`` (model_agreement, at most 1%)
-     - 0.006%
-     - 0.029%
-     - 0.033%
+     - 0.054%
+     - 0.177%
+     - 0.256%
    * - ``calibrated_error_pct`` (model_calibration, at most 0.5%)
-     - 0.132%
+     - 0.051%
      - 0.041%
      - 0.061%
-   * - Own capacitance on SENSE over the ramp, low and high range
-     - 454 fF, 542 fF
-     - 453 fF, 540 fF
-     - 455 fF, 541 fF
+   * - Own capacitance on SENSE, mean over the ramp, low and high range, CANCEL = 0
+       (``macro_capacitance_low_ff``, ``macro_capacitance_high_ff``)
+     - 783 fF, 870 fF
+     - 787 fF, 873 fF
+     - 791 fF, 876 fF
    * - Fixed charge at the charge start, low and high range
-     - 15.6 fC, 141.1 fC
-     - 15.6 fC, 147.3 fC
-     - 17.0 fC, 135.1 fC
+     - 15.6 fC, 137.7 fC
+     - 15.6 fC, 144.8 fC
+     - 17.0 fC, 130.9 fC
    * - Comparator delay at the 22 pF slope, model and transistors
-     - 146.6 ns, 142.3 ns
-     - 146.5 ns, 150.4 ns
-     - 146.7 ns, 151.7 ns
+     - 147.0 ns, 140.6 ns
+     - 146.8 ns, 145.5 ns
+     - 153.1 ns, 140.6 ns
    * - Follower gm
      - 150 uS
      - 176 uS
      - 131 uS
 
-The own capacitance is about 1.7% of the 27 pF at 22 pF, so the model needs it. It is about 400 fF
-on the low range over most of the ramp and rises within about 60 mV of the trip point, where the
-OTA's inverting input device turns on. The fixed charge is larger on the high range, mostly because
-the current settles slowly after the steering (see the failure note on the fixed charge). Up to
+The own capacitance is about 2.8% of the 27.8 pF at 22 pF, so the model needs it. It includes the
+guard buffer's input and the open floor of antalon_shield. On the low range at tt it lies between
+about 660 fF and 790 fF up to 1.14 V and rises over the last 60 mV before the trip point, where the
+OTA's inverting input device turns on (the charge deck's triangle in the run above). The fixed
+charge is larger on the high range, mostly because the current settles slowly after the steering
+(see the failure note on the fixed charge). Up to
 4 nF on the high range the model's residual of precharge and auto-zero stays under 0.2 uV (tt), so
 the calibration error is set by the counts' quantisation and by the delay's growth at slow ramps.
 
 The fixed charge is taken as delivered at the charge start, while on the transistors it arrives
 over the first microseconds of the charge. A charge that ends before then reads short in the model.
-In a scratch deck (not kept) that converted the high-range empty pin on the extracted core, the
-transistors took 0.857 us at tt and 0.853 us to 0.857 us at the other corners, against 0.82 us in
-the model, about 4% short, with the same COUNT of 3. The empty pin's count enters every trim, but
-at 1.5 nF this moves the reading by about 0.01%.
+On the front end before the guard buffer joined it, a scratch deck (not kept) that converted the
+high-range empty pin on the extracted core took 0.857 us at tt and 0.853 us to 0.857 us at the
+other corners, against 0.82 us in the model of that revision, about 4% short, with the same COUNT
+of 3; the empty pin's count enters every trim, and at 1.5 nF that shortfall moved the reading by
+about 0.01%. On this revision the model's high-range empty pin crosses 0.87 us after the charge
+start at tt (``make model-transfer``), and no transistor conversion of it has been run.
 
 At tt the model's transfer curve stays valid up to 850 pF on the low range and 6.8 nF on the high
-range, and its ratio error with the empty pin subtracted is at most 0.21% from 10 pF to 255 pF
+range, and its ratio error with the empty pin subtracted is at most 0.20% from 10 pF to 255 pF
 (against the 10 pF reading) and 0.28% from 100 pF to 4 nF (against the 100 pF reading). Most of it
 is the comparator's delay, which grows as the ramp slows. The curve from the empty pin to 4095
 counts on both ranges at tt is kept in
@@ -190,8 +195,8 @@ parameters from block simulations of the extracted core.
 
 In cancel mode the model bench at tt (``signoff sim signoff/antalon.toml model --corner tt``, block
 decks and conversion on the extracted antalon_ota, antalon_isrc and antalon_sw with schematic
-antalon_comp_out and antalon_shield) gave 33.537 us in the model against 33.508 us on the
-transistors for 22 pF with the 50 pF guard, so ``cancel_crossing_error_pct`` was 0.088%.
+antalon_comp_out and antalon_shield) gave 33.537 us in the model against 33.506 us on the
+transistors for 22 pF with the 50 pF guard, so ``cancel_crossing_error_pct`` was 0.091%.
 
 Cancel-mode calibration
 -----------------------

@@ -40,7 +40,8 @@ vsense sense 0 0.9
 set num_threads=1
 
 * CAPACITANCE ON SENSE
-* The pin and the macro's own 0.54 pF on the high range (datasheet, model of the extracted core)
+* The pin and 0.54 pF of the macro's own capacitance on the high range, as the model's charge deck
+* read it before antalon_shield joined antalon_afe
 let c_empty = 5.54e-12
 save v(vdd) v(chg) v(chgh) v(ref) v(cmp) v(arm) i(vsense)
 

@@ -67,7 +67,7 @@ and ff_hot (ff, 1.89 V, 85 C) and over the parameters and samples that the row s
 | cancel_ratio_error: 22 pF over 10 pF with a 5 pF guard (project row) | at most 1.5% | 0.727% | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
 | cancel_ratio_error_large: 22 pF over 10 pF with a 50 pF guard (project row, pending) | at most 1.5% | 7.28% (not met) | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
 | cancel_ratio_error_large_high: 220 pF over 100 pF with a 50 pF guard (project row, pending) | at most 1.5% | 4.05% (not met) | ff_hot | extracted core, schematic guard buffer, controls generated from the RTL |
-| cancel_mode_change: crossing of the first conversion after CANCEL rises, falls, and falls and rises again, against the same conversion held (project row) | at most 0.1 period | 0.080 period, one 20 ns step (SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls | extracted core, schematic guard buffer, controls generated from the RTL |
+| cancel_mode_change: crossing of the first conversion after CANCEL rises, falls, and falls and rises again, against the following conversion with CANCEL held (project row); against the same conversion made before CANCEL rose, the first conversions after CANCEL falls fail this limit | at most 0.1 period | 0.080 period, one 20 ns step (SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls | extracted core, schematic guard buffer, controls generated from the RTL |
 | cancel_ripple_shift: 22 pF with a 50 pF guard, four phases in one run (project row) | at most 1% | 0.162% | ss_cold | extracted core, schematic guard buffer, controls generated from the RTL |
 | cancel_follower_pm: empty pin, guard 0 to 50 pF, load 10 pF and 33 pF (project row) | at least 60 degrees | 66.0 degrees | ss_cold, Cg 5 pF, C_L 10 pF | extracted core, schematic guard buffer |
 | shield_pm: guard buffer into 10 pF, every one of 30 samples at each corner (project row) | at least 60 degrees | 81.8 degrees | ff_hot, sample 26 | extracted core, schematic guard buffer |
@@ -118,7 +118,7 @@ signoff), these two commands do all the set-up they need (Debian and Python pack
 model, the synthesised logic and the drawn core):
 
 ```
-make convert    # one 22 pF conversion on the low range at tt; prints COUNT (about 131)
+make convert    # one 22 pF conversion on the low range at tt, on the schematics; prints COUNT (132)
 make test       # builds everything and runs the project's tests
 ```
 
@@ -240,6 +240,8 @@ follower's phase margin was 67.8 degrees at worst (ss with res and cap low, 5 pF
 
 Every record runs `signoff sim` on `tb/runs/records.toml`, which includes the sign-off
 configuration and adds the crossing corners and the record benches, so each sees the drawn core.
-After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 21.9 us at ff_hot,
-the slowest of the three corners (20.5 us at tt, 18.3 us at ss_cold, `doc/runs/powerup.md`, extracted core with the guard buffer's schematic), which
-is the time to wait before the first conversion.
+After VDD ramps up with IREF applied from an ideal 1 uA current source, IREF and the OTA bias settle
+within 1 mV in 21.9 us at ff_hot, the slowest of the three corners (20.5 us at tt, 18.3 us at
+ss_cold, `doc/runs/powerup.md`, extracted core with the guard buffer's schematic), and the datasheet
+asks for a wait of 22 us before the first conversion. A real sink, whose current falls away as its
+voltage nears 0 V, settles later; the record does not run one.

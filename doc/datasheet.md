@@ -78,7 +78,9 @@ IREF, or a conversion started before the bias settled). A sensor that never trip
 
 Wait for the bias to settle after VDD and IREF are applied before the first conversion (see Power-up).
 Then for each reading, set RANGE, raise START and wait for DONE. Read COUNT and OVF, and lower START
-before the next conversion.
+before the next conversion. In the normal mode, take the empty-pin reading again after each
+power-up and after each fall of CANCEL, because the plate of the open floor capacitor floats and
+the count depends on where it was left (see Parasitic-cancel mode).
 
 The accurate spans are 5 pF (the empty pin) to 255 pF on the low range and 100 pF to 4 nF on the high
 range, pin included. Past them the counter runs on to 4095 counts (about 850 pF and 6.8 nF), with
@@ -95,9 +97,13 @@ The kick at the charge start steps SENSE by 2.0 mV to 2.9 mV on the empty pin of
 the high range the kick settles over several microseconds, while the empty pin's charge lasts
 0.83 us, so the empty pin sees 38 fC to 56 fC of a kick of 140 fC to 150 fC. After the empty pin is
 subtracted, 100 pF then reads 0.31% to 0.33% low and 220 pF 0.14% to 0.16% low, which a trim
-removes only at the reference's own size (`make kick-tail`, extracted core).
+removes only at the reference's own size (`make kick-tail`, extracted core). These figures come from
+the record made on the front end before the guard buffer joined it, with 0.54 pF of the macro's own
+capacitance on SENSE. The record's deck does not run on this revision, on which the model's
+high-range empty pin crosses 0.87 us after the charge start at tt (`make model-transfer`).
 
-1. With no sensor attached, convert and keep the empty-pin count N0 of each range.
+1. With no sensor attached, convert and keep the empty-pin count N0 of each range. In the normal
+   mode, repeat it after each power-up and after each fall of CANCEL (see Parasitic-cancel mode).
 2. With a reference capacitor Cref attached, convert and keep its count Nref.
 3. Each later reading is C = Cref (N - N0) / (Nref - N0).
 
@@ -109,36 +115,45 @@ ratio lies within 2% of 8, so a carried trim is good to about 2% plus the counts
 
 After VDD ramps up with IREF applied, IREF and the OTA bias settle within 1 mV in 18.3 us at
 ss_cold, 20.5 us at tt and 21.9 us at ff_hot, counted from the end of a 10 us supply ramp (`make
-powerup`, extracted core with the guard buffer's schematic, `doc/runs/powerup.md`). The guard
-buffer's two bias cores on the IREF line add about 3 us. Wait at least 22 us before the first
-conversion. A conversion started earlier can end with OVF.
+powerup`, extracted core with the guard buffer's schematic, `doc/runs/powerup.md`). These figures
+are for the record's ideal 1 uA current source on IREF. A real sink, whose current falls away as
+its voltage nears 0 V, settles later; the record does not run one. The guard buffer's two bias
+cores on the IREF line add about 3 us. Wait at least 22 us before the first conversion. A
+conversion started earlier can end with OVF.
 
 ## Conversion time
 
 The charge lasts t = C_total 0.3 V / I plus the comparator's delay, where C_total is the sensor, the
-5 pF pin and about 0.45 pF (low range) or 0.54 pF (high range) of the macro's own capacitance on
-SENSE. A whole conversion, from START's rise to DONE, adds the synchroniser and the fixed phases:
-about 21.8 us on the low range and 177.8 us on the high range. The counts and charge times below
+5 pF pin and about 0.78 pF (low range) or 0.87 pF (high range) of the macro's own capacitance on
+SENSE (its mean over the ramp as the charge deck of the model bench reads it with CANCEL = 0:
+783 fF and 870 fF at tt, 787 fF and 873 fF at ss_cold, 791 fF and 876 fF at ff_hot, `signoff sim
+signoff/antalon.toml model` at each corner on this revision, extracted core). A whole conversion,
+from START's rise to DONE, adds the synchroniser and the fixed phases: about 21.8 us on the low
+range and 177.8 us on the high range. The counts and charge times below
 come from the model with block parameters of the extracted core at tt (`make model-transfer`,
 `doc/runs/model-transfer.md`). The whole conversion adds the fixed phases to them.
 
 | Range | Sensor | COUNT | Charge (us) | START to DONE (us) |
 |---|---|---|---|---|
-| low | empty pin | 26 | 6.5 | 28 |
-| low | 10 pF | 74 | 18.5 | 40 |
-| low | 100 pF | 505 | 126.2 | 148 |
-| low | 250 pF | 1222 | 305.5 | 327 |
-| high | empty pin | 3 | 0.8 | 179 |
-| high | 100 pF | 63 | 15.8 | 194 |
-| high | 1 nF | 602 | 150.4 | 328 |
-| high | 3.3 nF | 1976 | 494.1 | 672 |
-| high | 4 nF | 2395 | 598.7 | 777 |
+| low | empty pin | 27 | 6.9 | 29 |
+| low | 10 pF | 75 | 18.9 | 41 |
+| low | 100 pF | 506 | 126.6 | 148 |
+| low | 250 pF | 1223 | 306.0 | 328 |
+| high | empty pin | 3 | 0.9 | 179 |
+| high | 100 pF | 63 | 15.9 | 194 |
+| high | 1 nF | 601 | 150.5 | 328 |
+| high | 3.3 nF | 1976 | 494.2 | 672 |
+| high | 4 nF | 2395 | 598.8 | 777 |
 
 The model counts the fixed charge at the charge start as delivered at once, so it reads short for a
-charge that ends before that charge has settled (the high-range empty pin, see the model note), with
-the same COUNT. A 22 pF sensor on the low range, with SENSE left at VTH by a previous conversion,
-gave COUNT 132 and 54.7 us from START to DONE in the transistor conversion of the model bench at tt
-(`signoff sim signoff/antalon.toml model --corner tt`, extracted core), which is plotted below.
+charge that ends before that charge has settled (the high-range empty pin, see the model note). A
+22 pF sensor on the low range, with SENSE left at VTH by a previous conversion, crossed 33.27 us
+after the charge start in the transistor conversion of the model bench at tt, against 33.28 us in
+the model (`signoff sim signoff/antalon.toml model --corner tt` on this revision, extracted core,
+controls generated from the logic's RTL), which is plotted below. With the logic under d_cosim,
+22 pF on the low range with the sensor starting at VCM crossed 33.29 us after the charge start at
+tt and gave COUNT 133 at tt, ss_cold and ff_hot (`make slow-ramps`, extracted core,
+`doc/runs/slow-ramps.md`), about 55 us from START to DONE at tt.
 
 ![22 pF conversion: SENSE, the OTA output and TRIP](plots/conversion_22pf.png)
 
@@ -153,7 +168,11 @@ change of voltage and carries almost no charge, so it drops out of the count tog
 In this mode a 4.75 pF MIM floor capacitor is switched from SENSE to VSS, so that the follower and
 the empty pin see about the load of the normal mode (the 5 pF pin), but a stable on-chip one. With
 CANCEL = 0 the buffer draws under 0.1 nA, the floor is open and SHIELD is held at VSS, so a guard
-counts as a capacitance to ground and the normal mode is unchanged.
+counts as a capacitance to ground. The open floor's bottom plate then floats, and the capacitance
+that the floor adds to SENSE depends on where the plate was left, so a count of the normal mode
+depends on the plate's history: after power-up and after CANCEL falls it can differ from the same
+count made with the plate left elsewhere. Repeat the empty-pin reading after power-up and after each
+fall of CANCEL.
 
 | Guard | Requirement |
 |---|---|
@@ -174,12 +193,17 @@ Both grow as the sensor shrinks relative to the guard. The table gives the resid
 | Residual of the guard, low range | 10 pF and 22 pF, Cg = 5 pF and 50 pF, C_L = 33 pF | at most 5% of Cg | 2.34% | ff_hot |
 | Residual of the guard, high range | 220 pF, Cg = 50 pF, C_L = 33 pF | at most 5% of Cg | 1.34% | ff_hot |
 | Ratio error in cancel mode | 22 pF over 10 pF, Cg = 5 pF, empty pin subtracted | at most 1.5% | 0.727% | ff_hot |
-| First conversion after a change of CANCEL | empty pin and 22 pF after CANCEL rises, 22 pF after it falls and after it falls and rises again, Cg = 50 pF, crossing against CANCEL held | at most 0.1 period | 0.080 period (one 20 ns step of the bench; SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls |
+| First conversion after a change of CANCEL | empty pin and 22 pF after CANCEL rises, 22 pF after it falls and after it falls and rises again, Cg = 50 pF, crossing against the following conversion with CANCEL held | at most 0.1 period | 0.080 period (one 20 ns step of the bench; SENSE's own crossings 0.029 period) | ff_hot, after CANCEL falls |
 | Crossing shift under supply ripple | 22 pF, Cg = 50 pF, four phases | at most 1% | 0.162% | ss_cold |
 | Follower phase margin | empty pin, Cg 0 to 50 pF, C_L 10 pF and 33 pF | at least 60 degrees | 66.0 degrees | ss_cold |
 | Guard buffer phase margin | C_L 10 pF, 30 samples at each corner; and 33 pF | at least 60 degrees | 81.8 degrees | ff_hot |
 | Supply power | 220 pF high-range conversion, C_L = 33 pF | at most 75 uW | 65.4 uW (47.7 uW with CANCEL = 0) | tt |
 | Model against transistors | 22 pF, Cg = 50 pF | within 1% | 0.097% | ff_hot |
+
+The row on the first conversion after a change of CANCEL compares it with the conversion that
+follows it with CANCEL held, which finds the floor's plate where the first one left it. Against the
+same conversion made before CANCEL rose, the first normal conversions after CANCEL falls fail the
+0.1 period limit.
 
 The figures come from the sign-off run `signoff run signoff/antalon.toml` in the clean-clone CI run
 of this revision (extracted core, the guard buffer as its schematic). The conversions of this table
@@ -207,7 +231,8 @@ schematic, the clean-clone CI run of this revision):
 
 The rows at Cg = 50 pF (cancel_ratio_error_large and cancel_ratio_error_large_high, at most 1.5%)
 are not met and stay in `signoff/pending`. On the high range SHIELD also slews at the empty pin,
-which crosses at about 2 us against 0.83 us in the normal mode.
+which crosses at about 2 us with Cg = 50 pF against 0.87 us in the normal mode (the model at tt,
+see the model note and `make model-transfer`).
 
 Calibrate in cancel mode with the empty pin and two reference capacitors: fit
 t = alpha (C + C0) + beta / (C + C0) through the three readings and read C from the quadratic
@@ -238,7 +263,7 @@ from the model with parameters from block simulations of that extracted core at 
 | Count against crossing time, high range | empty pin, 100 pF, 220 pF | at most 1 period | 0.648 periods | ss_cold | extracted core |
 | Ratio error, low range | 22 pF over 10 pF, empty pin subtracted, before trim | at most 1.5% | 0.094% | ff_hot | extracted core |
 | Ratio error, high range | 220 pF over 100 pF, empty pin subtracted, before trim | at most 1.5% | 0.081% | ss_cold | extracted core |
-| Ratio error over the spans | 10 pF to 250 pF low, 100 pF to 4 nF high | | 0.21% low, 0.28% high | tt | model (`make model-transfer`) |
+| Ratio error over the spans | 10 pF to 250 pF low, 100 pF to 4 nF high | | 0.20% low, 0.28% high | tt | model (`make model-transfer`) |
 | Carried trim, high range | 100 pF and 220 pF with the low range's trim | within 2% plus quantisation | 0.154 of that allowance | ss_cold | extracted core |
 | Calibrated reading, high range | 1.5 nF and 2.2 nF after empty-pin and 3.3 nF trim | within 0.5% | 0.061% | ff_hot | model |
 | Model against transistors | 22 pF crossing time, low range | within 1% | 0.256% | ff_hot | model and extracted core |

@@ -2,11 +2,11 @@
 # (then its extracted netlist); kept whether the rows pass or not
 
 ## signoff sim tb/runs/records.toml model_transfer --corner tt -j 1
-exit status 0, 0.6 minutes one corner at a time, 3 decks at once
+exit status 0, 1.0 minutes one corner at a time, 3 decks at once
 
 ```
-model_transfer tt: transfer_points=157, full_scale_low_pf=850, ratio_error_low_pct=0.2105, full_scale_high_pf=6800, ratio_error_high_pct=0.2761
-Not a sign-off. Schematic of antalon_comp_out; runs in build/records/model-transfer-1/spec
+model_transfer tt: transfer_points=157, full_scale_low_pf=850, ratio_error_low_pct=0.1999, full_scale_high_pf=6800, ratio_error_high_pct=0.2804
+Not a sign-off. Schematic of antalon_comp_out, antalon_shield; runs in build/records/model-transfer-1/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -16,22 +16,22 @@ From `doc/runs/model-transfer.csv`, which holds every point:
 
 | Range | C (pF) | Crossing (us) | Count | Ratio error (%) |
 |---|---|---|---|---|
-| low | 0 | 6.5377 | 26 | 0.0000 |
-| low | 10 | 18.5234 | 74 | 0.0000 |
-| low | 20 | 30.4974 | 122 | -0.0488 |
-| low | 50 | 66.3989 | 266 | -0.1124 |
-| low | 100 | 126.2047 | 505 | -0.1585 |
-| low | 250 | 305.5496 | 1222 | -0.2105 |
-| low | 500 | 604.3578 | 2417 | -0.2445 |
-| low | 800 | 960.3208 | 3841 | -0.5291 |
-| low | 860 | 1030.3915 | 4095, OVF | -0.6710 |
-| high | 0 | 0.8194 | 3 | 0.0000 |
-| high | 100 | 15.8083 | 63 | 0.0000 |
-| high | 200 | 30.7772 | 123 | -0.0669 |
-| high | 500 | 75.6517 | 303 | -0.1500 |
-| high | 1000 | 150.4041 | 602 | -0.2033 |
-| high | 2000 | 299.8557 | 1199 | -0.2477 |
-| high | 4000 | 598.7215 | 2395 | -0.2761 |
-| high | 6000 | 897.5141 | 3590 | -0.2938 |
-| high | 6900 | 1031.8301 | 4095, OVF | -0.3120 |
+| low | 0 | 6.9314 | 27 | 0.0000 |
+| low | 10 | 18.9164 | 75 | 0.0000 |
+| low | 20 | 30.8902 | 123 | -0.0463 |
+| low | 50 | 66.7914 | 267 | -0.1082 |
+| low | 100 | 126.5971 | 506 | -0.1534 |
+| low | 250 | 305.9563 | 1223 | -0.1999 |
+| low | 500 | 604.7634 | 2419 | -0.2363 |
+| low | 800 | 960.7090 | 3842 | -0.5235 |
+| low | 860 | 1030.7743 | 4095, OVF | -0.6659 |
+| high | 0 | 0.8688 | 3 | 0.0000 |
+| high | 100 | 15.8588 | 63 | 0.0000 |
+| high | 200 | 30.8276 | 123 | -0.0705 |
+| high | 500 | 75.7020 | 302 | -0.1556 |
+| high | 1000 | 150.4545 | 601 | -0.2095 |
+| high | 2000 | 299.9199 | 1199 | -0.2496 |
+| high | 4000 | 598.7859 | 2395 | -0.2804 |
+| high | 6000 | 897.5711 | 3590 | -0.2997 |
+| high | 6900 | 1031.8839 | 4095, OVF | -0.3183 |
 
