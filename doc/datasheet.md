@@ -78,9 +78,7 @@ IREF, or a conversion started before the bias settled). A sensor that never trip
 
 Wait for the bias to settle after VDD and IREF are applied before the first conversion (see Power-up).
 Then for each reading, set RANGE, raise START and wait for DONE. Read COUNT and OVF, and lower START
-before the next conversion. In the normal mode, take the empty-pin reading again after each
-power-up and after each fall of CANCEL, because the plate of the open floor capacitor floats and
-the count depends on where it was left (see Parasitic-cancel mode).
+before the next conversion.
 
 The accurate spans are 5 pF (the empty pin) to 255 pF on the low range and 100 pF to 4 nF on the high
 range, pin included. Past them the counter runs on to 4095 counts (about 850 pF and 6.8 nF), with
@@ -129,9 +127,8 @@ SENSE (its mean over the ramp as the charge deck of the model bench reads it wit
 783 fF and 870 fF at tt, 787 fF and 873 fF at ss_cold, 791 fF and 876 fF at ff_hot, `signoff sim
 signoff/antalon.toml model` at each corner on this revision, extracted core). A whole conversion,
 from START's rise to DONE, adds the synchroniser and the fixed phases: about 21.8 us on the low
-range and 177.8 us on the high range. The counts and charge times below
-come from the model with block parameters of the extracted core at tt (`make model-transfer`,
-`doc/runs/model-transfer.md`). The whole conversion adds the fixed phases to them.
+range and 177.8 us on the high range. The counts and charge times below come from the model with
+block parameters of the extracted core at tt (`make model-transfer`, `doc/runs/model-transfer.md`). The whole conversion adds the fixed phases to them.
 
 | Range | Sensor | COUNT | Charge (us) | START to DONE (us) |
 |---|---|---|---|---|
